@@ -1,0 +1,49 @@
+# ----------------------------------------------------------------------------
+# Makefile : Sunlath build, benches and tests
+# ----------------------------------------------------------------------------
+
+PDK          := ihp-sg13g2
+PDK_ROOT     ?= /opt/pdk
+KIT           = $(PDK_ROOT)/$(PDK)
+PYTHON       ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+XSCHEMRC      = $(KIT)/libs.tech/xschem/xschemrc
+XSCHEM_HOME   = build/xschem-home
+
+LEAVES        = opamp capbank tapsel bias
+NETLISTS      = $(LEAVES:%=build/%.spice)
+
+export PDK PDK_ROOT
+
+.DELETE_ON_ERROR:
+
+.PHONY: all netlist sequencer test signoff pytest clean
+
+all: netlist sequencer
+	signoff run signoff/sunlath.toml
+
+# ---------------------------------------------------------------- leaf netlists
+netlist: $(NETLISTS)
+
+# xschem exits 1 with no netlist when HOME holds no .xschem folder
+build/%.spice: xschem/%.sch
+	@mkdir -p build $(XSCHEM_HOME)/.xschem
+	HOME=$(abspath $(XSCHEM_HOME)) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ holds no subckt $*"; rm -f $@; exit 1; }
+
+# ---------------------------------------------------------------- sequencer
+sequencer: build/sequencer.spice
+
+build/sequencer.spice: rtl/sequencer.sv scripts/synth_sequencer.tcl
+	@mkdir -p build
+	TMPDIR=/tmp yosys -q -c scripts/synth_sequencer.tcl
+
+# ---------------------------------------------------------------- tests
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test: netlist sequencer pytest
+	signoff run signoff/sunlath.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,49 @@
+* iip3.sp : two-tone IIP3 at minimum gain, with the bench's own floor
+* ----------------------------------------------------------------------------
+* Tones of -30 dBV each (differential, rms) at 3 and 5.5 MHz, IM3 read at
+* 0.5 MHz from 3 to 7 us, two whole periods of the product. A linear RC pair
+* on the same sources gives the numerical floor of this very run, printed as
+* the IIP3 that a perfectly linear chain would read. iip3_post.py does the
+* spectra.
+
+.include $ROOT/benches/chain_ac.inc
+.param tone_peak = 22.36m
+
+* linear reference for the floor, fed from the ideal source nodes
+rfa sp fa 1k
+cfa fa cms 159p
+rfb sn fb 1k
+cfb fb cms 159p
+
+.include $ROOT/benches/tune_search.ctl
+
+.control
+set wr_singlescale
+set wr_vecnames
+alter vg10 dc = 0
+alter vg11 dc = 0
+alter vg12 dc = 0
+alter vg20 dc = 0
+alter vg21 dc = 0
+alter vg22 dc = 0
+alter vg23 dc = 0
+
+* gain at the product's frequency
+ac lin 1 0.5meg 0.5meg
+let gain_im3 = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))
+let gain_floor = mag((v(fa) - v(fb)) / (v(sp) - v(sn)))
+print gain_im3 gain_floor > iip3_gain.txt
+destroy
+
+* two tones, tight tolerances
+option reltol = 1e-6
+option abstol = 1e-13
+option vntol = 1e-9
+tran 0.5n 7u 0 1n
+let vin_chain = v(inp) - v(inn)
+let vout_chain = v(outp) - v(outn)
+let vin_floor = v(sp) - v(sn)
+let vout_floor = v(fa) - v(fb)
+wrdata iip3_tran.txt vin_chain vout_chain vin_floor vout_floor
+.endc
+.end

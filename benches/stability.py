@@ -1,0 +1,218 @@
+# ----------------------------------------------------------------------------
+# stability.py : loop gains of every op-amp and of the servo
+# ----------------------------------------------------------------------------
+"""Command testbench: Middlebrook injection at each loop, broken in place.
+
+Copies of the stage netlists get a zero-volt source in series and a current
+source at each break, idle (AC 0) until their loop is measured. Each loop is
+run with differential and with common-mode injection. The deck is the chain
+front end of the other AC testbenches with the best tuning code.
+"""
+
+import os
+import subprocess
+import sys
+
+ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+sys.path.insert(0, ROOT)
+
+from sunlath import measure  # noqa: E402
+
+STAGES = ("lpf1", "pga1", "lpf2", "pga2", "servo")
+SWEEP = "ac dec 20 10 1g"
+
+# op-amp loops: break between the op-amp outputs and the stage's network;
+# the servo's own loop: break between its integrator and the injection bars
+AMP_BREAK = "xamp"
+SERVO_BREAK = ("xrip", "xrin")
+
+# codes: (name, tune, g1, g2, wide)
+MIN_GAIN, MAX_GAIN = (0, 0), (7, 10)
+CONFIGS = [
+    ("best tune, minimum gain", "best", *MIN_GAIN, 0),
+    ("best tune, maximum gain", "best", *MAX_GAIN, 0),
+    ("tune 0, minimum gain", 0, *MIN_GAIN, 0),
+    ("tune 31, minimum gain", 31, *MIN_GAIN, 0),
+]
+FILTER_LOOPS = ("lpf1", "lpf2", "servo")
+SERVO_CONFIGS = [("servo narrow, maximum gain", 0), ("servo wide, maximum gain", 1)]
+
+
+# ---------------------------------------------------------------- probes
+def probe_stage(text, stage):
+    """The stage netlist with idle probes at its op-amp outputs (and the servo loop)."""
+    out = []
+    found = 0
+    for line in text.splitlines():
+        tokens = line.split()
+        if tokens and tokens[0] == AMP_BREAK:
+            a_p, a_n = tokens[3], tokens[4]
+            tokens[3], tokens[4] = "brk_ap", "brk_an"
+            out.append(" ".join(tokens))
+            out += [f"vprb_ap brk_ap {a_p} dc 0 ac 0", f"vprb_an brk_an {a_n} dc 0 ac 0",
+                    f"iprb_ap 0 {a_p} dc 0 ac 0", f"iprb_an 0 {a_n} dc 0 ac 0"]
+            found += 1
+        elif stage == "servo" and tokens and tokens[0] in SERVO_BREAK:
+            side = "p" if tokens[0] == SERVO_BREAK[0] else "n"
+            driver = tokens[1]
+            tokens[1] = f"brk_g{side}"
+            out.append(" ".join(tokens))
+            out += [f"vprb_g{side} {driver} brk_g{side} dc 0 ac 0",
+                    f"iprb_g{side} 0 brk_g{side} dc 0 ac 0"]
+            found += 1
+        else:
+            out.append(line)
+    expected = 3 if stage == "servo" else 1
+    if found != expected:
+        raise SystemExit(f"stability: {stage} netlist has {found} break points, expected {expected}")
+    return "\n".join(out) + "\n"
+
+
+# ---------------------------------------------------------------- control
+def set_codes(tune, g1, g2, wide):
+    lines = []
+    if tune != "best":
+        for bit in range(5):
+            lines.append(f"alter vt{bit} dc = {(tune >> bit) & 1} * vsup")
+    for bit in range(3):
+        lines.append(f"alter vg1{bit} dc = {(g1 >> bit) & 1} * vsup")
+    for bit in range(4):
+        lines.append(f"alter vg2{bit} dc = {(g2 >> bit) & 1} * vsup")
+    lines.append(f"alter vwd dc = {wide} * vsup")
+    # alter takes no expression, so evaluate first
+    done = []
+    for line in lines:
+        name, value = line.split(" dc = ")
+        target = name.split()[1]
+        done.append(f"let code_level = {value}")
+        done.append(f"alter {target} dc = $&code_level")
+    return done
+
+
+def measure_loop(tag, stage, a_p, a_n, mode):
+    """Control lines for one loop and mode; writes tag.txt with T."""
+    phase = "0" if mode == "cm" else "180"
+    v_p, v_n = f"v.xdut.x{stage}.vprb_{a_p}", f"v.xdut.x{stage}.vprb_{a_n}"
+    i_p, i_n = f"i.xdut.x{stage}.iprb_{a_p}", f"i.xdut.x{stage}.iprb_{a_n}"
+    node_p, node_n = f"v(xdut.x{stage}.brk_{a_p})", f"v(xdut.x{stage}.brk_{a_n})"
+    if stage == "servo" and a_p == "gp":
+        # break after the integrator: its outputs are on, op (p side drives gp)
+        node_p, node_n = "v(xdut.xservo.on)", "v(xdut.xservo.op)"
+    combine = "+" if mode == "cm" else "-"
+    return [
+        f"* {tag}",
+        "let tv = 0",
+        f"alter {v_p} acmag = 1",
+        f"alter {v_n} acmag = 1",
+        f"alter {v_n} acphase = {phase}",
+        SWEEP,
+        f"let tv = -({node_p} {combine} {node_n}) / ({node_p} {combine} {node_n} - 2)",
+        "destroy",
+        f"alter {v_p} acmag = 0",
+        f"alter {v_n} acmag = 0",
+        f"alter {i_p} acmag = 1",
+        f"alter {i_n} acmag = 1",
+        f"alter {i_n} acphase = {phase}",
+        SWEEP,
+        f"let iab = i({v_p}) {combine} i({v_n})",
+        "let ti = -iab / (2 + iab)",
+        "let loop_t = (tv * ti - 1) / (tv + ti + 2)",
+        "let t_re = real(loop_t)",
+        "let t_im = imag(loop_t)",
+        f"wrdata {tag}.txt t_re t_im",
+        "destroy",
+        f"alter {i_p} acmag = 0",
+        f"alter {i_n} acmag = 0",
+        f"alter {i_n} acphase = 0",
+    ]
+
+
+def control():
+    """Best-code configurations and the servo loop first, the extreme codes last."""
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "let vsup = @vdd[dc]"]
+    runs = []
+
+    def amp_loops(number, name, stages):
+        nonlocal lines
+        for stage in stages:
+            for mode in ("dm", "cm"):
+                tag = f"loop_{number}_{stage}_{mode}"
+                lines += measure_loop(tag, stage, "ap", "an", mode)
+                runs.append((tag, f"{stage} {mode}, {name}", f"pm_{mode}_deg"))
+
+    best = [config for config in CONFIGS if config[1] == "best"]
+    extreme = [config for config in CONFIGS if config[1] != "best"]
+    for number, (name, tune, g1, g2, wide) in enumerate(best):
+        lines += set_codes(tune, g1, g2, wide)
+        amp_loops(number, name, STAGES)
+    for number, (name, wide) in enumerate(SERVO_CONFIGS):
+        lines += set_codes("best", *MAX_GAIN, wide)
+        tag = f"servo_{number}"
+        lines += measure_loop(tag, "servo", "gp", "gn", "dm")
+        runs.append((tag, name, "pm_servo_deg"))
+    for number, (name, tune, g1, g2, wide) in enumerate(extreme, start=len(best)):
+        lines += set_codes(tune, g1, g2, wide)
+        amp_loops(number, name, FILTER_LOOPS)
+    lines.append(".endc")
+    return lines, runs
+
+
+# ---------------------------------------------------------------- deck
+def deck(folder):
+    with open(os.environ["SIGNOFF_HEADER"]) as handle:
+        header = handle.read()
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        netlist = handle.read()
+    parts = ["* stability deck, written by benches/stability.py", header, netlist]
+    with open(os.path.join(ROOT, "benches", "chain_ac.inc")) as handle:
+        front = handle.read()
+    for stage in STAGES:
+        with open(os.path.join(ROOT, "spice", f"{stage}.spice")) as handle:
+            probed = probe_stage(handle.read(), stage)
+        path = os.path.join(folder, f"{stage}_probed.spice")
+        with open(path, "w") as handle:
+            handle.write(probed)
+        front = front.replace(f".include $ROOT/spice/{stage}.spice", f".include {path}")
+    parts.append(front.replace("$ROOT", ROOT))
+    with open(os.path.join(ROOT, "benches", "tune_search.ctl")) as handle:
+        parts.append(handle.read())
+    lines, runs = control()
+    parts.append("\n".join(lines))
+    parts.append(".end\n")
+    return "\n".join(parts), runs
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or "SIGNOFF_HEADER" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
+        print("stability: run by signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST",
+              file=sys.stderr)
+        return 2
+    text, runs = deck(folder)
+    path = os.path.join(folder, "stability.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    with open(os.path.join(folder, "stability.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        print(f"stability: ngspice exited with {result.returncode}, see stability.log", file=sys.stderr)
+        return 1
+    with open(os.path.join(folder, "stability.log")) as handle:
+        for line in handle:
+            if line.startswith("tune_code"):
+                print(line.strip())
+    for tag, name, figure in runs:
+        data = measure.read_wrdata(os.path.join(folder, f"{tag}.txt"), ["frequency", "t_re", "t_im"])
+        margin = measure.phase_margin(data["frequency"], data["t_re"] + 1j * data["t_im"])
+        print(f"loop: {name}")
+        print(f"{figure} = {margin:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except measure.MeasureError as error:
+        print(f"stability: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,31 @@
+* wakeup.sp : output offset after power-down release, maximum gain
+* ----------------------------------------------------------------------------
+* No signal. Prints vos_peak_mv, the largest differential output from 10 to
+* 30 us after release, t_narrow_us, when servo_wide at the servo switch falls
+* through half supply, and vint_peak_mv, the integrator's largest excursion
+* from 0.6 V on either side over the same window.
+
+.include $ROOT/benches/macro_tran.inc
+.include $ROOT/benches/macro_awake.ctl
+.include $ROOT/benches/tune_search.ctl
+
+.control
+alter vpds dc = 0
+alter irefs dc = 0
+tran 2n 30.5u 0 10n
+let vout = v(outp) - v(outn)
+let vint_p = abs(v(xdut.xcore.xservo.op) - 0.6)
+let vint_n = abs(v(xdut.xcore.xservo.on) - 0.6)
+meas tran vos_max max vout from=10.5u to=30.5u
+meas tran vos_min min vout from=10.5u to=30.5u
+meas tran vint_p_max max vint_p from=10.5u to=30.5u
+meas tran vint_n_max max vint_n from=10.5u to=30.5u
+meas tran t_fall when v(xdut.servo_wide)=0.6 fall=1
+let vos_peak = 1e3 * max(abs(vos_max), abs(vos_min))
+let vint_peak = 1e3 * max(vint_p_max, vint_n_max)
+let t_narrow = (t_fall - 0.5e-6) * 1e6
+echo "vos_peak_mv = $&vos_peak"
+echo "vint_peak_mv = $&vint_peak"
+echo "t_narrow_us = $&t_narrow"
+.endc
+.end
