@@ -51,3 +51,13 @@ xdut inp inn outp outn g1_0 g1_1 g1_2 g2_0 g2_1 g2_2 g2_3
 + t0 t1 t2 t3 t4 iref en wide vdd 0 core
 clp  outp 0 1p
 cln  outn 0 1p
+
+* every op-amp node starts near its 0.6 V common mode, which shortens the
+* operating point search of the whole chain
+.nodeset v(outp)=0.6 v(outn)=0.6 v(xdut.o1p)=0.6 v(xdut.o1n)=0.6
++ v(xdut.o2p)=0.6 v(xdut.o2n)=0.6 v(xdut.o3p)=0.6 v(xdut.o3n)=0.6
++ v(xdut.xp)=0.6 v(xdut.xn)=0.6 v(xdut.vcm)=0.6 v(xdut.xlpf1.ap)=0.6
++ v(xdut.xlpf1.an)=0.6 v(xdut.xpga1.ap)=0.6 v(xdut.xpga1.an)=0.6
++ v(xdut.xlpf2.ap)=0.6 v(xdut.xlpf2.an)=0.6 v(xdut.xpga2.ap)=0.6
++ v(xdut.xpga2.an)=0.6 v(xdut.xservo.gp)=0.6 v(xdut.xservo.gn)=0.6
++ v(xdut.xservo.op)=0.6 v(xdut.xservo.on)=0.6

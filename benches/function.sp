@@ -3,11 +3,11 @@
 * A 1 mV (peak, differential) 150 kHz tone runs from the start. The record
 * from 15 to 35 us (three periods) goes to function_post.py for the gain;
 * the active power is the supply's mean over the same window.
+* benches/macro_bench.py runs this deck at the corner's best tuning code and
+* maximum gain, found beforehand on the core alone.
 
 .include $ROOT/benches/macro_tran.inc
 .param tone_peak = 0.5m
-.include $ROOT/benches/macro_awake.ctl
-.include $ROOT/benches/tune_search.ctl
 
 .control
 set wr_singlescale

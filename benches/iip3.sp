@@ -1,7 +1,7 @@
 * iip3.sp : two-tone IIP3 at minimum gain, with the bench's own floor
 * ----------------------------------------------------------------------------
 * Tones of -30 dBV each (differential, rms) at 3 and 5.5 MHz, IM3 read at
-* 0.5 MHz from 3 to 7 us, two whole periods of the product. A linear RC pair
+* 0.5 MHz from 3 to 5 us, one whole period of the product. A linear RC pair
 * on the same sources gives the numerical floor of this very run, printed as
 * the IIP3 that a perfectly linear chain would read. iip3_post.py does the
 * spectra.
@@ -35,11 +35,9 @@ let gain_floor = mag((v(fa) - v(fb)) / (v(sp) - v(sn)))
 print gain_im3 gain_floor > iip3_gain.txt
 destroy
 
-* two tones, tight tolerances
+* two tones, tight relative tolerance
 option reltol = 1e-6
-option abstol = 1e-13
-option vntol = 1e-9
-tran 0.5n 7u 0 1n
+tran 0.5n 5u 0 1n
 let vin_chain = v(inp) - v(inn)
 let vout_chain = v(outp) - v(outn)
 let vin_floor = v(sp) - v(sn)

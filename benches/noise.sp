@@ -13,11 +13,12 @@ set wr_singlescale
 set wr_vecnames
 noise v(outp, outn) vinp lin 1 500k 500k 1
 setplot noise1
-let vn = inoise_spectrum[0] * 1e9
+let vn = inoise_spectrum * 1e9
 echo "vn_nv = $&vn"
 print all > noise_parts.txt
 noise v(outp, outn) vinp dec 20 10k 2meg
-setplot noise3
+* a one-point noise run makes no integrated plot, so this spectrum is noise2
+setplot noise2
 wrdata noise_density.txt inoise_spectrum
 .endc
 .end

@@ -10,6 +10,7 @@ front end of the other AC testbenches with the best tuning code.
 """
 
 import os
+import re
 import subprocess
 import sys
 
@@ -19,6 +20,7 @@ sys.path.insert(0, ROOT)
 from sunlath import measure  # noqa: E402
 
 STAGES = ("lpf1", "pga1", "lpf2", "pga2", "servo")
+LEAVES = ("opamp", "capbank", "tapsel", "bias")
 SWEEP = "ac dec 20 10 1g"
 
 # op-amp loops: break between the op-amp outputs and the stage's network;
@@ -129,7 +131,9 @@ def measure_loop(tag, stage, a_p, a_n, mode):
 
 def control():
     """Best-code configurations and the servo loop first, the extreme codes last."""
-    lines = [".control", "set wr_singlescale", "set wr_vecnames", "let vsup = @vdd[dc]"]
+    # the chain's input sources carry the search's AC drive, which would add to every probe
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "let vsup = @vdd[dc]",
+             "alter vinp acmag = 0", "alter vinn acmag = 0"]
     runs = []
 
     def amp_loops(number, name, stages):
@@ -164,6 +168,15 @@ def deck(folder):
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
         netlist = handle.read()
     parts = ["* stability deck, written by benches/stability.py", header, netlist]
+
+    # signoff passes the op-amp alone; the other leaf cells come from build/
+    for cell in LEAVES:
+        if not re.search(rf"^\.subckt\s+{cell}\s", netlist, re.MULTILINE | re.IGNORECASE):
+            path = os.path.join(ROOT, "build", f"{cell}.spice")
+            if not os.path.isfile(path):
+                raise measure.MeasureError(f"{path} is missing; run make netlist")
+            with open(path) as handle:
+                parts.append(handle.read())
     with open(os.path.join(ROOT, "benches", "chain_ac.inc")) as handle:
         front = handle.read()
     for stage in STAGES:

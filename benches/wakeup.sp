@@ -4,10 +4,10 @@
 * 30 us after release, t_narrow_us, when servo_wide at the servo switch falls
 * through half supply, and vint_peak_mv, the integrator's largest excursion
 * from 0.6 V on either side over the same window.
+* benches/macro_bench.py runs this deck at the corner's best tuning code and
+* maximum gain, found beforehand on the core alone.
 
 .include $ROOT/benches/macro_tran.inc
-.include $ROOT/benches/macro_awake.ctl
-.include $ROOT/benches/tune_search.ctl
 
 .control
 alter vpds dc = 0

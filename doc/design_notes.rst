@@ -1,0 +1,142 @@
+.. ---------------------------------------------------------------------------
+.. design_notes.rst : design failures met on Sunlath, with cause and fix
+.. ---------------------------------------------------------------------------
+
+=====================
+Sunlath design notes
+=====================
+
+Each failure below was seen in a simulation of this project. The note gives
+what was seen, its cause and the fix that is now in the design or benches.
+
+1. Op-amp
+=========
+
+1.1 Second stable state with the outputs at ground
+--------------------------------------------------
+
+Seen
+   The whole chain had no DC solution at typical. Newton, gmin stepping and
+   source stepping all failed, even for one op-amp in a resistive inverting
+   stage (10 kohm in, 10 kohm back). A transient operating point converged,
+   but LPF2 and PGA2 sat with both outputs near 0 V and their input pairs
+   starved.
+
+Cause
+   With resistive feedback the op-amp's input common mode follows its
+   output common mode. Once both outputs are low, the inputs sit near
+   0.3 V, the NMOS pair turns off, the fixed PMOS loads pull both
+   first-stage nodes to the supply and the output PMOS turn off. That
+   state holds itself, and the CMFB cannot leave it because it only
+   adds load current, which pushes the same way. The cascode bias leg made
+   it worse: it was fed from the CMFB reference diode, so a low output
+   common mode raised the current that it drew from the tail and starved
+   the pair further.
+
+Fix
+   The cascode leg is fed from a degenerated copy of the PMOS bias leg, so
+   it no longer depends on the output common mode. A restart guard
+   (MD1 to MD8 in the op-amp schematic) compares a copy of the CMFB current
+   with 0.2 times ibias. Below that, both first-stage nodes are pulled low,
+   the output stage turns on and the loop leaves the dead state. In
+   normal operation the guard's gate sits at the ground rail. The
+   inverting-stage case now converges with plain Newton at every corner and
+   at 2.5, 10 and 20 uA of bias.
+
+1.2 Common-mode oscillation with a CMFB-only load
+-------------------------------------------------
+
+Seen
+   A version that drove the whole first-stage load from the CMFB
+   oscillated rail to rail in common mode at ss_cold in a power-up
+   transient.
+
+Cause
+   The load gates (about 640 um2 of gate) on the CMFB diode made a pole
+   near 4 MHz inside a common-mode loop that crossed near 60 MHz.
+
+Fix
+   The load is split again into a fixed part, mirrored from the bias leg,
+   and a CMFB part. The CMFB devices are 1 um long to cut their gate
+   capacitance by four.
+
+1.3 Common-mode range at ss_hot with 20 uA of bias
+--------------------------------------------------
+
+Seen
+   At ss_hot with 20 uA of bias (LPF1's current) the output common mode
+   rose to 0.75 V and the swing test collapsed.
+
+Cause
+   The PMOS loads could not carry the input pair's 200 uA per side at
+   1.08 V and 125 C. The CMFB diode was at the end of its range.
+
+Fix
+   The CMFB share of the load was widened (55 um at 1 um length, 2.75 times
+   the CMFB diode) and the fixed share cut to four times ibias, so the CMFB
+   has the range it needs. The output common mode now stays within 60 mV
+   of 0.6 V at every corner and bias.
+
+1.4 Restart guard on in normal operation
+----------------------------------------
+
+Seen
+   A first guard compared a copy of the CMFB reference-side current with a
+   fixed threshold. At typical it was partly on and pulled the output common
+   mode up by 60 to 110 mV. Once scaled correctly, it failed to trip in the
+   dead state at ss_cold.
+
+Cause
+   In the dead state the CMFB tail at ss_cold drops into triode, so the
+   reference-side current rises only to 1.4 times its balance value, too
+   close to any threshold that is safe in normal operation.
+
+Fix
+   The guard senses the other side of the CMFB pair, whose current falls to
+   zero in the dead state, and an inverter drives the pull-downs. The margin
+   is then the whole range from 0.4 of balance to zero.
+
+2. Kit and netlists
+===================
+
+2.1 Wrong kit from the environment
+----------------------------------
+
+The shell on this machine sets PDK to another kit. Netlisting and sign-off
+then looked for the wrong models. The Makefile sets PDK to ihp-sg13g2 and
+exports it, and every bench names its kit through the sign-off
+configuration.
+
+2.2 Floating resistor bodies
+----------------------------
+
+The xschem symbol of rppd ties its body to the net sub!, which the leaf
+netlists leave local to each subcircuit. Each deck that includes them
+declares ``.global sub!``.
+
+3. Testbenches
+==============
+
+3.1 One-point noise analysis
+----------------------------
+
+The noise bench failed at typical with "indexing a scalar". A one-point
+``.noise`` run makes a scalar spectrum and no integrated-noise plot, so the
+following sweep's spectrum is plot noise2, not noise3. The bench now reads
+the scalar directly and selects noise2.
+
+3.2 Stability bench without its leaf cells
+------------------------------------------
+
+The stability bench is a command bench for the op-amp cell, so the netlist
+that sign-off passes to it holds only the op-amp. The bias, capacitor array
+and tap-select cells were missing from its deck. It now adds the leaf
+netlists from build/ for every cell that the passed netlist does not define.
+
+3.3 ngspice control-language traps
+----------------------------------
+
+``ac lin 2`` between two equal frequencies gives one point, not two, so the
+gain bench sweeps one frequency at a time. Vectors made while an AC plot is
+current vanish when that plot is destroyed, so the tuning search creates its
+vectors in the const plot first.

@@ -1,0 +1,149 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst : review of the Sunlath plan and where each case is run
+.. ---------------------------------------------------------------------------
+
+=========================
+Sunlath design review
+=========================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed before design work by reviewers who had only the
+requirements and the plan, and who worked concrete cases through it by hand
+and with small numeric models. The table below keeps each finding, its
+failing case, its severity, the fix that the plan took and the testbench or
+run of this project that covers it now. Where nothing covers it yet, the
+reason is given and the item is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Ripple counted as max minus min from 100 to 800 kHz: a Chebyshev LPF1
+       (Q 0.864) with a Butterworth LPF2 gave 1.08 dB at best, against 1 dB.
+     - high
+     - Ripple is defined as for a Chebyshev response (highest gain below the
+       corner less the lowest gain from 100 kHz up to that peak). The
+       100 to 800 kHz peak-to-peak figure is still printed.
+     - response testbench, ``ripple_db`` and ``passband_pp_db`` at minimum
+       and maximum gain, every corner
+   * - 2
+     - f3db at maximum gain fell to 0.949 to 0.971 MHz with the code chosen
+       at minimum gain, because the PGA closed-loop poles sit near GBW/11.
+     - high
+     - The best code minimises the worse f3db error over minimum and maximum
+       gain; op-amp GBW at least 60 MHz loaded at ss_hot.
+     - ``benches/tune_search.ctl`` (used by every bench), response testbench
+       ``f3db_mhz`` at both gains
+   * - 3
+     - With R1 = 6 kohm the chain reached 33.7 to 36.4 nV/rtHz against 35,
+       because the MFB noise gain (2.5 to 2.9 at 500 kHz) was left out.
+     - high
+     - LPF1 at low impedance (R1 2.67 kohm, R3 1.01 kohm), C1 floating,
+       LPF1 op-amp at 0.8 mA class.
+     - noise testbench, ``vn_nv`` with each element's share printed
+   * - 4
+     - Servo current into LPF1's virtual ground reaches the output through
+       (1 + sQ1/w0): +0.4 dB at 500 to 800 kHz, and 5.5 to 8.5 nV/rtHz from
+       the injection bars.
+     - high
+     - Injection at node X (junction of R1, R2 and R3); narrow corner at
+       most 10 kHz at 46 dB.
+     - response and noise testbenches with the servo narrow, stability
+       testbench ``pm_servo_deg``
+   * - 5
+     - Untuned integrator RC (+23 %), wide corner at 122 kHz and wide mode
+       ending at 6 us left 23 to 52 mV at 10 us before the integrator's own
+       offset.
+     - high
+     - Integrator capacitor from capbank units on tune[4:0]; wide corner
+       225 kHz; 144 cycles of wide mode; input pairs of at least 25 um2.
+     - wakeup testbench with 10 mismatch samples at every corner
+   * - 6
+     - A servo stuck wide (counter that never ends, clock gate that never
+       opens, weak buffer) passed every row with a 250 kHz function tone.
+     - medium
+     - Function tone at 150 kHz and maximum gain, where wide mode costs 3 to
+       4.4 dB; the switch time is printed.
+     - function rows; own row ``servo_switch_time`` on ``t_narrow_us``
+   * - 7
+     - A transistor counter's operating point is arbitrary, and wide mode
+       cuts 100 kHz by 4.5 to 6.5 dB at 46 dB.
+     - high
+     - AC and noise testbenches drive the core's servo_wide low themselves.
+     - ``benches/chain_ac.inc``; the whole-macro testbenches run their
+       tuning search on the core alone (``benches/macro_bench.py``), so no
+       AC operating point depends on the counter's state
+   * - 8
+     - PGA2 at g2 = 0 with a 6 kohm tree and 0.5 pF at the op-amp input
+       left 34 to 41 deg of phase margin at ss_cold.
+     - medium
+     - Lead capacitor of 0.38 pF from each PGA output to its own op-amp
+       input.
+     - stability testbench at g1 = 0 and g2 = 0, every corner
+   * - 9
+     - Default tolerances put the simulator's error, coherent with the
+       tones, exactly in the 0.5 MHz bin.
+     - medium
+     - reltol 1e-6, tmax 1 ns, whole 2 us periods, and the floor of the
+       same run printed beside the result.
+     - iip3 testbench ``iip3_floor_dbv``; ``tests/test_measure.py``
+   * - 10
+     - About 1,300 PSP devices for 30 us with a 16 MHz clock, estimated at 6
+       minutes a run and 40 minutes for the mismatch row.
+     - high
+     - One wake-up run is timed first and the sequencer's form for the
+       mismatch runs follows from it.
+     - the CI log's time for each testbench; the timed run is in the
+       design notes
+   * - 11
+     - Flip-flop and driver leakage at ff_hot plus the clock at the input
+       buffer came to 3 to 4 uA against a 1 uA share for the logic.
+     - medium
+     - Power-down split of 4 uA analog, 4 uA logic, 2 uA margin.
+     - pd testbench at ff_hot
+
+2. Second review
+================
+
+A second reading of the plan and the specification found two more cases.
+Neither was simulated by the review itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The integrator's 8 mV offset is in every stage, and LPF1 refers it to
+       the input as Vos(1 + 1/G1), so the chain needs 13 to 18 mV of
+       correction (3 sigma) where the plan gave 10 mV. A part that exceeds
+       the range clips its integrator, and ten samples often hold no such
+       part while the servo hides the offset of the rest.
+     - high
+     - Injection bars of 25 times R1 give about 24 mV of correction for
+       0.3 V of integrator swing per side. The range is measured, and the
+       integrator's excursion is held within its linear swing.
+     - own rows ``servo_range`` (at least 20 mV at every corner) and
+       ``servo_swing`` (wakeup, mean + 3 sigma within 300 mV)
+   * - 13
+     - Only the response testbench searched for the best code, so an IIP3
+       run left at mid-code at ss_cold would sit near 0.81 MHz and read
+       about 5 dB better than a tuned part.
+     - high
+     - Every testbench runs the same search (``benches/tune_search.ctl``) at
+       its own corner before its analysis; the stability testbench also
+       runs codes 0 and 31.
+     - gain, response, noise, iip3, wakeup, function, servo_range and
+       stability testbenches
