@@ -16,10 +16,15 @@ export PDK PDK_ROOT
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlist sequencer test signoff pytest clean
+BENCHES       = gain response noise iip3 wakeup pd function stability servo_range
 
-all: netlist sequencer
-	signoff run signoff/sunlath.toml
+.PHONY: all netlist sequencer test pytest clean $(BENCHES:%=typical-%)
+
+# every testbench at the typical corner; make -j runs them side by side
+all: $(BENCHES:%=typical-%)
+
+$(BENCHES:%=typical-%): netlist sequencer cosim
+	signoff sim signoff/sunlath.toml $(@:typical-%=%) --corner tt
 
 # ---------------------------------------------------------------- leaf netlists
 netlist: $(NETLISTS)
@@ -38,11 +43,13 @@ build/sequencer.spice: rtl/sequencer.sv scripts/synth_sequencer.tcl
 	@mkdir -p build
 	TMPDIR=/tmp yosys -q -c scripts/synth_sequencer.tcl
 
+include mk/cosim.mk
+
 # ---------------------------------------------------------------- tests
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: netlist sequencer pytest
+test: netlist sequencer cosim pytest
 	signoff run signoff/sunlath.toml
 
 clean:

@@ -1,12 +1,12 @@
 * ----------------------------------------------------------------------------
-* macro_common.inc : whole-macro testbench sources, load and start values
+* macro_common.inc : whole-macro testbench sources and start values
 * ----------------------------------------------------------------------------
-* pd falls at 0.5 us with a 100 ps edge, the 16 MHz clock runs throughout and
-* the reference current starts with the release. For the tuning search the
-* operating point is taken with pd low, the reference on and the sequencer's
-* outputs steered awake and narrow, which is checked before the search.
-* The including deck restores vpds and irefs to 0 before its transient, and
-* its front end places the macro as xdut.
+* pd falls at 0.5 us with a 100 ps edge, the 16 MHz clock (500 ps edges) runs and
+* the reference current starts with the release. vpds and irefs can hold pd
+* low and the reference on for an operating point, and the including deck
+* sets both to 0 before its transient. The front end places the macro as xdut
+* and then its load, because the order of the cards sets the node numbering
+* and with it the rounding of every result.
 
 .include $ROOT/spice/values.spice
 .include $ROOT/spice/lpf1.spice
@@ -26,7 +26,7 @@ iref  vdd  iref pwl(0 0 {t_release} 0 {t_release + 10n} 10u)
 irefs vdd  iref dc 0
 vpd   pd   pdx  pwl(0 {vdd} {t_release} {vdd} {t_release + 100p} 0)
 vpds  pdx  0    dc 0
-vclk  clk  0    pulse(0 {vdd} 0 100p 100p 31.15n 62.5n)
+vclk  clk  0    pulse(0 {vdd} 0 500p 500p 30.75n 62.5n)
 
 * codes, set by the control sections
 vt0  t0   0 0
@@ -49,10 +49,6 @@ vinn sn   cms dc 0 ac 0.5 180 sin(0 {-tone_peak} 150k 0 0 0)
 rsp  sp   inp 250
 rsn  sn   inn 250
 
-* load
-clp  outp 0 1p
-cln  outn 0 1p
-
 * every op-amp node starts at 0.6 V: the op-amp has a second DC state with
 * its outputs low and its input pair starved, which a zero start can find
 .nodeset v(outp)=0.6 v(outn)=0.6 v(xdut.xcore.o1p)=0.6 v(xdut.xcore.o1n)=0.6
@@ -65,5 +61,5 @@ cln  outn 0 1p
 + v(xdut.xcore.xservo.gp)=0.6 v(xdut.xcore.xservo.gn)=0.6
 + v(xdut.xcore.xservo.op)=0.6 v(xdut.xcore.xservo.on)=0.6
 
-* awake and narrow for macro_awake.ctl's operating point
+* awake and narrow, for an operating point taken with pd held low
 .nodeset v(xdut.en_q)={vdd} v(xdut.wide_q)=0

@@ -7,6 +7,8 @@
 .include $ROOT/spice/sunlath.spice
 .include $ROOT/benches/macro_common.inc
 
-* macro
+* macro and its load
 xdut inp inn outp outn g1_0 g1_1 g1_2 g2_0 g2_1 g2_2 g2_3
 + t0 t1 t2 t3 t4 iref pd clk vdd 0 sunlath
+clp  outp 0 1p
+cln  outn 0 1p

@@ -21,7 +21,13 @@ from sunlath import measure  # noqa: E402
 
 STAGES = ("lpf1", "pga1", "lpf2", "pga2", "servo")
 LEAVES = ("opamp", "capbank", "tapsel", "bias")
-SWEEP = "ac dec 20 10 1g"
+# The op-amp loops start above the servo's narrow corner, where the servo's own
+# loop no longer adds to theirs; the servo loop is swept from 10 Hz.
+AMP_SWEEP = "ac dec 20 100k 1g"
+SERVO_SWEEP = "ac dec 20 10 1g"
+
+# the op-amp's CMFB sense node, fed from its outputs
+SENSE_NODE = "vcms"
 
 # op-amp loops: break between the op-amp outputs and the stage's network;
 # the servo's own loop: break between its integrator and the injection bars
@@ -50,6 +56,7 @@ def probe_stage(text, stage):
         if tokens and tokens[0] == AMP_BREAK:
             a_p, a_n = tokens[3], tokens[4]
             tokens[3], tokens[4] = "brk_ap", "brk_an"
+            tokens[-1:-1] = [a_p, a_n]
             out.append(" ".join(tokens))
             out += [f"vprb_ap brk_ap {a_p} dc 0 ac 0", f"vprb_an brk_an {a_n} dc 0 ac 0",
                     f"iprb_ap 0 {a_p} dc 0 ac 0", f"iprb_an 0 {a_n} dc 0 ac 0"]
@@ -67,6 +74,39 @@ def probe_stage(text, stage):
     expected = 3 if stage == "servo" else 1
     if found != expected:
         raise SystemExit(f"stability: {stage} netlist has {found} break points, expected {expected}")
+    return "\n".join(out) + "\n"
+
+
+def probe_opamp(netlist):
+    """The op-amp subcircuit with its CMFB sense network on two extra ports.
+
+    The sense network sits on the op-amp's outputs, so a break at the output
+    pins leaves the CMFB loop closed. Here the elements that join an output to
+    the sense node are moved to ports sensep and sensen, which the stages tie
+    to the network side of the break, and the break cuts every loop.
+    """
+    out = []
+    inside = False
+    moved = 0
+    for line in netlist.splitlines():
+        tokens = line.split()
+        lowered = [token.lower() for token in tokens]
+        if lowered[:2] == [".subckt", "opamp"]:
+            inside = True
+            line = line.rstrip() + " sensep sensen"
+        elif inside and lowered and lowered[0].startswith(".ends"):
+            inside = False
+        elif inside and len(tokens) > 3 and lowered[0][0] in "xrc":
+            nodes = lowered[1:3]
+            if SENSE_NODE in nodes and ("outp" in nodes or "outn" in nodes):
+                side = 1 if nodes[0] in ("outp", "outn") else 2
+                tokens[side] = "sensep" if lowered[side] == "outp" else "sensen"
+                line = " ".join(tokens)
+                moved += 1
+        out.append(line)
+    if moved != 4:
+        raise measure.MeasureError(f"op-amp netlist has {moved} elements from an output to {SENSE_NODE}, "
+                                   "expected 4")
     return "\n".join(out) + "\n"
 
 
@@ -93,6 +133,7 @@ def set_codes(tune, g1, g2, wide):
 
 def measure_loop(tag, stage, a_p, a_n, mode):
     """Control lines for one loop and mode; writes tag.txt with T."""
+    sweep = SERVO_SWEEP if stage == "servo" and a_p == "gp" else AMP_SWEEP
     phase = "0" if mode == "cm" else "180"
     v_p, v_n = f"v.xdut.x{stage}.vprb_{a_p}", f"v.xdut.x{stage}.vprb_{a_n}"
     i_p, i_n = f"i.xdut.x{stage}.iprb_{a_p}", f"i.xdut.x{stage}.iprb_{a_n}"
@@ -107,7 +148,7 @@ def measure_loop(tag, stage, a_p, a_n, mode):
         f"alter {v_p} acmag = 1",
         f"alter {v_n} acmag = 1",
         f"alter {v_n} acphase = {phase}",
-        SWEEP,
+        sweep,
         f"let tv = -({node_p} {combine} {node_n}) / ({node_p} {combine} {node_n} - 2)",
         "destroy",
         f"alter {v_p} acmag = 0",
@@ -115,7 +156,7 @@ def measure_loop(tag, stage, a_p, a_n, mode):
         f"alter {i_p} acmag = 1",
         f"alter {i_n} acmag = 1",
         f"alter {i_n} acphase = {phase}",
-        SWEEP,
+        sweep,
         f"let iab = i({v_p}) {combine} i({v_n})",
         "let ti = -iab / (2 + iab)",
         "let loop_t = (tv * ti - 1) / (tv + ti + 2)",
@@ -167,7 +208,7 @@ def deck(folder):
         header = handle.read()
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
         netlist = handle.read()
-    parts = ["* stability deck, written by benches/stability.py", header, netlist]
+    parts = ["* stability deck, written by benches/stability.py", header, probe_opamp(netlist)]
 
     # signoff passes the op-amp alone; the other leaf cells come from build/
     for cell in LEAVES:

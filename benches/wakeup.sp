@@ -7,12 +7,12 @@
 * benches/macro_bench.py runs this deck at the corner's best tuning code and
 * maximum gain, found beforehand on the core alone.
 
-.include $ROOT/benches/macro_tran.inc
+.include $ROOT/benches/macro_tran_cosim.inc
 
 .control
 alter vpds dc = 0
 alter irefs dc = 0
-tran 2n 30.5u 0 10n
+tran 2n 30.5u 0 50n
 let vout = v(outp) - v(outn)
 let vint_p = abs(v(xdut.xcore.xservo.op) - 0.6)
 let vint_n = abs(v(xdut.xcore.xservo.on) - 0.6)

@@ -96,6 +96,42 @@ Fix
    zero in the dead state, and an inverter drives the pull-downs. The margin
    is then the whole range from 0.4 of balance to zero.
 
+1.5 CMFB loop phase margin
+--------------------------
+
+Seen
+   Once the stability testbench broke the CMFB loop correctly, its phase
+   margin at typical was 33 to 35 deg in LPF1 and LPF2 and 22 deg in the
+   servo, against 45.
+
+Cause
+   The sense node sat behind 100 kohm (the two sense resistors in parallel)
+   with the 0.3 pF gate of the CMFB pair and only 0.1 pF of lead
+   capacitance, a pole near 3 MHz inside a loop that crossed near 10 MHz.
+
+Fix
+   Lead capacitors of 1 pF across each sense resistor, whose zero cancels
+   that pole, and the CMFB pair's degeneration back to 3.2 kohm, which
+   lowers the crossover. The CMFB margin is now 51 deg or more at typical and
+   44 deg at worst (LPF2, ff_cold).
+
+1.6 Servo integrator phase margin
+---------------------------------
+
+Seen
+   The servo op-amp's differential loop, in the integrator, had 29 deg of
+   margin at typical with 2.5 uA of bias, and 34 deg at ff_hot with 10 uA.
+
+Cause
+   At 2.5 uA the output stage's 1/gm is about 2.5 kohm against the
+   0.65 kohm nulling resistor, so the Miller zero lies in the right half
+   plane near the crossover. The integrator also feeds back with a factor
+   near one, the hardest case for the op-amp.
+
+Fix
+   The servo op-amp runs at 20 uA, as LPF1's does, for 0.9 mA in place of
+   0.13 mA. Its margin is 52 deg at typical and 44 deg at ff_hot.
+
 2. Kit and netlists
 ===================
 
@@ -133,10 +169,38 @@ that sign-off passes to it holds only the op-amp. The bias, capacitor array
 and tap-select cells were missing from its deck. It now adds the leaf
 netlists from build/ for every cell that the passed netlist does not define.
 
-3.3 ngspice control-language traps
+3.3 Loop breaks that left loops closed
+-------------------------------------
+
+The first stability runs read nonsense: a CMFB loop gain of -20 dB and
+differential loop gains of a few dB at 10 kHz. The chain's input sources
+still carried the tuning search's AC drive, which added to every probe, and
+the common-mode break at the op-amp pins left the CMFB closed, because the
+sense resistors sit on the op-amp's side of the pins. The bench now zeroes
+the input drive, and its copy of the op-amp takes the sense network to two
+extra ports that the stages tie to the network side of the break, so one
+break cuts every loop. The op-amp loops are swept from 100 kHz, above the
+servo's narrow corner, because below it the servo's loop adds to theirs;
+the servo loop itself is swept from 10 Hz.
+
+3.4 ngspice control-language traps
 ----------------------------------
 
 ``ac lin 2`` between two equal frequencies gives one point, not two, so the
 gain bench sweeps one frequency at a time. Vectors made while an AC plot is
 current vanish when that plot is destroyed, so the tuning search creates its
 vectors in the const plot first.
+
+3.5 Wake-up run time
+--------------------
+
+One wake-up run at typical, with the sequencer as kit transistors and the
+tuning search run on the whole macro, was stopped after 11.5 minutes of CPU
+with the search still unfinished. Each AC operating point of the macro had to
+settle the sequencer's flip-flops, failed Newton, gmin and source stepping
+and fell back to a transient operating point. The search now runs on the core
+alone (``benches/macro_bench.py``). A 12 us transient of the macro took
+2.3 minutes of CPU with the sequencer through d_cosim and more than 9 minutes
+with the sequencer as transistors, so the mismatch runs of the wake-up bench
+use d_cosim, as the plan requires for a run over 2 minutes. The function and
+power-down benches keep the sequencer as transistors.

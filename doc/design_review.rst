@@ -132,9 +132,11 @@ Neither was simulated by the review itself.
        the range clips its integrator, and ten samples often hold no such
        part while the servo hides the offset of the rest.
      - high
-     - Injection bars of 25 times R1 give about 24 mV of correction for
-       0.3 V of integrator swing per side. The range is measured, and the
-       integrator's excursion is held within its linear swing.
+     - Injection bars of 25 times R1 were sized for at least 24 mV of
+       correction within 0.3 V of integrator swing per side. The range is
+       measured at every corner (51.5 mV at typical in the servo_range
+       testbench), and the integrator's excursion after wake-up is held
+       within its linear swing.
      - own rows ``servo_range`` (at least 20 mV at every corner) and
        ``servo_swing`` (wakeup, mean + 3 sigma within 300 mV)
    * - 13

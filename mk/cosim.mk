@@ -1,29 +1,57 @@
 # ----------------------------------------------------------------------------
-# cosim.mk : sequencer library for ngspice d_cosim
+# cosim.mk : sequencer compiled by Icarus for ngspice d_cosim
 # ----------------------------------------------------------------------------
 
 CELL_VERILOG  = $(KIT)/libs.ref/sg13g2_stdcell/verilog
-COSIM_DIR     = build/sequencer_cosim
-COSIM_PORTS   = clk pd en servo_wide
 
 .PHONY: cosim
 
-# ---------------------------------------------------------------- sequencer in Verilator
-cosim: build/sequencer.so
+# ---------------------------------------------------------------- top level for d_cosim
+# ivlng hands d_cosim's inputs to Icarus before its processes start, so pd,
+# high from time 0, would make no edge and never reset the flip-flops. The top
+# level passes pd on 1 ps late to make that edge. Its ports keep the order of
+# the d_cosim instance in spice/sunlath_cosim.spice.
+define COSIM_TOP
+`timescale 1ns/1ps
+module sequencer_cosim (
+    input  logic clk,
+    input  logic pd,
+    output logic en,
+    output logic servo_wide
+);
 
-# vlnggen names its library after the first .v file it is given and exits 0
-# when Verilator fails, so the library is checked for and renamed. d_cosim
-# takes its port order from the Verilated header, which is checked against
-# the order that spice/sunlath_cosim.spice connects.
-build/sequencer.so: rtl/sequencer.sv $(CELL_VERILOG)/sg13g2_stdcell.v $(CELL_VERILOG)/sg13g2_udp.v
-	@rm -rf $(COSIM_DIR) && mkdir -p $(COSIM_DIR)
-	cd $(COSIM_DIR) && TMPDIR=/tmp ngspice -b vlnggen -- --top-module sequencer \
-	  --timescale 1ns/1ps -Wno-SPECIFYIGN $(abspath $<) \
-	  -v $(CELL_VERILOG)/sg13g2_stdcell.v -v $(CELL_VERILOG)/sg13g2_udp.v > vlnggen.log 2>&1
-	@test -f $(COSIM_DIR)/sg13g2_stdcell.so || \
-	  { cat $(COSIM_DIR)/vlnggen.log; echo "error: vlnggen built no library"; exit 1; }
-	@ports="$$(sed -n 's/^VL_DATA([0-9]*,\([a-z_]*\),0,0)$$/\1/p' \
-	  $(COSIM_DIR)/sg13g2_stdcell_obj_dir/inputs.h $(COSIM_DIR)/sg13g2_stdcell_obj_dir/outputs.h)"; \
-	  test "$$(echo $$ports)" = "$(COSIM_PORTS)" || \
-	  { echo "error: d_cosim port order is '$$(echo $$ports)', not '$(COSIM_PORTS)'"; exit 1; }
-	mv $(COSIM_DIR)/sg13g2_stdcell.so $@
+    logic pd_late;
+
+    assign #0.001 pd_late = pd;
+
+    sequencer core (
+        .clk        (clk),
+        .pd         (pd_late),
+        .en         (en),
+        .servo_wide (servo_wide)
+    );
+
+endmodule
+endef
+
+build/sequencer_cosim.v: export COSIM_TOP := $(COSIM_TOP)
+build/sequencer_cosim.v: mk/cosim.mk
+	@mkdir -p build
+	@printf '%s\n' "$$COSIM_TOP" > $@
+
+# ---------------------------------------------------------------- kit clock gate
+# The kit's library file holds every cell; the clock gate alone is taken so
+# that Icarus does not report the constructs of the others.
+build/sg13g2_lgcp_1.v: $(CELL_VERILOG)/sg13g2_stdcell.v
+	@mkdir -p build
+	sed -n '/^module sg13g2_lgcp_1 /,/^endmodule/p' $< > $@
+	@grep -q '^endmodule' $@ || { echo "error: $< holds no sg13g2_lgcp_1"; rm -f $@; exit 1; }
+
+# ---------------------------------------------------------------- sequencer for ivlng
+COSIM_SOURCES = build/sequencer_cosim.v rtl/sequencer.sv build/sg13g2_lgcp_1.v
+
+cosim: build/sequencer.vvp
+
+build/sequencer.vvp: $(COSIM_SOURCES) $(CELL_VERILOG)/sg13g2_udp.v
+	TMPDIR=/tmp iverilog -g2012 -s sequencer_cosim -o $@ $(COSIM_SOURCES) \
+	  -l $(CELL_VERILOG)/sg13g2_udp.v

@@ -209,11 +209,11 @@ C {sg13g2_pr/rppd.sym} 3600 -300 0 0 {name=R7 w=0.5u l=380u model=rppd body=sub!
 C {lab_pin.sym} 3600 -330 0 0 {name=l113 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 3600 -270 0 0 {name=l114 sig_type=std_logic lab=vcms}
 T {matches R6} 3500 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3300 0 0 0 {name=C3 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3300 0 0 0 {name=C3 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 3300 -30 0 0 {name=l115 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 3300 30 0 0 {name=l116 sig_type=std_logic lab=vcms}
-T {bypasses sense gate load} 3200 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3600 0 0 0 {name=C4 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+T {1 pF, its zero cancels the sense pole} 3200 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 0 0 0 {name=C4 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 3600 -30 0 0 {name=l117 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 3600 30 0 0 {name=l118 sig_type=std_logic lab=vcms}
 T {matches C3} 3500 60 0 0 0.2 0.2 {}
@@ -230,11 +230,11 @@ C {lab_pin.sym} 4180 0 0 0 {name=l124 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 4220 30 0 1 {name=l125 sig_type=std_logic lab=cmsn}
 C {lab_pin.sym} 4220 0 0 1 {name=l126 sig_type=std_logic lab=vss}
 T {matches M24} 4100 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3900 300 0 0 {name=R8 w=0.5u l=3u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3900 300 0 0 {name=R8 w=0.5u l=6u model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3900 270 0 0 {name=l127 sig_type=std_logic lab=cmsp}
 C {lab_pin.sym} 3900 330 0 0 {name=l128 sig_type=std_logic lab=cmtail}
-T {1.6 kohm degeneration widens linear range} 3800 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4200 300 0 0 {name=R9 w=0.5u l=3u model=rppd body=sub! spiceprefix=X b=0 m=1}
+T {3.2 kohm degeneration sets CMFB crossover} 3800 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4200 300 0 0 {name=R9 w=0.5u l=6u model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4200 270 0 0 {name=l129 sig_type=std_logic lab=cmsn}
 C {lab_pin.sym} 4200 330 0 0 {name=l130 sig_type=std_logic lab=cmtail}
 T {matches R8} 4100 360 0 0 0.2 0.2 {}

@@ -26,7 +26,21 @@ RESULTS_TABLE
 
 ## 2. Gain allocation
 
-ALLOCATION
+LPF1's gain G1 is 6 dB, and LPF2 gives 0 dB. scripts/allocate.py fits the constants of equations (3) to (7) of
+"An Integrated Low Power CMOS Baseband Analog Design for Direct Conversion Receiver" (Section 2) to the op-amp
+block testbench benches/blocks/opamp_fit.sp, run at typical (1.2 V, 27 C) with ibias from 2.5 to 20 uA. Gamma
+comes from the op-amp's input noise at 4 MHz, K from the third-order term of a DC sweep of an inverting
+amplifier of gain 10, and A_o from the loaded open-loop gain. The fit gives K = 3.17 uV, gamma = 2.71 and
+A_o = 67.1 dB. With E_f taken as LPF1's attenuation of the 3 and 5.5 MHz tones (32 dB), equation (11) is least
+at a cell 1 gain of 12.2 dB, below the 20 to 26 dB that G1 of 0 to 6 dB allows, so over that range the
+equation prefers G1 = 0 dB and gives 7.7 times its current at 6 dB.
+
+The build still uses G1 = 6 dB, because LPF2's capacitor set (C1 of 4 units floating, C2 of 2 units per side)
+admits a Butterworth multiple-feedback section only at unity gain, and scripts/network.py accepts no other G1.
+Moving to G1 = 0 dB needs LPF2's C1 raised to at least 6 units, and the noise row then has less margin
+(23.4 nV/rtHz at 6 dB against 35). This is open and listed in signoff/pending. The absolute currents of
+equation (11) are a few microamps, since the DC loop gain cubed in equation (3) is far larger than the loop
+gain at the tone frequencies, so the equation ranks the choices of G1 but does not set the current budget.
 
 ## 3. Building and testing
 
