@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * macro_common.inc : whole-macro testbench sources and start values
 * ----------------------------------------------------------------------------
-* pd falls at 0.5 us with a 100 ps edge, the 16 MHz clock (500 ps edges) runs and
+* pd falls at 0.5 us with a 100 ps edge, the 16 MHz clock runs throughout and
 * the reference current starts with the release. vpds and irefs can hold pd
 * low and the reference on for an operating point, and the including deck
 * sets both to 0 before its transient. The front end places the macro as xdut
@@ -19,14 +19,13 @@
 .param t_release = 0.5u
 .param tone_peak = 0
 
-* supplies, reference, power-down and clock
+* supplies, reference and power-down; each front end adds its clock
 vdd   vdd  0 {vdd}
 vsub  sub! 0 0
 iref  vdd  iref pwl(0 0 {t_release} 0 {t_release + 10n} 10u)
 irefs vdd  iref dc 0
 vpd   pd   pdx  pwl(0 {vdd} {t_release} {vdd} {t_release + 100p} 0)
 vpds  pdx  0    dc 0
-vclk  clk  0    pulse(0 {vdd} 0 500p 500p 30.75n 62.5n)
 
 * codes, set by the control sections
 vt0  t0   0 0

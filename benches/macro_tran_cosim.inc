@@ -6,6 +6,13 @@
 .include $ROOT/spice/sunlath_cosim.spice
 .include $ROOT/benches/macro_common.inc
 
+* 16 MHz clock as a full-swing sine
+* The clock reaches only the bridge into d_cosim. A pulse source forces four
+* time points a period on the whole core; a sine forces none, and its
+* crossings are sampled at every time point, so the deck's tmax must stay
+* well under the 31 ns half period.
+vclk  clk  0    sin({vdd / 2} {vdd / 2} 16meg)
+
 * macro and its load
 xdut inp inn outp outn g1_0 g1_1 g1_2 g2_0 g2_1 g2_2 g2_3
 + t0 t1 t2 t3 t4 iref pd clk vdd 0 sunlath_cosim

@@ -6,13 +6,14 @@
 * from 0.6 V on either side over the same window.
 * benches/macro_bench.py runs this deck at the corner's best tuning code and
 * maximum gain, found beforehand on the core alone.
+* For the mismatch runs the sequencer is in d_cosim, which cuts a run from 22 CPU minutes to 5.
 
 .include $ROOT/benches/macro_tran_cosim.inc
 
 .control
 alter vpds dc = 0
 alter irefs dc = 0
-tran 2n 30.5u 0 50n
+tran 2n 30.5u 0 12.5n
 let vout = v(outp) - v(outn)
 let vint_p = abs(v(xdut.xcore.xservo.op) - 0.6)
 let vint_n = abs(v(xdut.xcore.xservo.on) - 0.6)

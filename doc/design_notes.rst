@@ -199,8 +199,24 @@ tuning search run on the whole macro, was stopped after 11.5 minutes of CPU
 with the search still unfinished. Each AC operating point of the macro had to
 settle the sequencer's flip-flops, failed Newton, gmin and source stepping
 and fell back to a transient operating point. The search now runs on the core
-alone (``benches/macro_bench.py``). A 12 us transient of the macro took
-2.3 minutes of CPU with the sequencer through d_cosim and more than 9 minutes
-with the sequencer as transistors, so the mismatch runs of the wake-up bench
-use d_cosim, as the plan requires for a run over 2 minutes. The function and
-power-down benches keep the sequencer as transistors.
+alone (``benches/macro_bench.py``). The 30 us transient then took 21.8 CPU
+minutes with the sequencer as transistors and 4.8 with it in d_cosim (Icarus),
+so the mismatch runs of the wake-up bench use d_cosim, as the plan requires
+for a run over 2 minutes. The function and power-down benches keep the
+sequencer as transistors.
+
+Most of the remaining time went to the clock: a pulse source forces time
+points at each edge on the whole core. In the d_cosim front end the clock is a
+full-swing sine, which reaches only the bridge, with tmax at 12.5 ns so that
+no half period is skipped.
+
+3.6 Transistor sequencer miscounts with coarse time steps
+---------------------------------------------------------
+
+With the default time-step tolerance, a 0.5 ns step across a gated clock
+edge took the transistor counter from 30 to 20, and in another run servo_wide
+fell 6.4 us late. Icarus on the same gate netlist counts correctly, so the
+fault is the simulation's accuracy, not the logic. The servo's switch time
+is therefore read only from the d_cosim wake-up bench. The function bench,
+which keeps the transistor sequencer, reads its tone from 15 us and held its
+gain within 0.26 dB at typical, but its figures carry this caveat.

@@ -47,7 +47,7 @@ gain at the tone frequencies, so the equation ranks the choices of G1 but does n
 The project needs the `signoff` command, which judges every row of the specification at every corner. Its last
 line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
 the pending list, signoff/pending, which CI prints. The kit (IHP SG13G2 under $PDK_ROOT), xschem, ngspice,
-yosys and Verilator must be on PATH, with Python 3 for the measurement code.
+yosys and Icarus Verilog must be on PATH, with Python 3 for the measurement code.
 
 Two commands are used:
 
