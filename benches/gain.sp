@@ -5,10 +5,6 @@
 * The tuning code is the best one for this corner (tune_search.ctl).
 
 .include $ROOT/benches/chain_ac.inc
-
-* KLU takes a third off each operating point; the noise bench keeps the
-* default solver, because KLU breaks .noise
-.option klu
 .include $ROOT/benches/tune_search.ctl
 
 .control

@@ -7,10 +7,6 @@
 * spectra.
 
 .include $ROOT/benches/chain_ac.inc
-
-* KLU takes a third off each operating point; the noise bench keeps the
-* default solver, because KLU breaks .noise
-.option klu
 .param tone_peak = 22.36m
 
 * linear reference for the floor, fed from the ideal source nodes

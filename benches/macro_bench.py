@@ -131,7 +131,6 @@ def main(argv):
         "* tuning search on the core, written by benches/macro_bench.py",
         netlist,
         inline(os.path.join(ROOT, "benches", "chain_ac.inc")),
-        ".option klu",
         inline(os.path.join(ROOT, "benches", "tune_search.ctl")),
         ".end", ""])
     codes = [value for name, value in figures(run(folder, "search", search)) if name == "tune_code"]

@@ -4,10 +4,6 @@
 * response_post.py, which prints the ripple of each.
 
 .include $ROOT/benches/chain_ac.inc
-
-* KLU takes a third off each operating point; the noise bench keeps the
-* default solver, because KLU breaks .noise
-.option klu
 .include $ROOT/benches/tune_search.ctl
 
 .control

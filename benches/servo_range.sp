@@ -5,10 +5,6 @@
 * output leaves +/-30 mV, since past it the integrator has run out of swing.
 
 .include $ROOT/benches/chain_ac.inc
-
-* KLU takes a third off each operating point; the noise bench keeps the
-* default solver, because KLU breaks .noise
-.option klu
 .include $ROOT/benches/tune_search.ctl
 
 .control

@@ -228,7 +228,6 @@ def deck(folder):
             handle.write(probed)
         front = front.replace(f".include $ROOT/spice/{stage}.spice", f".include {path}")
     parts.append(front.replace("$ROOT", ROOT))
-    parts.append(".option klu")
     with open(os.path.join(ROOT, "benches", "tune_search.ctl")) as handle:
         parts.append(handle.read())
     lines, runs = control()

@@ -220,3 +220,11 @@ fault is the simulation's accuracy, not the logic. The servo's switch time
 is therefore read only from the d_cosim wake-up bench. The function bench,
 which keeps the transistor sequencer, reads its tone from 15 us and held its
 gain within 0.26 dB at typical, but its figures carry this caveat.
+
+3.7 KLU solver
+--------------
+
+The KLU solver took a third off each operating point of the chain, but it
+reported a singular matrix at the floating plates of the off capacitor bits
+and aborted the operating point of one code pair at typical and one at
+ff_cold in the gain testbench. Every bench keeps ngspice's default solver.
