@@ -228,3 +228,21 @@ The KLU solver took a third off each operating point of the chain, but it
 reported a singular matrix at the floating plates of the off capacitor bits
 and aborted the operating point of one code pair at typical and one at
 ff_cold in the gain testbench. Every bench keeps ngspice's default solver.
+
+3.8 Transient stops with the sequencer as transistors
+-----------------------------------------------------
+
+In the CI run the function testbench stopped with "timestep too small"
+between 1.6 and 3.3 us at typical, ss_cold, ff_cold and ff_hot, each time at
+a node of the transistor sequencer or at iref, and one wake-up run (ff_cold,
+sample 3) stopped the same way at 0.57 us. A single run of the function bench
+at typical on the netlist before the servo and CMFB changes of Sections 1.5
+and 1.6 had finished. The kit's advice for these stops is a tighter relative
+tolerance, which made the function run exceed 30 minutes, so the fix is open.
+
+4. Open misses
+==============
+
+The servo's correction range is 17.8 mV at ss_hot, against 20 mV, and 32 to
+58 mV at the other corners. The stability misses of Sections 1.5 and 1.6
+(43.2 and 43.9 deg) are also open. Each is on the pending list.

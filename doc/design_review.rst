@@ -134,9 +134,9 @@ Neither was simulated by the review itself.
      - high
      - Injection bars of 25 times R1 were sized for at least 24 mV of
        correction within 0.3 V of integrator swing per side. The range is
-       measured at every corner (51.5 mV at typical in the servo_range
-       testbench), and the integrator's excursion after wake-up is held
-       within its linear swing.
+       measured at every corner, and the integrator's excursion after
+       wake-up is held within its linear swing. The CI run measured 32 to
+       58 mV at four corners but 17.8 mV at ss_hot, which is open.
      - own rows ``servo_range`` (at least 20 mV at every corner) and
        ``servo_swing`` (wakeup, mean + 3 sigma within 300 mV)
    * - 13
