@@ -17,9 +17,9 @@ import sys
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, ROOT)
 
+from sunlath import cells as cells_of  # noqa: E402
 from sunlath import measure  # noqa: E402
 
-LEAVES = ("opamp", "capbank", "tapsel", "bias")
 STDCELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 MAX_GAIN_CODES = {"vg10": 1, "vg11": 1, "vg12": 1, "vg20": 0, "vg21": 1, "vg22": 0, "vg23": 1}
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
@@ -55,13 +55,7 @@ def cells():
         netlist = handle.read()
     parts = [header, netlist]
     defined = header + netlist
-    for cell in LEAVES:
-        if not re.search(rf"^\.subckt\s+{cell}\s", defined, re.MULTILINE | re.IGNORECASE):
-            path = os.path.join(ROOT, "build", f"{cell}.spice")
-            if not os.path.isfile(path):
-                raise measure.MeasureError(f"{path} is missing; run make netlist")
-            with open(path) as handle:
-                parts.append(handle.read())
+    parts += cells_of.missing_leaves(defined)
     if not re.search(r"^\.subckt\s+sg13g2_buf_4\s", defined, re.MULTILINE | re.IGNORECASE):
         kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", STDCELLS)
         if not os.path.isfile(kit):

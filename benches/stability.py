@@ -10,17 +10,15 @@ front end of the other AC testbenches with the best tuning code.
 """
 
 import os
-import re
 import subprocess
 import sys
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, ROOT)
 
-from sunlath import measure  # noqa: E402
+from sunlath import cells, measure  # noqa: E402
 
 STAGES = ("lpf1", "pga1", "lpf2", "pga2", "servo")
-LEAVES = ("opamp", "capbank", "tapsel", "bias")
 # The op-amp loops start above the servo's narrow corner, where the servo's own
 # loop no longer adds to theirs; the servo loop is swept from 10 Hz.
 AMP_SWEEP = "ac dec 20 100k 1g"
@@ -211,13 +209,7 @@ def deck(folder):
     parts = ["* stability deck, written by benches/stability.py", header, probe_opamp(netlist)]
 
     # signoff passes the op-amp alone; the other leaf cells come from build/
-    for cell in LEAVES:
-        if not re.search(rf"^\.subckt\s+{cell}\s", netlist, re.MULTILINE | re.IGNORECASE):
-            path = os.path.join(ROOT, "build", f"{cell}.spice")
-            if not os.path.isfile(path):
-                raise measure.MeasureError(f"{path} is missing; run make netlist")
-            with open(path) as handle:
-                parts.append(handle.read())
+    parts += cells.missing_leaves(netlist)
     with open(os.path.join(ROOT, "benches", "chain_ac.inc")) as handle:
         front = handle.read()
     for stage in STAGES:
