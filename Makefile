@@ -37,9 +37,9 @@ build/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ holds no subckt $*"; rm -f $@; exit 1; }
 
 # ---------------------------------------------------------------- sequencer
-sequencer: build/sequencer.spice
+sequencer: build/sequencer.spice build/sequencer_gates.v
 
-build/sequencer.spice: rtl/sequencer.sv scripts/synth_sequencer.tcl
+build/sequencer.spice build/sequencer_gates.v &: rtl/sequencer.sv scripts/synth_sequencer.tcl
 	@mkdir -p build
 	TMPDIR=/tmp yosys -q -c scripts/synth_sequencer.tcl
 

@@ -2,21 +2,35 @@
 * ----------------------------------------------------------------------------
 * A 1 mV (peak, differential) 150 kHz tone runs from the start. The record
 * from 15 to 35 us (three periods) goes to function_post.py for the gain;
-* the active power is the supply's mean over the same window.
+* the active power is the supply's mean over the same window. The sequencer
+* is its gate netlist in d_cosim, so its own supply current is not in the
+* power figure.
 * benches/macro_bench.py runs this deck at the corner's best tuning code and
 * maximum gain, found beforehand on the core alone.
 
-.include $ROOT/benches/macro_tran.inc
+.include $ROOT/benches/macro_tran_cosim.inc
 .param tone_peak = 0.5m
+
+* 16 MHz clock, 2 ns edges through the source resistance
+vclk  clks 0    pulse(0 {vdd} 0 2n 2n 29.25n 62.5n)
+rclk  clks clk  1k
+cclk  clk  0    20f
 
 .control
 set wr_singlescale
 set wr_vecnames
-alter vpds dc = 0
-alter irefs dc = 0
-tran 2n 35.5u 0 10n
+let t_stop = 35.5e-6
+tran 2n $&t_stop 0 10n
+
+* a stopped run prints no figure
+let t_last = time[length(time) - 1]
+if t_last < t_stop - 1e-12
+  echo "error: the transient stopped at $&t_last s"
+  quit 1
+end
+
 meas tran idd_mean avg i(vdd) from=15.5u to=35.5u
-let p_active = -idd_mean * vsup * 1e3
+let p_active = -idd_mean * v(vdd)[0] * 1e3
 echo "p_active_mw = $&p_active"
 let vin_d = v(inp) - v(inn)
 let vout_d = v(outp) - v(outn)

@@ -37,7 +37,16 @@ destroy
 
 * two tones, tight relative tolerance
 option reltol = 1e-6
-tran 0.5n 5u 0 1n
+let t_stop = 5e-6
+tran 0.5n $&t_stop 0 1n
+
+* a stopped run writes no record
+let t_last = time[length(time) - 1]
+if t_last < t_stop - 1e-12
+  echo "error: the transient stopped at $&t_last s"
+  quit 1
+end
+
 let vin_chain = v(inp) - v(inn)
 let vout_chain = v(outp) - v(outn)
 let vin_floor = v(sp) - v(sn)

@@ -1,12 +1,11 @@
 * ----------------------------------------------------------------------------
-* macro_common.inc : whole-macro testbench sources and start values
+* macro_common.inc : whole-macro testbench sources
 * ----------------------------------------------------------------------------
-* pd falls at 0.5 us with a 100 ps edge, the 16 MHz clock runs throughout and
-* the reference current starts with the release. vpds and irefs can hold pd
-* low and the reference on for an operating point, and the including deck
-* sets both to 0 before its transient. The front end places the macro as xdut
-* and then its load, because the order of the cards sets the node numbering
-* and with it the rounding of every result.
+* pd falls at 0.5 us and the reference current starts with the release. The
+* run starts from power-down, as the chip does. clk and pd come through 1 kohm
+* onto 20 fF of pin load, so the edges at the macro's buffers are real. The
+* front end places the macro as xdut and then its load, because the order of
+* the cards sets the node numbering and with it the rounding of every result.
 
 .include $ROOT/spice/values.spice
 .include $ROOT/spice/lpf1.spice
@@ -19,13 +18,21 @@
 .param t_release = 0.5u
 .param tone_peak = 0
 
-* supplies, reference and power-down; each front end adds its clock
+* supply
 vdd   vdd  0 {vdd}
 vsub  sub! 0 0
-iref  vdd  iref pwl(0 0 {t_release} 0 {t_release + 10n} 10u)
-irefs vdd  iref dc 0
-vpd   pd   pdx  pwl(0 {vdd} {t_release} {vdd} {t_release + 100p} 0)
-vpds  pdx  0    dc 0
+
+* reference, 10 uA through a PMOS mirror
+* The mirror has its own copy of the supply, so i(vdd) is the macro's alone.
+vddr  vddr 0 {vdd}
+iref0 nref 0 pwl(0 0 {t_release} 0 {t_release + 10n} 10u)
+xmrd  nref nref vddr vddr sg13_lv_pmos w=8u l=2u ng=1 m=1
+xmro  iref nref vddr vddr sg13_lv_pmos w=8u l=2u ng=1 m=1
+
+* power-down, 2 ns fall through the source resistance; each deck adds its clock
+vpd   pds  0    pwl(0 {vdd} {t_release} {vdd} {t_release + 2n} 0)
+rpd   pds  pd   1k
+cpd   pd   0    20f
 
 * codes, set by the control sections
 vt0  t0   0 0
@@ -47,18 +54,3 @@ vinp sp   cms dc 0 ac 0.5     sin(0 {tone_peak} 150k 0 0 0)
 vinn sn   cms dc 0 ac 0.5 180 sin(0 {-tone_peak} 150k 0 0 0)
 rsp  sp   inp 250
 rsn  sn   inn 250
-
-* every op-amp node starts at 0.6 V: the op-amp has a second DC state with
-* its outputs low and its input pair starved, which a zero start can find
-.nodeset v(outp)=0.6 v(outn)=0.6 v(xdut.xcore.o1p)=0.6 v(xdut.xcore.o1n)=0.6
-+ v(xdut.xcore.o2p)=0.6 v(xdut.xcore.o2n)=0.6 v(xdut.xcore.o3p)=0.6
-+ v(xdut.xcore.o3n)=0.6 v(xdut.xcore.xp)=0.6 v(xdut.xcore.xn)=0.6
-+ v(xdut.xcore.vcm)=0.6 v(xdut.xcore.xlpf1.ap)=0.6 v(xdut.xcore.xlpf1.an)=0.6
-+ v(xdut.xcore.xpga1.ap)=0.6 v(xdut.xcore.xpga1.an)=0.6
-+ v(xdut.xcore.xlpf2.ap)=0.6 v(xdut.xcore.xlpf2.an)=0.6
-+ v(xdut.xcore.xpga2.ap)=0.6 v(xdut.xcore.xpga2.an)=0.6
-+ v(xdut.xcore.xservo.gp)=0.6 v(xdut.xcore.xservo.gn)=0.6
-+ v(xdut.xcore.xservo.op)=0.6 v(xdut.xcore.xservo.on)=0.6
-
-* awake and narrow, for an operating point taken with pd held low
-.nodeset v(xdut.en_q)={vdd} v(xdut.wide_q)=0

@@ -6,14 +6,31 @@
 * from 0.6 V on either side over the same window.
 * benches/macro_bench.py runs this deck at the corner's best tuning code and
 * maximum gain, found beforehand on the core alone.
-* For the mismatch runs the sequencer is in d_cosim, which cuts a run from 22 CPU minutes to 5.
+* The sequencer is its gate netlist in d_cosim, which cuts a run from 22 CPU
+* minutes with it as transistors to about 5.
 
 .include $ROOT/benches/macro_tran_cosim.inc
 
+* 16 MHz clock as a full-swing sine through the source resistance
+* A pulse source forces four time points a period on the whole core, and
+* doubled the time of each of the 55 mismatch runs, so this bench keeps a sine
+* until the operating points of its tuning search are made cheaper. The kit
+* buffer at the clk pin squares it. tmax stays well under the half period.
+vclk  clks 0    sin({vdd / 2} {vdd / 2} 16meg)
+rclk  clks clk  1k
+cclk  clk  0    20f
+
 .control
-alter vpds dc = 0
-alter irefs dc = 0
-tran 2n 30.5u 0 12.5n
+let t_stop = 30.5e-6
+tran 2n $&t_stop 0 10n
+
+* a stopped run prints no figure
+let t_last = time[length(time) - 1]
+if t_last < t_stop - 1e-12
+  echo "error: the transient stopped at $&t_last s"
+  quit 1
+end
+
 let vout = v(outp) - v(outn)
 let vint_p = abs(v(xdut.xcore.xservo.op) - 0.6)
 let vint_n = abs(v(xdut.xcore.xservo.on) - 0.6)

@@ -201,14 +201,17 @@ settle the sequencer's flip-flops, failed Newton, gmin and source stepping
 and fell back to a transient operating point. The search now runs on the core
 alone (``benches/macro_bench.py``). The 30 us transient then took 21.8 CPU
 minutes with the sequencer as transistors and 4.8 with it in d_cosim (Icarus),
-so the mismatch runs of the wake-up bench use d_cosim, as the plan requires
-for a run over 2 minutes. The function and power-down benches keep the
-sequencer as transistors.
+so the wake-up and function benches run the sequencer in d_cosim, as the plan
+requires for a run over 2 minutes. The power-down bench keeps the sequencer
+as transistors, because its run is 4 us long.
 
-Most of the remaining time went to the clock: a pulse source forces time
-points at each edge on the whole core. In the d_cosim front end the clock is a
-full-swing sine, which reaches only the bridge, with tmax at 12.5 ns so that
-no half period is skipped.
+Most of the remaining time goes to the clock, because a pulse source forces
+time points at each edge on the whole core. A full-swing sine forces none,
+but it is an ideal clock with no source impedance, so the benches now drive
+clk from a pulse through 1 kohm into the macro's kit input buffer. On the
+function deck at typical, ngspice alone took 477 s with 500 ps edges, 410 s
+with 2 ns edges and 300 s with the old sine (22,648, 19,745 and 9,015 time
+points). The benches use 2 ns edges.
 
 3.6 Transistor sequencer miscounts with coarse time steps
 ---------------------------------------------------------
@@ -217,9 +220,8 @@ With the default time-step tolerance, a 0.5 ns step across a gated clock
 edge took the transistor counter from 30 to 20, and in another run servo_wide
 fell 6.4 us late. Icarus on the same gate netlist counts correctly, so the
 fault is the simulation's accuracy, not the logic. The servo's switch time
-is therefore read only from the d_cosim wake-up bench. The function bench,
-which keeps the transistor sequencer, reads its tone from 15 us and held its
-gain within 0.26 dB at typical, but its figures carry this caveat.
+and the function gain are therefore read from benches that run the gate
+netlist in d_cosim.
 
 3.7 KLU solver
 --------------
@@ -229,16 +231,30 @@ reported a singular matrix at the floating plates of the off capacitor bits
 and aborted the operating point of one code pair at typical and one at
 ff_cold in the gain testbench. Every bench keeps ngspice's default solver.
 
-3.8 Transient stops with the sequencer as transistors
------------------------------------------------------
+3.8 Transient stops at the reference input
+------------------------------------------
 
-In the CI run the function testbench stopped with "timestep too small"
-between 1.6 and 3.3 us at typical, ss_cold, ff_cold and ff_hot, each time at
-a node of the transistor sequencer or at iref, and one wake-up run (ff_cold,
-sample 3) stopped the same way at 0.57 us. A single run of the function bench
-at typical on the netlist before the servo and CMFB changes of Sections 1.5
-and 1.6 had finished. The kit's advice for these stops is a tighter relative
-tolerance, which made the function run exceed 30 minutes, so the fix is open.
+Seen
+   In the CI run the function testbench stopped with "timestep too small"
+   between 1.6 and 3.3 us at typical, ss_cold, ff_cold and ff_hot, each time
+   on a clock breakpoint, and one wake-up run (ff_cold, sample 3) stopped
+   the same way at 0.57 us. A stopped run still printed p_active_mw = -0
+   from an empty window.
+
+Cause
+   The benches fed iref from an ideal current source, whose compliance is
+   unlimited, and node iref held 0.567 V throughout. The transistor
+   sequencer's fast nodes added to the stiffness.
+
+Fix
+   The 10 uA now reaches iref through a PMOS mirror (8/2 um) on its own copy
+   of the supply, so i(vdd) is the macro's alone. The function bench runs the
+   sequencer's gate netlist in d_cosim, behind kit buffers on clk and pd,
+   and the awake nodesets that contradicted the power-down start are gone.
+   Every transient bench compares the last time point with its stop time
+   and prints no figure from a run that stopped. A signoff sim run of the
+   function bench at typical then finished, with a gain error of 0.277 dB
+   and 4.22 mW.
 
 4. Open misses
 ==============

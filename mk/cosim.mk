@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# cosim.mk : sequencer compiled by Icarus for ngspice d_cosim
+# cosim.mk : sequencer gate netlist compiled by Icarus for ngspice d_cosim
 # ----------------------------------------------------------------------------
 
 CELL_VERILOG  = $(KIT)/libs.ref/sg13g2_stdcell/verilog
@@ -39,16 +39,21 @@ build/sequencer_cosim.v: mk/cosim.mk
 	@mkdir -p build
 	@printf '%s\n' "$$COSIM_TOP" > $@
 
-# ---------------------------------------------------------------- kit clock gate
-# The kit's library file holds every cell; the clock gate alone is taken so
-# that Icarus does not report the constructs of the others.
-build/sg13g2_lgcp_1.v: $(CELL_VERILOG)/sg13g2_stdcell.v
+# ---------------------------------------------------------------- kit cell models
+# The kit's library file holds every cell; only those that the gate netlist
+# calls are taken, because Icarus rejects constructs of some others.
+build/sequencer_cells.v: build/sequencer_gates.v $(CELL_VERILOG)/sg13g2_stdcell.v
 	@mkdir -p build
-	sed -n '/^module sg13g2_lgcp_1 /,/^endmodule/p' $< > $@
-	@grep -q '^endmodule' $@ || { echo "error: $< holds no sg13g2_lgcp_1"; rm -f $@; exit 1; }
+	@rm -f $@
+	@for cell in $$(grep -o '^ *sg13g2_[a-z0-9_]*' $< | sort -u); do \
+	  sed -n "/^module $$cell /,/^endmodule/p" $(CELL_VERILOG)/sg13g2_stdcell.v > $@.part; \
+	  grep -q '^endmodule' $@.part || { echo "error: the kit holds no model of $$cell"; rm -f $@.part; exit 1; }; \
+	  cat $@.part >> $@; \
+	done; rm -f $@.part
+	@test -s $@ || { echo "error: $< calls no kit cell"; rm -f $@; exit 1; }
 
 # ---------------------------------------------------------------- sequencer for ivlng
-COSIM_SOURCES = build/sequencer_cosim.v rtl/sequencer.sv build/sg13g2_lgcp_1.v
+COSIM_SOURCES = build/sequencer_cosim.v build/sequencer_gates.v build/sequencer_cells.v
 
 cosim: build/sequencer.vvp
 

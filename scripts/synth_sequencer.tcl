@@ -6,6 +6,7 @@ set kit       $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 set liberty   $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 set cell_deck $kit/spice/sg13g2_stdcell.spice
 set output    build/sequencer.spice
+set gates     build/sequencer_gates.v
 
 # ---------------------------------------------------------------- synthesis
 yosys read_liberty -lib $liberty
@@ -18,6 +19,10 @@ yosys hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 yosys opt_clean -purge
 yosys check -assert
 yosys tee -o build/sequencer_cells.txt stat -liberty $liberty
+
+# ---------------------------------------------------------------- verilog out
+# the mapped netlist, for d_cosim with the kit's cell models
+yosys write_verilog -noattr -noexpr $gates
 
 # ---------------------------------------------------------------- kit pin order
 # Liberty lists cell pins in its own order. Swap each blackbox for a stub in the order of the
