@@ -12,10 +12,10 @@
 .include $ROOT/benches/macro_tran_cosim.inc
 
 * 16 MHz clock as a full-swing sine through the source resistance
-* A pulse source forces four time points a period on the whole core, and
-* doubled the time of each of the 55 mismatch runs, so this bench keeps a sine
-* until the operating points of its tuning search are made cheaper. The kit
-* buffer at the clk pin squares it. tmax stays well under the half period.
+* A pulse source forces four time points a period on the whole core, which
+* the 55 mismatch runs can't afford until the operating points of their
+* tuning search are made cheaper. The bridge samples the sine's crossings at
+* every time point, so tmax stays well under the half period.
 vclk  clks 0    sin({vdd / 2} {vdd / 2} 16meg)
 rclk  clks clk  1k
 cclk  clk  0    20f

@@ -207,11 +207,29 @@ as transistors, because its run is 4 us long.
 
 Most of the remaining time goes to the clock, because a pulse source forces
 time points at each edge on the whole core. A full-swing sine forces none,
-but it is an ideal clock with no source impedance, so the benches now drive
-clk from a pulse through 1 kohm into the macro's kit input buffer. On the
-function deck at typical, ngspice alone took 477 s with 500 ps edges, 410 s
+but it was fed with no source impedance and has no clock edges, so the
+benches now drive clk from a pulse through 1 kohm. The times below are for
+the macro with its kit buffer on clk. On the function deck at typical,
+ngspice alone took 477 s with 500 ps edges, 410 s
 with 2 ns edges and 300 s with the old sine (22,648, 19,745 and 9,015 time
-points). The benches use 2 ns edges.
+points). The function and power-down benches use 2 ns edges. With the pulse,
+the eleven wake-up runs at ff_cold (nominal and ten samples) took 124.6 CPU
+minutes, 21.5 minutes on 8 cores, and one of them alone took 462 s of
+transient. The row's 55 runs would then take about 620 CPU minutes, near
+80 minutes of an 8-core CI run on their own, so the wake-up bench keeps a
+sine, now through 1 kohm, until its runs are made cheaper. A source shaped as
+the tanh of a sine, which has real edges and forces no time points, was
+slower still (556 s). A run with a minimum breakpoint spacing of 3 ns had not
+finished after the same 462 s and was stopped.
+
+The kit buffer on clk costs as much. In a CI run with the sine fed through
+the macro's clk buffer, each wake-up run took 7.5 to 12 minutes on 8 busy
+cores, 2.5 to 4.5 of them in the tuning search, against about 4.4 in the CI
+run before, where the sine reached only the bridge. The buffer's output
+edges force short steps on the whole core just as a pulse source does. The
+run was stopped at 29 of 55 wake-up runs, and the d_cosim view of the macro
+leaves the clk buffer out, so clk goes straight to its bridge. The pd buffer,
+which switches once, stays.
 
 3.6 Transistor sequencer miscounts with coarse time steps
 ---------------------------------------------------------
@@ -249,12 +267,12 @@ Cause
 Fix
    The 10 uA now reaches iref through a PMOS mirror (8/2 um) on its own copy
    of the supply, so i(vdd) is the macro's alone. The function bench runs the
-   sequencer's gate netlist in d_cosim, behind kit buffers on clk and pd,
-   and the awake nodesets that contradicted the power-down start are gone.
+   sequencer's gate netlist in d_cosim, behind a kit buffer on pd, and the
+   awake nodesets that contradicted the power-down start are gone.
    Every transient bench compares the last time point with its stop time
    and prints no figure from a run that stopped. A signoff sim run of the
-   function bench at typical then finished, with a gain error of 0.277 dB
-   and 4.22 mW.
+   function bench at typical (with a 500 ps pulse clock through the clk
+   buffer) then finished, with a gain error of 0.277 dB and 4.22 mW.
 
 4. Open misses
 ==============

@@ -149,3 +149,61 @@ Neither was simulated by the review itself.
        runs codes 0 and 31.
      - gain, response, noise, iip3, wakeup, function, servo_range and
        stability testbenches
+
+3. Review of the first cut
+==========================
+
+The first cut (the whole chain in transistors at typical) was read as a
+design review: its netlists, operating points at the five corners, the CI
+logs of the benches, and short runs at tt and ss_cold of copies of its decks.
+The table below keeps each finding with its fix in this project and the run
+that covers it. Findings not yet mended are on the pending list under
+``first_cut_review``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The function bench stopped with "timestep too small" at four corners
+       and one wake-up sample at 0.57 us, with iref fed from an ideal
+       current source; a stopped run printed p_active_mw = -0.
+     - high
+     - The 10 uA reaches iref through a PMOS mirror on its own copy of the
+       supply. Every transient bench compares its last time point with its
+       stop time and prints no figure from a stopped run. The awake nodesets
+       are gone.
+     - function at every corner, wakeup's 55 runs, pd and iip3 testbenches
+   * - C2
+     - The transistor sequencer took 22 CPU minutes a run and miscounted in
+       the chain's time steps.
+     - high
+     - The function and wake-up benches run yosys's mapped gate netlist,
+       written as Verilog, in d_cosim with the kit's cell models, behind kit
+       buffers as transistors on pd, en and servo_wide. The clk buffer is
+       left out of the d_cosim view for run time. The power-down
+       bench keeps the sequencer in transistors. A block bench counting 144
+       cycles at tight tolerances is not built yet.
+     - function, wakeup and servo_switch_time; the block bench is open
+   * - C3
+     - Ideal clock, pd and bench gating inside the macro.
+     - medium
+     - clk and pd come through 1 kohm onto 20 fF, the function and
+       power-down benches with a 2 ns pulse clock, and the macro's
+       subcircuit holds no testbench part. The wake-up bench still uses a
+       sine clock (through 1 kohm) for its CI time, and the d_cosim view has
+       no clk buffer.
+     - function and pd testbenches; the wake-up clock and the clk buffer
+       of the d_cosim view are open
+   * - C4 to C13
+     - Figures referred to the pins, active power, servo leakage, op-amp
+       common mode and second state, stability misses, allocation, test
+       cases, IIP3 floor and figures without their run.
+     - high to low
+     - Not mended yet.
+     - open

@@ -2,8 +2,8 @@
 * sunlath_cosim.spice : Sunlath macro, sequencer gate netlist through d_cosim
 * ----------------------------------------------------------------------------
 * The sequencer's synthesised gate netlist runs in Icarus (build/sequencer.vvp)
-* with the kit's cell models. The kit buffers on clk and pd, and the drivers of
-* en and servo_wide, stay transistors, as in the gate-level macro. ngspice
+* with the kit's cell models. The kit buffer on pd and the drivers of en and
+* servo_wide stay transistors, as in the gate-level macro. ngspice
 * restarts its code models for every analysis and Icarus can start only once
 * in a process, so a deck with this macro must hold a single analysis.
 * d_cosim's outputs are low at the operating point, so servo_wide rises within
@@ -12,8 +12,9 @@
 .subckt sunlath_cosim inp inn outp outn g1_0 g1_1 g1_2 g2_0 g2_1 g2_2 g2_3
 + tune0 tune1 tune2 tune3 tune4 iref pd clk vdd vss
 
-* input buffers
-xbufck clk_b clk vdd vss sg13g2_buf_1
+* input buffer
+* clk goes straight to its bridge. Its kit buffer's edges forced short steps on
+* the whole core and doubled each wake-up run, so it is left out of this view.
 xbufpd pd_b  pd  vdd vss sg13g2_buf_1
 
 * bridges and sequencer
@@ -24,7 +25,7 @@ xbufpd pd_b  pd  vdd vss sg13g2_buf_1
 .model seq_verilog d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
 +                  delay=100p
 
-ain     [%vd(clk_b vss) %vd(pd_b vss)] [clk_d pd_d] to_logic
+ain     [%vd(clk vss) %vd(pd_b vss)] [clk_d pd_d] to_logic
 aseq    [clk_d pd_d] [en_d wide_d] seq_verilog
 aout    [en_d wide_d] [%vd(en_q vss) %vd(wide_q vss)] to_analog
 
