@@ -229,7 +229,9 @@ run before, where the sine reached only the bridge. The buffer's output
 edges force short steps on the whole core just as a pulse source does. The
 run was stopped at 29 of 55 wake-up runs, and the d_cosim view of the macro
 leaves the clk buffer out, so clk goes straight to its bridge. The pd buffer,
-which switches once, stays.
+which switches once, stays. In the CI run of commit 0e8cef7 the wake-up runs
+then took 5.7 minutes each on average (314 CPU minutes for 55 runs), and the
+whole of make test took 70 minutes.
 
 3.6 Transistor sequencer miscounts with coarse time steps
 ---------------------------------------------------------

@@ -22,10 +22,10 @@ filter ahead of it.
 
 ## 1. Results
 
-Every figure below comes from one `signoff run signoff/sunlath.toml` in CI on a clean clone of commit 974a275
-(2026-12-23), on the schematic netlists: no block is drawn yet, so none is extracted, and no figure comes from
-a model. Worst is the value furthest toward the limit over the corners named, with the corner where it falls.
-Rows marked open are on the pending list with their reason.
+Every figure below comes from one `signoff run signoff/sunlath.toml` of `.ci/run` on a clean clone of commit
+0e8cef7 (2026-12-23), on the schematic netlists: no block is drawn yet, so none is extracted, and no figure
+comes from a model. Worst is the value furthest toward the limit over the corners named, with the corner where
+it falls. Rows marked open are on the pending list with their reason.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -36,26 +36,35 @@ Rows marked open are on the pending list with their reason.
 | noise | at most 35 nV/rtHz | 23.25 nV/rtHz | tt | schematic | met |
 | iip3 | at least -6 dBV | 20.25 dBV (floor 23.0 dBV) | tt | schematic | met |
 | iip3_stretch | at least 3 dBV | 20.25 dBV | tt | schematic | met (stretch) |
-| wakeup_offset | at most 30 mV, mean + 3 sigma | 11.1 mV (49 of 50 runs) | ss_hot | schematic, sequencer in d_cosim | open, one run stopped |
-| active_power | at most 4.7 mW | no figure (3.82 mW at ss_hot) | tt | schematic | open |
-| pd_current | at most 10 uA | 7.69 uA | ff_hot | schematic | met |
-| function_tt | -1.5 to 1.5 dB | no figure | tt | schematic | open |
-| function | -1.5 to 1.5 dB | -0.53 dB at ss_hot, no figure elsewhere | all | schematic | open |
+| wakeup_offset | at most 30 mV, mean + 3 sigma | 12.36 mV | ss_hot | schematic, sequencer in d_cosim | met |
+| active_power | at most 4.7 mW | 4.221 mW | tt | schematic, sequencer in d_cosim | met |
+| pd_current | at most 10 uA | 8.652 uA | ff_hot | schematic, sequencer as transistors | met |
+| function_tt | -1.5 to 1.5 dB | 0.277 dB | tt | schematic, sequencer in d_cosim | met |
+| function | -1.5 to 1.5 dB | -0.490 dB | ss_hot | schematic, sequencer in d_cosim | met |
 | stability_dm | at least 45 deg | 43.2 deg | ff_hot | schematic | open |
-| stability_cm | at least 45 deg | 43.9 deg | ff_cold | schematic | open |
+| stability_cm | at least 45 deg | 43.85 deg | ff_cold | schematic | open |
 | stability_servo | at least 45 deg | 52.8 deg | ss_cold | schematic | met |
 | model_agreement | at most 0.5 dB | not built | | model | open |
 | sequencer_bench, sequencer_reset | 0 | not built | | | open |
 | flow_routing, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built | | | open |
-| servo_switch_time (own) | 8.5 to 9.6 us | 9.137 us | ss_cold | schematic, sequencer in d_cosim | met |
-| servo_swing (own) | at most 300 mV, mean + 3 sigma | 176 mV (49 of 50 runs) | ss_hot | schematic, sequencer in d_cosim | open, one run stopped |
-| servo_range (own) | at least 20 mV | 17.8 mV | ss_hot | schematic | open |
+| servo_switch_time (own) | 8.5 to 9.6 us | 9.132 us | ff_cold | schematic, sequencer in d_cosim | met |
+| servo_swing (own) | at most 300 mV, mean + 3 sigma | 181.8 mV | ss_hot | schematic, sequencer in d_cosim | met |
+| servo_range (own) | at least 20 mV | 17.82 mV | ss_hot | schematic | open |
+
+The function testbench gives 0.277, 0.336, -0.490, 0.286 and -0.126 dB of gain error at tt, ss_cold, ss_hot,
+ff_cold and ff_hot, and 4.22, 3.53, 3.79, 4.73 and 5.04 mW of supply power. All 55 wake-up runs (a nominal
+run and ten mismatch samples at each corner) reached their end.
 
 The IIP3 reading lies within 3 dB of the testbench's own numerical floor, so the chain's true IIP3 is at
-least the figure shown. The function testbench, which simulates the sequencer as kit transistors, stopped
-with "timestep too small" at four of its five corners, and one of the fifty wake-up runs stopped the same way.
-These are stops of the simulator, not measured misses, and stay open until the transient settings are
-mended.
+least the figure shown.
+
+The function and wake-up testbenches run the sequencer's synthesised gate netlist in Icarus through d_cosim,
+with kit buffers as transistors on pd, en and servo_wide. The sequencer's own supply current is therefore not
+in the active power figure. Its block testbench (benches/blocks/sequencer_wake.sp, the gate netlist as kit
+transistors, run at typical outside CI) gives 0.19 uA awake once its clock is gated, which is the state over
+the power window. The d_cosim view leaves out the macro's kit buffer on clk, whose edges doubled the time of
+each wake-up run, and the wake-up testbench drives clk from a sine through 1 kohm for the same reason; the
+function and power-down testbenches use a 2 ns pulse through 1 kohm. Both are on the pending list.
 
 ## 2. Gain allocation
 
