@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 * pd falls at 0.5 us and the reference current starts with the release. The
 * run starts from power-down, as the chip does. clk and pd come through 1 kohm
-* onto 20 fF of pin load, so the edges at the macro's buffers are real. The
+* onto 20 fF of pin load, so the edges at the macro's pins are real. The
 * front end places the macro as xdut and then its load, because the order of
 * the cards sets the node numbering and with it the rounding of every result.
 

@@ -6,8 +6,8 @@
 * servo_wide stay transistors, as in the gate-level macro. ngspice
 * restarts its code models for every analysis and Icarus can start only once
 * in a process, so a deck with this macro must hold a single analysis.
-* d_cosim's outputs are low at the operating point, so servo_wide rises within
-* the first nanosecond of the transient, while the core is still powered down.
+* d_cosim's outputs are low at the operating point, so servo_wide starts low in
+* power-down until the sequencer's reset reaches it early in the transient.
 
 .subckt sunlath_cosim inp inn outp outn g1_0 g1_1 g1_2 g2_0 g2_1 g2_2 g2_3
 + tune0 tune1 tune2 tune3 tune4 iref pd clk vdd vss
