@@ -222,16 +222,15 @@ the tanh of a sine, which has real edges and forces no time points, was
 slower still (556 s). A run with a minimum breakpoint spacing of 3 ns had not
 finished after the same 462 s and was stopped.
 
-The kit buffer on clk costs as much. In a CI run with the sine fed through
-the macro's clk buffer, each wake-up run took 7.5 to 12 minutes on 8 busy
-cores, 2.5 to 4.5 of them in the tuning search, against about 4.4 in the CI
-run before, where the sine reached only the bridge. The buffer's output
-edges force short steps on the whole core just as a pulse source does. The
+The kit buffer on clk costs nearly as much. In a CI run with the sine fed
+through the macro's clk buffer, each wake-up run took 7.4 to 12.3 minutes on
+8 busy cores, 2.3 to 4.5 of them in the tuning search. The buffer's output
+edges force short steps on the whole core just as a pulse source does. That
 run was stopped at 29 of 55 wake-up runs, and the d_cosim view of the macro
-leaves the clk buffer out, so clk goes straight to its bridge. The pd buffer,
-which switches once, stays. In the CI run of commit 0e8cef7 the wake-up runs
-then took 5.7 minutes each on average (314 CPU minutes for 55 runs), and the
-whole of make test took 70 minutes.
+now leaves the clk buffer out, so clk goes straight to its bridge. The pd
+buffer, which switches once, stays. In the CI run of commit 0e8cef7 the same
+samples then took 1.2 to 2.0 times less, 5.7 minutes a run on average (314
+CPU minutes for 55 runs), and the whole of make test took 70 minutes.
 
 3.6 Transistor sequencer miscounts with coarse time steps
 ---------------------------------------------------------

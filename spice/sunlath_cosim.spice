@@ -14,7 +14,8 @@
 
 * input buffer
 * clk goes straight to its bridge. Its kit buffer's edges forced short steps on
-* the whole core and doubled each wake-up run, so it is left out of this view.
+* the whole core and made each wake-up run up to twice as long, so it is left
+* out of this view.
 xbufpd pd_b  pd  vdd vss sg13g2_buf_1
 
 * bridges and sequencer
