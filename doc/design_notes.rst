@@ -229,7 +229,7 @@ edges force short steps on the whole core just as a pulse source does. That
 run was stopped at 29 of 55 wake-up runs, and the d_cosim view of the macro
 now leaves the clk buffer out, so clk goes straight to its bridge. The pd
 buffer, which switches once, stays. In the CI run of commit 0e8cef7 the same
-samples then took 1.2 to 2.0 times less, 5.7 minutes a run on average (314
+samples then ran 1.2 to 2.0 times faster, 5.7 minutes a run on average (314
 CPU minutes for 55 runs), and the whole of make test took 70 minutes.
 
 3.6 Transistor sequencer miscounts with coarse time steps
