@@ -46,7 +46,15 @@ xbias iref en inp inn vcm ib1 ib2 ib3 ib4 ib5 en_a enb_a vdd 0 bias
 * ---------------------------------------------------------------- analysis
 .control
 save v(vcm) v(en_a) v(enb_a) i(vdd) i(vib1) i(vib2) i(vib3) i(vib4) i(vib5)
-tran 10n 12u
+let t_stop = 12e-6
+tran 10n $&t_stop
+
+* a stopped run prints no figure
+let t_last = time[length(time) - 1]
+if t_last < t_stop - 1e-12
+  echo "error: the transient stopped at $&t_last s"
+  quit 1
+end
 
 * a failed measure keeps its old value, so each starts out of range
 let idd_pd = 1

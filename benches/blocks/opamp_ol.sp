@@ -76,7 +76,15 @@ r4n     outn4 ref   2k
 
 .control
 * idle and power-down currents from a transient
-tran 10n 4u
+let t_stop = 4e-6
+tran 10n $&t_stop
+
+* a stopped run prints no figure
+let t_last = time[length(time) - 1]
+if t_last < t_stop - 1e-12
+  echo "error: the transient stopped at $&t_last s"
+  quit 1
+end
 let idd_ma = -999
 let idd_pd_ua = -999
 let outcm_mv = -999

@@ -32,7 +32,15 @@ cwide servo_wide 0 20f
 * ---------------------------------------------------------------- analysis
 .control
 save v(en) v(servo_wide) v(xseq.gated_clk) i(vdd)
-tran 1n 1.5u
+let t_stop = 1.5e-6
+tran 1n $&t_stop
+
+* a stopped run prints no figure
+let t_last = time[length(time) - 1]
+if t_last < t_stop - 1e-12
+  echo "error: the transient stopped at $&t_last s"
+  quit 1
+end
 
 let idd      = 1
 let en_max   = -1

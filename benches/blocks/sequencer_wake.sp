@@ -32,7 +32,15 @@ cwide servo_wide 0 20f
 * ---------------------------------------------------------------- analysis
 .control
 save v(vdd) v(pd) v(en) v(servo_wide) v(xseq.gated_clk) v(xseq.release_sync.1) i(vdd)
-tran 5n 11u
+let t_stop = 11e-6
+tran 5n $&t_stop
+
+* a stopped run prints no figure
+let t_last = time[length(time) - 1]
+if t_last < t_stop - 1e-12
+  echo "error: the transient stopped at $&t_last s"
+  quit 1
+end
 
 * a failed measure keeps its old value, so each starts out of range
 let t_pd          = -1
