@@ -5,6 +5,7 @@
 * servo_wide is driven low here, since a counter's operating point is
 * arbitrary and wide mode cuts 100 kHz by several dB at maximum gain.
 * The source resistors are noiseless so that .noise refers the chain alone.
+* Gains are taken against the source's open-circuit voltage, v(sp) - v(sn).
 
 .include $ROOT/spice/values.spice
 .include $ROOT/spice/lpf1.spice

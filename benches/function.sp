@@ -32,7 +32,7 @@ end
 meas tran idd_mean avg i(vdd) from=15.5u to=35.5u
 let p_active = -idd_mean * v(vdd)[0] * 1e3
 echo "p_active_mw = $&p_active"
-let vin_d = v(inp) - v(inn)
+let vin_d = v(sp) - v(sn)
 let vout_d = v(outp) - v(outn)
 wrdata function_tran.txt vin_d vout_d
 .endc

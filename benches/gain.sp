@@ -29,7 +29,7 @@ while g1 < 8
     alter vg22 dc = $&v22
     alter vg23 dc = $&v23
     ac lin 1 100k 100k
-    let gains[11 * g1 + g2] = db(v(outp) - v(outn)) - db(v(inp) - v(inn))
+    let gains[11 * g1 + g2] = db(v(outp) - v(outn)) - db(v(sp) - v(sn))
     destroy
     let gain_keep = gains[11 * g1 + g2]
     let err = gain_keep - (12 + 2 * (g1 + g2))

@@ -30,7 +30,7 @@ alter vg23 dc = 0
 
 * gain at the product's frequency
 ac lin 1 0.5meg 0.5meg
-let gain_im3 = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))
+let gain_im3 = mag((v(outp) - v(outn)) / (v(sp) - v(sn)))
 let gain_floor = mag((v(fa) - v(fb)) / (v(sp) - v(sn)))
 print gain_im3 gain_floor > iip3_gain.txt
 destroy
@@ -47,7 +47,7 @@ if t_last < t_stop - 1e-12
   quit 1
 end
 
-let vin_chain = v(inp) - v(inn)
+let vin_chain = v(sp) - v(sn)
 let vout_chain = v(outp) - v(outn)
 let vin_floor = v(sp) - v(sn)
 let vout_floor = v(fa) - v(fb)

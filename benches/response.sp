@@ -28,7 +28,7 @@ while gain_step < 2
   alter vg20 dc = 0
   alter vg22 dc = 0
   ac dec 200 100k 3meg
-  let gain_db = db(v(outp) - v(outn)) - db(v(inp) - v(inn))
+  let gain_db = db(v(outp) - v(outn)) - db(v(sp) - v(sn))
   let target = gain_db[0] - 3
   meas ac f3 when gain_db = target fall = 1
   let f3db = f3 / 1e6

@@ -5,9 +5,9 @@
 * gain, is least. Both f3db values fall as the code rises, so the signed worse
 * error falls monotonically and a bisection finds its zero crossing in seven
 * evaluations. The including deck names its sources vt0..vt4, vg10..vg12,
-* vg20..vg23 and vdd, and its nodes inp, inn, outp and outn. On return the
-* tune sources hold the best code (vector tune_code) and the gain sources
-* are left at maximum gain.
+* vg20..vg23 and vdd, its source nodes sp and sn (open circuit) and its
+* outputs outp and outn. On return the tune sources hold the best code
+* (vector tune_code) and the gain sources are left at maximum gain.
 
 .control
 let vsup = @vdd[dc]
@@ -71,7 +71,7 @@ while step < 8
       alter vg23 dc = $&vsup
     end
     ac dec 200 100k 3meg
-    let gain_db = db(v(outp) - v(outn)) - db(v(inp) - v(inn))
+    let gain_db = db(v(outp) - v(outn)) - db(v(sp) - v(sn))
     let target = gain_db[0] - 3
     meas ac f3 when gain_db = target fall = 1
     let error = f3 / 1e6 - 1

@@ -26,6 +26,7 @@ SERVO_INJECT_RATIO = 25         # injection resistor over LPF1 R1
 SERVO_NARROW_HZ = 8e3           # high-pass corner at 46 dB
 SERVO_WIDE_HZ = 225e3
 MAX_GAIN_DB = 46.0
+SOURCE_SIDE = 250.0             # half of the 500 ohm differential source
 
 # rppd of 1 um width: fitted to the kit model at 27 C
 RPPD_SHEET = 258.4
@@ -72,6 +73,8 @@ def string(total, gains_db):
 def network(g1_db):
     """Every resistor of the chain for an LPF1 gain of g1_db."""
     g2_db = 6.0 - g1_db
+    # The source resistance is part of LPF1's R1, so that gain and response
+    # hold against the source's open-circuit voltage.
     lpf1 = mfb(10 ** (g1_db / 20), F0, Q_LPF1,
                2 * LPF1_C1_UNITS * CAP_UNIT, LPF1_C2_UNITS * CAP_UNIT)
     lpf2 = mfb(10 ** (g2_db / 20), F0, Q_LPF2,
@@ -83,7 +86,7 @@ def network(g1_db):
     wide_total = loop / (2 * math.pi * SERVO_WIDE_HZ * servo_c)
     wide = 1 / (1 / wide_total - 1 / narrow)
     return {
-        "lpf1_r1": lpf1[0], "lpf1_r2": lpf1[1], "lpf1_r3": lpf1[2],
+        "lpf1_r1": lpf1[0] - SOURCE_SIDE, "lpf1_r2": lpf1[1], "lpf1_r3": lpf1[2],
         "lpf2_r1": lpf2[0], "lpf2_r2": lpf2[1], "lpf2_r3": lpf2[2],
         "pga1_seg": string(PGA1_TOTAL, PGA1_GAINS_DB),
         "pga2_seg": string(PGA2_TOTAL, PGA2_GAINS_DB),

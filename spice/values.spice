@@ -4,7 +4,7 @@
 * Written by scripts/write_values.py for G1 = 6 dB; do not edit by hand.
 * Lengths in metres, rppd widths of 1 um unless the name ends in _n (0.5 um).
 
-.param lpf1_r1_l        = 1.0105e-05   $     2665.6 ohm
+.param lpf1_r1_l        = 9.1319e-06   $     2415.6 ohm
 .param lpf1_r2_l        = 2.0434e-05   $     5318.6 ohm
 .param lpf1_r3_l        = 3.6565e-06   $     1009.2 ohm
 .param lpf2_r1_l        = 4.1061e-05   $    10616.9 ohm
