@@ -5,26 +5,38 @@
 PDK          := ihp-sg13g2
 PDK_ROOT     ?= /opt/pdk
 KIT           = $(PDK_ROOT)/$(PDK)
-PYTHON       ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+VENV          = .venv
+SYSTEM_PYTHON := $(shell command -v python3)
+PYTHON        = $(VENV)/bin/python
 XSCHEMRC      = $(KIT)/libs.tech/xschem/xschemrc
 XSCHEM_HOME   = build/xschem-home
 
 LEAVES        = opamp capbank tapsel bias
 NETLISTS      = $(LEAVES:%=build/%.spice)
 
+# the benches' post-processing runs as python3, so the environment leads PATH
 export PDK PDK_ROOT
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .DELETE_ON_ERROR:
 
 BENCHES       = gain response noise iip3 wakeup pd function stability servo_range
 
-.PHONY: all netlist sequencer test pytest clean $(BENCHES:%=typical-%)
+.PHONY: all venv netlist sequencer test pytest clean $(BENCHES:%=typical-%)
 
 # every testbench at the typical corner; make -j runs them side by side
 all: $(BENCHES:%=typical-%)
 
-$(BENCHES:%=typical-%): netlist sequencer cosim
+$(BENCHES:%=typical-%): venv netlist sequencer cosim
 	signoff sim signoff/sunlath.toml $(@:typical-%=%) --corner tt
+
+# ---------------------------------------------------------------- python
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # ---------------------------------------------------------------- leaf netlists
 netlist: $(NETLISTS)
@@ -46,10 +58,10 @@ build/sequencer.spice build/sequencer_gates.v &: rtl/sequencer.sv scripts/synth_
 include mk/cosim.mk
 
 # ---------------------------------------------------------------- tests
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-test: netlist sequencer cosim pytest
+test: venv netlist sequencer cosim pytest
 	signoff run signoff/sunlath.toml
 
 clean:

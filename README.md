@@ -95,11 +95,11 @@ Two commands are used:
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the leaf cells, synthesises the sequencer and runs every testbench at the typical corner |
-| `make test` | What CI runs: the build, the Python tests and the whole `signoff run` at every corner |
+| `make` | Sets up the Python environment, netlists the leaf cells, synthesises the sequencer and runs every testbench at the typical corner |
+| `make test` | What CI runs: the same build, the Python tests and the whole `signoff run` at every corner |
 
-`.ci/run` makes a Python virtual environment from requirements.txt, runs `make test`, prints the time of each
-testbench run and the pending list.
+Both commands first make a Python virtual environment in .venv from requirements.txt, unless it is already
+up to date. `.ci/run` runs `make test`, then prints the time of each testbench run and the pending list.
 
 ## 4. Files
 
