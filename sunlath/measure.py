@@ -43,7 +43,25 @@ def read_wrdata(path, names):
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two rows")
     table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
     return {name: table[:, header.index(name)] for name in header}
+
+
+# ngspice goes on after a failed meas, a bad alter or a missing vector, and
+# still exits 0, so its log is read for these lines.
+ERROR_MARKS = ("error", "warning from checkvalid")
+ERROR_ENDINGS = ("failed!", "aborted")
+
+
+def ngspice_errors(lines):
+    """Lines of an ngspice log that report an error, numbered from 1."""
+    found = []
+    for number, line in enumerate(lines, start=1):
+        text = line.strip().lower()
+        if text.startswith(ERROR_MARKS) or text.endswith(ERROR_ENDINGS):
+            found.append((number, line.rstrip("\n")))
+    return found
 
 
 # ---------------------------------------------------------------- tones

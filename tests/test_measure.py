@@ -49,6 +49,14 @@ def test_two_tone_known_levels():
     assert low == pytest.approx(4 * 0.02, rel=1e-2)
 
 
+@pytest.mark.parametrize("tones", [(3e6, 5.5e6), (5.5e6, 3e6)])
+def test_two_tone_unequal_levels(tones):
+    t, y = two_tone_record(0.03, 0.01, a3=0.0)
+    low, high, _, _ = measure.two_tone(t, y, *tones, 2e-6, 6e-6)
+    assert low == pytest.approx(4 * 0.03, rel=1e-3)
+    assert high == pytest.approx(4 * 0.01, rel=1e-3)
+
+
 def test_two_tone_swapped_order():
     t, y = two_tone_record(0.02, 0.01)
     forward = measure.two_tone(t, y, 3e6, 5.5e6, 2e-6, 6e-6)
@@ -146,10 +154,34 @@ def test_read_wrdata():
     assert data["v(outp)"][1] == pytest.approx(0.61)
 
 
-@pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_short_row.txt", "no_such_file.txt"])
+@pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_short_row.txt", "wrdata_nan.txt",
+                                  "wrdata_truncated.txt", "no_such_file.txt"])
 def test_read_wrdata_bad(name):
     with pytest.raises(MeasureError):
         measure.read_wrdata(os.path.join(CASES, name), ["time", "v(outp)"])
+
+
+def test_tone_of_record_stopped_early():
+    t = np.linspace(0, 25e-6, 20001)
+    v = np.sin(2 * np.pi * 150e3 * t)
+    with pytest.raises(MeasureError):
+        measure.tone(t, v, 150e3, 15e-6, 35e-6)
+
+
+def test_tone_rejects_nan():
+    t = np.linspace(0, 40e-6, 20001)
+    v = np.sin(2 * np.pi * 150e3 * t)
+    v[15000] = np.nan
+    with pytest.raises(MeasureError):
+        measure.tone(t, v, 150e3, 15e-6, 35e-6)
+
+
+def test_read_values_missing_name(tmp_path):
+    path = tmp_path / "gain.txt"
+    path.write_text("gain_im3 = 1.25\n")
+    assert measure.read_values(str(path), ["gain_im3"]) == {"gain_im3": 1.25}
+    with pytest.raises(MeasureError):
+        measure.read_values(str(path), ["gain_im3", "gain_floor"])
 
 
 def test_read_wrdata_missing_column():
@@ -200,6 +232,45 @@ def test_phase_margin_with_delay():
     exact = 180 - np.degrees(np.arctan(unity / 1e4) + np.arctan(unity / 40e6) + 2 * np.pi * unity * 20e-9)
     assert exact < 20
     assert measure.phase_margin(freq, t) == pytest.approx(exact, abs=0.5)
+
+
+def test_phase_margin_at_twenty_points_a_decade():
+    freq = np.logspace(1, 9, 161)
+    dense = np.logspace(1, 9, 160001)
+    exact = measure.phase_margin(dense, two_pole_loop(dense, p2=4e6))
+    assert measure.phase_margin(freq, two_pole_loop(freq, p2=4e6)) == pytest.approx(exact, abs=0.1)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_phase_margin_takes_the_worse_crossing(order):
+    # |T| falls through one at 1 kHz (90 deg of margin) and again at 1 MHz (20 deg)
+    freq = np.logspace(1, 9, 801)
+    magnitude = np.interp(np.log10(freq), [1, 3, 4, 5, 6, 7, 9], [100, 1, 0.5, 4, 1, 0.1, 0.01])
+    phase = np.interp(np.log10(freq), [1, 3, 5, 6, 9], [0, -90, -130, -160, -200])
+    gain = magnitude * np.exp(1j * np.radians(phase))
+    if order < 0:
+        # the same crossings with the worse one first
+        phase = np.interp(np.log10(freq), [1, 3, 5, 6, 9], [0, -160, -130, -90, -200])
+        gain = magnitude * np.exp(1j * np.radians(phase))
+    assert measure.phase_margin(freq, gain) == pytest.approx(20, abs=0.5)
+
+
+# ---------------------------------------------------------------- ngspice logs
+def test_ngspice_errors_found():
+    log = ["Doing analysis at TEMP = 27.000000\n",
+           "tune search: code 7 worse f3db error 0.177324\n",
+           "Error: measure  f3  when(WHEN) : out of interval\n",
+           "Error: no such device or model name vprb\n",
+           "Warning from checkvalid: vector nonode is not available or has zero length.\n",
+           " meas ac f3 when gain_db=-3 fall=1 failed!\n",
+           "run simulation(s) aborted\n"]
+    assert [number for number, _ in measure.ngspice_errors(log)] == [3, 4, 5, 6, 7]
+
+
+def test_ngspice_errors_none():
+    log = ["Note: Simulation executed from .control section\n", "tune_code = 14\n",
+           "tune search: code 0 worse f3db error 0.405636\n"]
+    assert measure.ngspice_errors(log) == []
 
 
 def test_phase_margin_rejects_positive_feedback():
