@@ -39,6 +39,8 @@ CONFIGS = [
     ("best tune, maximum gain", "best", *MAX_GAIN, 0),
     ("tune 0, minimum gain", 0, *MIN_GAIN, 0),
     ("tune 31, minimum gain", 31, *MIN_GAIN, 0),
+    ("tune 0, maximum gain", 0, *MAX_GAIN, 0),
+    ("tune 31, maximum gain", 31, *MAX_GAIN, 0),
 ]
 FILTER_LOOPS = ("lpf1", "lpf2", "servo")
 SERVO_CONFIGS = [("servo narrow, maximum gain", 0), ("servo wide, maximum gain", 1)]
@@ -245,9 +247,15 @@ def main():
         print(f"stability: ngspice exited with {result.returncode}, see stability.log", file=sys.stderr)
         return 1
     with open(os.path.join(folder, "stability.log")) as handle:
-        for line in handle:
-            if line.startswith("tune_code"):
-                print(line.strip())
+        log = handle.readlines()
+    errors = measure.ngspice_errors(log)
+    if errors:
+        for number, line in errors:
+            print(f"stability: stability.log:{number}: {line}", file=sys.stderr)
+        return 1
+    for line in log:
+        if line.startswith("tune_code"):
+            print(line.strip())
     for tag, name, figure in runs:
         data = measure.read_wrdata(os.path.join(folder, f"{tag}.txt"), ["frequency", "t_re", "t_im"])
         margin = measure.phase_margin(data["frequency"], data["t_re"] + 1j * data["t_im"])
