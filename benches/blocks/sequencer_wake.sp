@@ -10,6 +10,8 @@
 .param vsupply = 1.2
 .temp 27
 .options num_threads=1 method=gear
+* tight tolerances: a loose step across a gated clock edge once upset the count
+.options reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-17
 
 * ---------------------------------------------------------------- supplies
 vdd   vdd 0 {vsupply}
@@ -33,7 +35,7 @@ cwide servo_wide 0 20f
 .control
 save v(vdd) v(pd) v(en) v(servo_wide) v(xseq.gated_clk) v(xseq.release_sync.1) i(vdd)
 let t_stop = 11e-6
-tran 5n $&t_stop
+tran 0.1n $&t_stop 0 0.5n
 
 * a stopped run prints no figure
 let t_last = time[length(time) - 1]
@@ -76,6 +78,7 @@ end
 let en_delay_ns   = (t_en - t_pd) * 1e9
 let sync_ns       = (t_sync - t_pd) * 1e9
 let wide_us       = (t_wide - t_pd) * 1e6
+let cycles        = (t_wide - t_sync) / 62.5e-9
 let gclk_pd_v     = gclk_pd_max
 let gclk_idle_v   = gclk_idle_max
 let idd_awake_ua  = -idd_awake * 1e6
@@ -87,6 +90,11 @@ echo "en_pd_v = $&en_at_pd"
 echo "gclk_pd_v = $&gclk_pd_v"
 echo "gclk_idle_v = $&gclk_idle_v"
 echo "idd_awake_ua = $&idd_awake_ua"
+echo "counted_cycles = $&cycles"
+if abs(cycles - 144) > 0.25
+  echo "error: the counter held servo_wide for $&cycles cycles, not 144"
+  quit 1
+end
 quit 0
 .endc
 
