@@ -187,9 +187,12 @@ that covers it. Findings not yet mended are on the pending list under
        written as Verilog, in d_cosim with the kit's cell models, behind kit
        buffers as transistors on pd, en and servo_wide. The clk buffer is
        left out of the d_cosim view for run time. The power-down
-       bench keeps the sequencer in transistors. A block bench counting 144
-       cycles at tight tolerances is not built yet.
-     - function, wakeup and servo_switch_time; the block bench is open
+       bench keeps the sequencer in transistors. The block bench
+       benches/blocks/sequencer_wake.sp runs the transistor netlist with
+       reltol 1e-4 and a 0.5 ns step limit and fails unless servo_wide falls
+       144 cycles after the synchroniser.
+     - function, wakeup and servo_switch_time; the block bench, run at
+       typical outside CI (144.002 cycles)
    * - C3
      - Ideal clock, pd and bench gating inside the macro.
      - medium
@@ -200,10 +203,40 @@ that covers it. Findings not yet mended are on the pending list under
        no clk buffer.
      - function and pd testbenches; the wake-up clock and the clk buffer
        of the d_cosim view are open
-   * - C4 to C13
-     - Figures referred to the pins, active power, servo leakage, op-amp
-       common mode and second state, stability misses, allocation, test
-       cases, IIP3 floor and figures without their run.
-     - high to low
+   * - C4
+     - Gain, f3db, the tuning search and the function gain were divided by
+       the voltage at the pins, 0.7 to 0.8 dB below the source.
+     - high
+     - Every gain is taken against the source's open-circuit voltage,
+       v(sp) - v(sn), in the gain, response, IIP3 and function benches and
+       in the tuning search. LPF1's drawn R1 is the designed R1 less half
+       the 500 ohm source, so the source's resistance completes it.
+     - gain, response, function and iip3 testbenches
+   * - C5 to C8, C10
+     - Active power, servo leakage, op-amp common mode and second state,
+       allocation.
+     - high to medium
+     - Not mended yet.
+     - open
+   * - C9
+     - Stability misses (43.2 and 43.9 deg); tune 0 and 31 only at minimum
+       gain; the bench read only ngspice's exit code.
+     - high
+     - The stability bench also runs tune 0 and 31 at maximum gain and
+       fails on any ngspice error line (sunlath.measure.ngspice_errors). The
+       misses wait for the op-amp repairs of C5, C7 and C8.
+     - stability testbench; the misses are open
+   * - C11
+     - Slips in the measurement code went through the tests.
+     - medium
+     - Tests of two unity crossings in both orders, unequal tones in both
+       orders, a phase margin read at 20 points a decade, truncated and NaN
+       records, a missing name and the ngspice error scan. Two copies of
+       measure.py, one with the phase interpolation reversed and one taking
+       the best margin instead of the worst, each failed the new tests.
+     - pytest
+   * - C12, C13
+     - IIP3 reading near the bench's floor; figures without their run.
+     - low
      - Not mended yet.
      - open
