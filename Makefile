@@ -22,7 +22,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 BENCHES       = gain response noise iip3 wakeup pd function stability servo_range
 
-.PHONY: all venv netlist sequencer test pytest clean $(BENCHES:%=typical-%)
+.PHONY: all venv netlist sequencer test pytest clean $(BENCHES:%=typical-%) $(BLOCKS:%=block-%)
 
 # every testbench at the typical corner; make -j runs them side by side
 all: $(BENCHES:%=typical-%)
@@ -56,6 +56,18 @@ build/sequencer.spice build/sequencer_gates.v &: rtl/sequencer.sv scripts/synth_
 	TMPDIR=/tmp yosys -q -c scripts/synth_sequencer.tcl
 
 include mk/cosim.mk
+
+# ---------------------------------------------------------------- block benches
+# make block-NAME runs benches/blocks/NAME.sp at the corner its deck names,
+# outside sign-off; the log goes to build/blocks/NAME/NAME.log
+BLOCKS        = $(basename $(notdir $(wildcard benches/blocks/*.sp)))
+
+$(BLOCKS:%=block-%): block-%: netlist sequencer
+	@mkdir -p build/blocks/$*
+	cp $(KIT)/libs.tech/ngspice/.spiceinit build/blocks/$*/
+	cd build/blocks/$* && ngspice -b $(abspath benches/blocks/$*.sp) > $*.log 2>&1 \
+	  || { tail -n 20 $*.log; exit 1; }
+	grep -E '^[a-z_0-9]+ = ' build/blocks/$*/$*.log
 
 # ---------------------------------------------------------------- tests
 pytest: venv

@@ -10,7 +10,7 @@ capbank AC testbench
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib  res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib  cap_typ
-.include build/capbank.spice
+.include ../../build/capbank.spice
 
 * ---------------------------------------------------------------- code bits
 .param bit0 = 'code - 2*floor(code/2)'
