@@ -3,8 +3,10 @@
 * Tones of -30 dBV each (differential, rms) at 3 and 5.5 MHz, IM3 read at
 * 0.5 MHz from 3 to 5 us, one whole period of the product. A linear RC pair
 * on the same sources gives the numerical floor of this very run, printed as
-* the IIP3 that a perfectly linear chain would read. iip3_post.py does the
-* spectra.
+* the IIP3 that a perfectly linear chain would read. A second run with both
+* tones 6 dB up gives the slope of the product, which is 3 for a true
+* third-order product and near 1 for a numerical floor. iip3_post.py does
+* the spectra.
 
 .include $ROOT/benches/chain_ac.inc
 .param tone_peak = 22.36m
@@ -52,5 +54,21 @@ let vout_chain = v(outp) - v(outn)
 let vin_floor = v(sp) - v(sn)
 let vout_floor = v(fa) - v(fb)
 wrdata iip3_tran.txt vin_chain vout_chain vin_floor vout_floor
+destroy
+
+* the same tones 6 dB up, for the slope of the product
+alter @vinp[sin] = [ 0 44.72m 3meg ]
+alter @vinp2[sin] = [ 0 44.72m 5.5meg ]
+alter @vinn[sin] = [ 0 -44.72m 3meg ]
+alter @vinn2[sin] = [ 0 -44.72m 5.5meg ]
+tran 0.5n $&t_stop 0 1n
+let t_last = time[length(time) - 1]
+if t_last < t_stop - 1e-12
+  echo "error: the transient at the second level stopped at $&t_last s"
+  quit 1
+end
+let vin_chain = v(sp) - v(sn)
+let vout_chain = v(outp) - v(outn)
+wrdata iip3_tran_up.txt vin_chain vout_chain
 .endc
 .end

@@ -60,9 +60,9 @@ least the figure shown.
 
 The function and wake-up testbenches run the sequencer's synthesised gate netlist in Icarus through d_cosim,
 with kit buffers as transistors on pd, en and servo_wide. The sequencer's own supply current is therefore not
-in the active power figure. Its block testbench (benches/blocks/sequencer_wake.sp, the gate netlist as kit
-transistors, run at typical outside CI) gives 0.19 uA awake once its clock is gated, which is the state over
-the power window. The d_cosim view leaves out the macro's kit buffer on clk, whose edges made each wake-up run 1.2 to 2.0
+in the active power figure. Its block testbench (`make block-sequencer_wake`, the gate netlist as kit
+transistors at typical, outside CI) gives 0.199 uA awake once its clock is gated, which is the state over the
+power window, and counts 144.002 clock cycles from the synchroniser to servo_wide falling. The d_cosim view leaves out the macro's kit buffer on clk, whose edges made each wake-up run 1.2 to 2.0
 times as long, and the wake-up testbench drives clk from a sine through 1 kohm for the same reason; the
 function and power-down testbenches use a 2 ns pulse through 1 kohm. Both are on the pending list.
 
