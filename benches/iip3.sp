@@ -1,12 +1,18 @@
 * iip3.sp : two-tone IIP3 at minimum gain, with the bench's own floor
 * ----------------------------------------------------------------------------
 * Tones of -30 dBV each (differential, rms) at 3 and 5.5 MHz, IM3 read at
-* 0.5 MHz from 3 to 5 us, one whole period of the product. A linear RC pair
+* 0.5 MHz from 5 to 7 us, one whole period of the product. A linear RC pair
 * on the same sources gives the numerical floor of this very run, printed as
 * the IIP3 that a perfectly linear chain would read. A second run with both
 * tones 6 dB up gives the slope of the product, which is 3 for a true
 * third-order product and near 1 for a numerical floor. iip3_post.py does
 * the spectra.
+*
+* The window opens after 5 us, because the filters' ringing from the tones'
+* start (0.27 us time constant) still leaked into the product's bin at 3 us.
+* trtol = 1e6 turns off the truncation-error step control, so every step is
+* the 1 ns limit: steps that follow the signal fold their error into the
+* product's bin at a level proportional to the tones.
 
 .include $ROOT/benches/chain_ac.inc
 .param tone_peak = 22.36m
@@ -37,9 +43,9 @@ let gain_floor = mag((v(fa) - v(fb)) / (v(sp) - v(sn)))
 print gain_im3 gain_floor > iip3_gain.txt
 destroy
 
-* two tones, tight relative tolerance
-option reltol = 1e-6
-let t_stop = 5e-6
+* two tones, tight relative tolerance, uniform steps
+option reltol = 1e-6 trtol = 1e6
+let t_stop = 7e-6
 tran 0.5n $&t_stop 0 1n
 
 * a stopped run writes no record

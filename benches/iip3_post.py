@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from sunlath import measure  # noqa: E402
 
 TONES = (3e6, 5.5e6)
-WINDOW = (3e-6, 5e-6)
+WINDOW = (5e-6, 7e-6)
 
 
 def iip3(record, into, out, gain):

@@ -275,6 +275,31 @@ Fix
    function bench at typical (with a 500 ps pulse clock through the clk
    buffer) then finished, with a gain error of 0.277 dB and 4.22 mW.
 
+3.9 IIP3 read from a numerical product
+--------------------------------------
+
+Seen
+   The IIP3 bench read 21.0 dBV at typical against its own floor of
+   23.0 dBV. A second run with both tones 6 dB up raised the product by
+   only 5.9 dB, a slope of 0.98 where a third-order product has 3, so the
+   reading was no distortion of the chain.
+
+Cause
+   Two errors, each proportional to the tones. The time step followed the
+   signal, and its error folded into the product's bin: with the step held
+   at 1 ns (trtol = 1e6) the product fell from -119.7 to -127.4 dBV at the
+   output, still with a slope of 0.96. The rest was the filters' ringing
+   from the tones' start, 0.27 us time constant, which still leaked into
+   the bin of a window opening at 3 us.
+
+Fix
+   The window is 5 to 7 us, with the steps held at 1 ns. In copies of the
+   deck at typical, the product then fell to -161.8 dBV, the slope between
+   the two levels was 2.74, the reading 42.1 dBV and the floor 54.6 dBV.
+   With the window moved but the steps left free, the reading stayed at
+   23.2 dBV on a floor of 23.0 dBV. The bench prints the slope
+   (im3_slope) with every reading.
+
 4. Open misses
 ==============
 

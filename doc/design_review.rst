@@ -235,8 +235,15 @@ that covers it. Findings not yet mended are on the pending list under
        measure.py, one with the phase interpolation reversed and one taking
        the best margin instead of the worst, each failed the new tests.
      - pytest
-   * - C12, C13
-     - IIP3 reading near the bench's floor; figures without their run.
+   * - C12
+     - IIP3 reading 20.25 dBV against a floor of 23.0 dBV.
+     - low
+     - The reading was a numerical product (design notes, Section 3.9).
+       The window moved to 5 to 7 us with the steps held at 1 ns, and a
+       second run 6 dB up prints the product's slope with every reading.
+     - iip3 testbench (iip3_floor_dbv, im3_slope)
+   * - C13
+     - Figures without their run.
      - low
      - Not mended yet.
      - open
