@@ -22,7 +22,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 BENCHES       = gain response noise iip3 wakeup pd function stability servo_range
 
-.PHONY: all venv netlist sequencer test pytest clean $(BENCHES:%=typical-%) $(BLOCKS:%=block-%)
+.PHONY: all venv netlist sequencer test pytest clean $(BENCHES:%=typical-%) $(BLOCKS:%=block-%) crossings
 
 # every testbench at the typical corner; make -j runs them side by side
 all: $(BENCHES:%=typical-%)
@@ -68,6 +68,10 @@ $(BLOCKS:%=block-%): block-%: netlist sequencer
 	cd build/blocks/$* && ngspice -b $(abspath benches/blocks/$*.sp) > $*.log 2>&1 \
 	  || { tail -n 20 $*.log; exit 1; }
 	grep -E '^[a-z_0-9]+ = ' build/blocks/$*/$*.log
+
+# each block's shortest testbench at the crossed corners, outside CI
+crossings: venv netlist sequencer
+	$(PYTHON) scripts/crossings.py -j 4
 
 # ---------------------------------------------------------------- tests
 pytest: venv
