@@ -139,8 +139,8 @@ def table(results, command):
         f"Written by scripts/crossings.py, run as ``{command}``; do not edit by hand.",
         "Each block's shortest testbench ran once at each crossing below. A block",
         "works when its deck ends without an ngspice error line and every figure",
-        "listed lies within its bound. A bound written as a fraction applies to the",
-        "supply.",
+        "listed lies within its bound (a dash is no bound, and a figure with no",
+        "bound must still be printed).",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -151,6 +151,15 @@ def table(results, command):
     ]
     for name, mos, res, cap, temp, vdd in CROSSINGS:
         lines += [f"   * - {name}", f"     - {mos}, {res}, {cap}", f"     - {temp} C, {vdd} V"]
+    lines += ["", "The bounds of each testbench's figures are these.", "",
+              ".. list-table::", "   :header-rows: 1", "", "   * - Testbench", "     - Bounds"]
+
+    def bound(value):
+        return "-" if value is None else (f"{value} of supply" if isinstance(value, str) else f"{value:g}")
+
+    for _, bench, bounds in BENCHES:
+        text = ", ".join(f"{name} {bound(low)} to {bound(high)}" for name, (low, high) in bounds.items())
+        lines += [f"   * - {bench}", f"     - {text}"]
     lines += ["", "The results follow, one row a testbench and crossing.", "",
               ".. list-table::", "   :header-rows: 1", "",
               "   * - Block", "     - Testbench", "     - Crossing", "     - Result", "     - Figures"]
