@@ -22,7 +22,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 BENCHES       = gain response noise iip3 wakeup pd function stability servo_range
 
-.PHONY: all venv netlist sequencer test pytest clean $(BENCHES:%=typical-%)
+.PHONY: all venv netlist sequencer allocate test pytest clean $(BENCHES:%=typical-%)
 
 # every testbench at the typical corner; make -j runs them side by side
 all: $(BENCHES:%=typical-%)
@@ -56,6 +56,11 @@ build/sequencer.spice build/sequencer_gates.v &: rtl/sequencer.sv scripts/synth_
 	TMPDIR=/tmp yosys -q -c scripts/synth_sequencer.tcl
 
 include mk/cosim.mk
+
+# ---------------------------------------------------------------- gain allocation
+# op-amp fit, equation (11) over G1 with the noise limit, values for the chosen G1
+allocate: venv build/opamp.spice
+	$(PYTHON) scripts/allocate.py --run-dir build/allocate --write
 
 # ---------------------------------------------------------------- tests
 pytest: venv

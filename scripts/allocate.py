@@ -1,10 +1,23 @@
 # ----------------------------------------------------------------------------
-# allocate.py : LPF1 gain from the op-amp fit and the chain current
+# allocate.py : LPF1 gain from the chain current and its noise
 # ----------------------------------------------------------------------------
-"""Fit K, gamma and A0 to the op-amp bench and choose G1 by the chain current.
+"""Fit K, gamma and A0 to the op-amp bench and choose G1 by current and noise.
 
-The equations are (3) to (11) of "An Integrated Low Power CMOS Baseband Analog
-Design for Direct Conversion Receiver", Section 2.
+The current is equation (11) of "An Integrated Low Power CMOS Baseband Analog
+Design for Direct Conversion Receiver", Section 2, with K, gamma and A0 from
+equations (3) to (5). G1 is the least-current point of the grid whose
+predicted input noise at maximum gain meets the specification's noise limit
+less a margin.
+
+The noise prediction refers every stage to the source's open-circuit voltage
+at 500 kHz, with the source resistors noiseless as in the noise testbench:
+the resistors of each stage through its own transfer, each op-amp's input
+noise from the fitted gamma and the bench's gm at that stage's bias, and the
+PGA tap trees at their budget resistance. It leaves out flicker noise (gamma
+is read at 4 MHz), the bias and CMFB circuits, the capbank switches, the
+servo apart from its injection resistors, and the op-amps' finite gain and
+bandwidth. Against the noise testbench it reads about 5 % low at G1 = 6 dB,
+mostly from the flicker noise of LPF1's op-amp.
 """
 
 import argparse
@@ -28,18 +41,25 @@ BENCH = os.path.join(ROOT, "benches", "blocks", "opamp_fit.sp")
 TABLE_NAME = "opamp_fit.txt"
 COLUMNS = ("ibias_a", "idd_a", "gm_s", "a0", "vn_v", "av", "iip3_v")
 
-BOLTZMANN = 1.380649e-23
-KELVIN = 300.15
+BOLTZMANN = network.BOLTZMANN
+KELVIN = network.KELVIN
 
 # ---------------------------------------------------------------- chain constants
 # Every voltage is differential and every IIP3 a peak amplitude, as the bench reads it.
 R_SOURCE = 500.0
+NOISE_LIMIT = 35e-9                                                  # specification, 500 kHz
+NOISE_MARGIN = 20.0                                                  # percent under the limit
+NOISE_TARGET = NOISE_LIMIT * (1 - NOISE_MARGIN / 100)
 V_IIP3 = math.sqrt(2) * 10 ** (-3 / 20)                              # -3 dBV design target
-F_CHAIN = 1 + (28e-9) ** 2 / (4 * BOLTZMANN * KELVIN * R_SOURCE)     # 28 nV/rtHz target
+F_CHAIN = 1 + NOISE_TARGET ** 2 / (4 * BOLTZMANN * KELVIN * R_SOURCE)
 A_TOTAL = 10 ** (network.MAX_GAIN_DB / 20)
 PGA1_MAX_DB = network.PGA1_GAINS_DB[-1]
 TONES = (3e6, 5.5e6)
 G1_GRID = np.arange(13) * 0.5
+
+# op-amp bias of each stage, from the bias cell's mirrors of the 10 uA reference
+STAGE_BIAS = {"lpf1": 20e-6, "pga1": 10e-6, "lpf2": 10e-6, "pga2": 10e-6}
+TAPSEL_OHMS = 2e3               # tap tree per side, budget at typical
 
 
 class AllocateError(Exception):
@@ -144,11 +164,30 @@ def fit(table):
     return {"k": k, "gamma": gamma, "a0": a0, "spread": spread}
 
 
+def amp_densities(table, gamma):
+    """Input noise of each stage's op-amp, 4kT*gamma/gm with gm read from the bench at its bias."""
+    order = np.argsort(table["ibias_a"])
+    bias, gm = table["ibias_a"][order], table["gm_s"][order]
+    densities = {}
+    for stage, current in STAGE_BIAS.items():
+        if not bias[0] <= current <= bias[-1]:
+            raise AllocateError(f"{stage}'s bias of {current * 1e6:g} uA lies outside the bench's "
+                                f"{bias[0] * 1e6:g} to {bias[-1] * 1e6:g} uA")
+        stage_gm = math.exp(np.interp(math.log(current), np.log(bias), np.log(gm)))
+        densities[stage] = math.sqrt(4 * BOLTZMANN * KELVIN * gamma / stage_gm)
+    return densities
+
+
 # ---------------------------------------------------------------- chain current
+def biquad(freq, q):
+    """Low-pass biquad at F0 relative to its DC gain, as a complex number."""
+    x = freq / network.F0
+    return 1 / complex(1 - x * x, x / q)
+
+
 def lpf1_response(freq):
     """LPF1 magnitude relative to its DC gain."""
-    x = freq / network.F0
-    return 1 / math.sqrt((1 - x * x) ** 2 + (x / network.Q_LPF1) ** 2)
+    return abs(biquad(freq, network.Q_LPF1))
 
 
 def filter_factor():
@@ -171,27 +210,74 @@ def cell1_gain(g1_db):
     return 10 ** ((g1_db + PGA1_MAX_DB) / 20)
 
 
-def accepted(g1_db):
-    """True when network.py and write_values.py give every resistor for this G1."""
-    try:
-        write_values.lines(g1_db)
-    except ValueError:
-        return False
-    return True
+# ---------------------------------------------------------------- noise
+def gain_ahead(gains, count):
+    """Magnitude of the gain ahead of each of count stages in a row."""
+    ahead = [1.0]
+    for gain in gains[:count - 1]:
+        ahead.append(ahead[-1] * abs(gain))
+    return ahead
 
 
-def choose(grid, totals, allowed):
-    """Least-current grid point, or the allowed point nearest to it."""
-    best = int(np.argmin(totals))
-    candidates = [index for index in range(len(grid)) if allowed[index]]
+def predict_noise(g1_db, amps, freq=network.NOISE_HZ):
+    """Input-referred noise at maximum gain: total, each stage's share and each element's.
+
+    Every share is referred to the chain input. Raises ValueError when the
+    network has no values for this G1.
+    """
+    values = network.network(g1_db)
+    unit = network.CAP_UNIT
+
+    # LPF1, whose R1 holds half the source, and the servo's injection bars at node X
+    r1 = values["lpf1_r1"] + network.SOURCE_SIDE
+    lpf1, amp_gain = network.mfb_noise((r1, values["lpf1_r2"], values["lpf1_r3"]),
+                                       2 * network.LPF1_C1_UNITS * unit,
+                                       network.LPF1_C2_UNITS * unit, freq, quiet=network.SOURCE_SIDE)
+    lpf1["servo_rinj"] = network.thermal(values["servo_rinj"]) * r1 / values["servo_rinj"]
+    lpf1["opamp"] = amps["lpf1"] * amp_gain
+
+    # LPF2 with its own capacitor set
+    lpf2, amp_gain = network.mfb_noise((values["lpf2_r1"], values["lpf2_r2"], values["lpf2_r3"]),
+                                       2 * values["lpf2_c1_units"] * unit,
+                                       values["lpf2_c2_units"] * unit, freq)
+    lpf2["opamp"] = amps["lpf2"] * amp_gain
+
+    # PGAs at their top taps, the tap tree in series with the op-amp input
+    pgas = {}
+    for stage in ("pga1", "pga2"):
+        segments = values[f"{stage}_seg"]
+        parts, amp_gain = network.pga_noise(segments[0], sum(segments) - segments[0])
+        parts["tap_tree"] = network.thermal(TAPSEL_OHMS) * amp_gain
+        parts["opamp"] = amps[stage] * amp_gain
+        pgas[stage] = parts
+
+    stages = {"lpf1": lpf1, "pga1": pgas["pga1"], "lpf2": lpf2, "pga2": pgas["pga2"]}
+    gains = [10 ** (g1_db / 20) * biquad(freq, network.Q_LPF1),
+             10 ** (PGA1_MAX_DB / 20),
+             10 ** ((6.0 - g1_db) / 20) * biquad(freq, network.Q_LPF2)]
+    ahead = gain_ahead(gains, len(stages))
+    shares, elements = {}, []
+    for (stage, parts), divisor in zip(stages.items(), ahead):
+        shares[stage] = math.sqrt(sum(value ** 2 for value in parts.values())) / divisor
+        elements += [(f"{stage}.{name}", value / divisor) for name, value in parts.items()]
+    total = math.sqrt(sum(value ** 2 for value in shares.values()))
+    return total, shares, sorted(elements, key=lambda item: -item[1])
+
+
+def choose(grid, totals, noise, limit):
+    """Index of the least-current grid point whose predicted noise is at most limit.
+
+    noise holds None where the network has no values for that G1.
+    """
+    candidates = [index for index in range(len(grid))
+                  if noise[index] is not None and noise[index] <= limit]
     if not candidates:
-        raise AllocateError("network.py accepts no G1 on the grid")
-    index = min(candidates, key=lambda index: (abs(grid[index] - grid[best]), totals[index]))
-    return float(grid[index]), float(grid[best])
+        raise AllocateError(f"no G1 on the grid meets {limit * 1e9:.1f} nV/rtHz")
+    return min(candidates, key=lambda index: (totals[index], grid[index]))
 
 
 # ---------------------------------------------------------------- report
-def report(table, constants, e_f):
+def report_detail(table, constants, e_f):
     gamma_rows, k_rows = row_estimates(table)
     print("Bias points")
     print(f"  {'ibias uA':>8} {'I uA':>8} {'gm mS':>7} {'A0 dB':>6} {'vn nV':>6} {'IIP3 V':>7}"
@@ -201,19 +287,11 @@ def report(table, constants, e_f):
               f" {1e3 * table['gm_s'][index]:7.3f} {20 * math.log10(table['a0'][index]):6.2f}"
               f" {1e9 * table['vn_v'][index]:6.3f} {table['iip3_v'][index]:7.3f}"
               f" {gamma_rows[index]:6.3f} {1e6 * k_rows[index]:6.3f}")
+    print(f"  rms log residual of the fit {constants['spread']:.4f}")
+    print(f"Chain constants: R_s {R_SOURCE:g} ohm, V_IIP3 {V_IIP3:.4f} V peak, F {F_CHAIN:.2f}"
+          f" ({10 * math.log10(F_CHAIN):.2f} dB), A_total {network.MAX_GAIN_DB:g} dB,"
+          f" E_f {10 * math.log10(e_f):.2f} dB")
     print()
-    print("Fitted constants")
-    print(f"  K       {constants['k']:.4e} V")
-    print(f"  gamma   {constants['gamma']:.4f}")
-    print(f"  A0      {constants['a0']:.1f} ({20 * math.log10(constants['a0']):.2f} dB)")
-    print(f"  rms log residual {constants['spread']:.4f}")
-    print()
-    print("Chain constants")
-    print(f"  R_s     {R_SOURCE:g} ohm")
-    print(f"  V_IIP3  {V_IIP3:.4f} V peak")
-    print(f"  F       {F_CHAIN:.2f} ({10 * math.log10(F_CHAIN):.2f} dB)")
-    print(f"  A_total {A_TOTAL:.1f} ({network.MAX_GAIN_DB:g} dB)")
-    print(f"  E_f     {e_f:.1f} ({10 * math.log10(e_f):.2f} dB)")
 
 
 def main(argv=None):
@@ -221,56 +299,80 @@ def main(argv=None):
     parser.add_argument("--table", help="read this bench table instead of running the bench")
     parser.add_argument("--run-dir", default=os.path.join(ROOT, "build", "allocate"),
                         help="working folder of the bench run")
-    parser.add_argument("--write", action="store_true", help="regenerate the values file for the chosen G1")
+    parser.add_argument("--margin", type=float, default=NOISE_MARGIN,
+                        help="percent of the noise limit kept in hand (default %(default)g)")
+    parser.add_argument("--detail", action="store_true",
+                        help="also print the bias points and every noise element of the chosen G1")
+    parser.add_argument("--write", action="store_true",
+                        help="regenerate the values file and LPF2's capacitor units for the chosen G1")
     parser.add_argument("--out", default=os.path.join(ROOT, "spice", "values.spice"))
+    parser.add_argument("--lpf2", default=os.path.join(ROOT, "spice", "lpf2.spice"))
     args = parser.parse_args(argv)
+    if not 0 <= args.margin < 100:
+        parser.error("the margin must lie in 0 to 100 percent")
+    limit = NOISE_LIMIT * (1 - args.margin / 100)
 
     try:
         path = args.table if args.table else run_bench(args.run_dir)
         table = read_table(path)
         constants = fit(table)
+        amps = amp_densities(table, constants["gamma"])
     except AllocateError as error:
         print(f"allocate: error: {error}", file=sys.stderr)
         return 1
 
     e_f = filter_factor()
-    report(table, constants, e_f)
-
-    def total(av1):
-        return sum(chain_current(av1, constants["k"], constants["gamma"], constants["a0"], e_f))
-
-    print()
-    print("Equation (11) at the chain's maximum gain")
-    print(f"  {'G1 dB':>5} {'A_v1 dB':>7} {'cell 1 uA':>10} {'cell 2 uA':>10} {'total uA':>10}  network")
-    totals, allowed = [], []
+    if args.detail:
+        report_detail(table, constants, e_f)
+    print(f"Op-amp fit over {len(table['ibias_a'])} bias points: K = {constants['k'] * 1e6:.3f} uV,"
+          f" gamma = {constants['gamma']:.3f}, A0 = {20 * math.log10(constants['a0']):.2f} dB")
+    print(f"Equation (11) at {network.MAX_GAIN_DB:g} dB, E_f = {10 * math.log10(e_f):.1f} dB;"
+          f" input noise at {network.NOISE_HZ / 1e3:g} kHz against {limit * 1e9:.1f} nV/rtHz"
+          f" ({NOISE_LIMIT * 1e9:g} less {args.margin:g} %)")
+    print(f"  {'G1 dB':>5} {'cell 1 uA':>9} {'cell 2 uA':>9} {'total uA':>9} {'noise nV':>8}  LPF2 C1, C2")
+    totals, noise, predictions = [], [], []
     for g1 in G1_GRID:
         cell1, cell2 = chain_current(cell1_gain(g1), constants["k"], constants["gamma"],
                                      constants["a0"], e_f)
         totals.append(cell1 + cell2)
-        allowed.append(accepted(g1))
-        print(f"  {g1:5.1f} {g1 + PGA1_MAX_DB:7.1f} {1e6 * cell1:10.4f} {1e6 * cell2:10.4f}"
-              f" {1e6 * (cell1 + cell2):10.4f}  {'accepted' if allowed[-1] else 'rejected'}")
-
-    free = optimize.minimize_scalar(lambda db: total(10 ** (db / 20)), bounds=(0.0, network.MAX_GAIN_DB),
-                                    method="bounded")
-    print(f"  least current without the G1 range at A_v1 = {free.x:.2f} dB (G1 = {free.x - PGA1_MAX_DB:.2f} dB)")
+        try:
+            predictions.append(predict_noise(g1, amps))
+            values = network.network(g1)
+            noise.append(predictions[-1][0])
+            caps = f"{values['lpf2_c1_units']}, {values['lpf2_c2_units']}"
+            density = f"{noise[-1] * 1e9:8.2f}"
+        except ValueError:
+            predictions.append(None)
+            noise.append(None)
+            caps, density = "none", f"{'-':>8}"
+        print(f"  {g1:5.1f} {1e6 * cell1:9.4f} {1e6 * cell2:9.4f} {1e6 * totals[-1]:9.4f} {density}  {caps}")
 
     try:
-        chosen, best = choose(G1_GRID, totals, allowed)
+        index = choose(G1_GRID, totals, noise, limit)
     except AllocateError as error:
         print(f"allocate: error: {error}", file=sys.stderr)
         return 1
-    print()
-    print(f"least current on the grid at G1 = {best:g} dB")
-    print(f"chosen G1 = {chosen:g} dB")
+    chosen = float(G1_GRID[index])
+    total, shares, elements = predictions[index]
+    print(f"Chosen G1 = {chosen:g} dB, the least current with noise at most {limit * 1e9:.1f} nV/rtHz")
+    print(f"Predicted noise {total * 1e9:.2f} nV/rtHz: "
+          + ", ".join(f"{stage.upper()} {value * 1e9:.2f}" for stage, value in shares.items()))
+
+    if args.detail:
+        print()
+        print(f"Noise elements at G1 = {chosen:g} dB, referred to the input (nV/rtHz)")
+        for name, value in elements:
+            print(f"  {name:<18} {value * 1e9:7.3f}")
+        print(f"  {'source':<18} {network.thermal(R_SOURCE / 2) * 1e9:7.3f}  (not in the figure)")
 
     if args.write:
         try:
-            write_values.main(["--g1-db", f"{chosen:g}", "--out", args.out])
-        except OSError as error:
-            print(f"allocate: error: can't write {args.out}: {error.strerror}", file=sys.stderr)
+            write_values.main(["--g1-db", f"{chosen:g}", "--out", args.out, "--lpf2", args.lpf2])
+        except (OSError, ValueError) as error:
+            print(f"allocate: error: can't write the values: {error}", file=sys.stderr)
             return 1
-        print(f"wrote {args.out}")
+        print(f"Wrote {os.path.relpath(args.out, ROOT)} and LPF2's capacitor units in"
+              f" {os.path.relpath(args.lpf2, ROOT)}")
     return 0
 
 

@@ -1,7 +1,11 @@
 # ----------------------------------------------------------------------------
 # network.py : passive values of the Sunlath stages
 # ----------------------------------------------------------------------------
-"""Resistor values of the filter, PGA and servo sections for a chosen G1."""
+"""Resistor values of the filter, PGA and servo sections for a chosen G1.
+
+LPF2's capacitor units are chosen here too, since the set that admits a
+Butterworth section depends on LPF2's gain, 6 dB less G1.
+"""
 
 import math
 
@@ -13,8 +17,7 @@ Q_LPF2 = 1 / math.sqrt(2)       # Butterworth section
 
 LPF1_C1_UNITS = 21              # floating C1, 105 pF
 LPF1_C2_UNITS = 4               # per side, 20 pF
-LPF2_C1_UNITS = 4               # floating C1, 20 pF
-LPF2_C2_UNITS = 2               # per side, 10 pF
+LPF2_UNIT_BUDGET = 8            # C1 floating units plus C2 units of both sides
 
 PGA1_TOTAL = 30e3               # string per side, input 2.7 kohm at 20 dB
 PGA2_TOTAL = 40e3               # string per side, light load on LPF2
@@ -27,6 +30,10 @@ SERVO_NARROW_HZ = 8e3           # high-pass corner at 46 dB
 SERVO_WIDE_HZ = 225e3
 MAX_GAIN_DB = 46.0
 SOURCE_SIDE = 250.0             # half of the 500 ohm differential source
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 300.15
+NOISE_HZ = 500e3                # the specification's noise frequency
 
 # rppd of 1 um width: fitted to the kit model at 27 C
 RPPD_SHEET = 258.4
@@ -60,6 +67,67 @@ def mfb(gain, f0, q, c1_side, c2):
     return r1, gain * r1, product / r1
 
 
+def lpf2_capacitors(gain):
+    """C1 floating units, C2 units per side and R1, R2, R3 of LPF2 at a linear gain.
+
+    A multiple-feedback section has a real solution only while C1 (per side)
+    over C2 is at least 4 Q^2 (1 + gain). Of the sets within the unit budget
+    that admit one, the set whose resistors add the least noise at LPF2's
+    input is taken. The op-amp's part is left out of the choice, as it is far
+    the smaller at LPF2's bias.
+    """
+    best = None
+    for c1_units in range(1, LPF2_UNIT_BUDGET + 1):
+        for c2_units in range(1, (LPF2_UNIT_BUDGET - c1_units) // 2 + 1):
+            c1_side, c2 = 2 * c1_units * CAP_UNIT, c2_units * CAP_UNIT
+            try:
+                resistors = mfb(gain, F0, Q_LPF2, c1_side, c2)
+                for resistance in resistors:
+                    rppd_length(resistance)
+            except ValueError:
+                continue
+            parts, _ = mfb_noise(resistors, c1_side, c2)
+            density = math.sqrt(sum(value ** 2 for value in parts.values()))
+            if best is None or density < best[0]:
+                best = (density, c1_units, c2_units, resistors)
+    if best is None:
+        raise ValueError(f"no LPF2 capacitor set of at most {LPF2_UNIT_BUDGET} units admits "
+                         f"{20 * math.log10(gain):.2f} dB")
+    return best[1:]
+
+
+# ---------------------------------------------------------------- noise
+def thermal(resistance):
+    """Differential density of a resistor placed once on each side."""
+    return math.sqrt(2 * 4 * BOLTZMANN * KELVIN * resistance)
+
+
+def mfb_noise(resistors, c1_side, c2, freq=NOISE_HZ, quiet=0.0):
+    """Resistor noise of an MFB stage at its input, and its op-amp's noise gain.
+
+    Each resistor's density is referred to the stage input as a differential
+    voltage, with an ideal op-amp. The op-amp's gain refers its differential
+    input noise the same way. quiet is the noiseless part of R1, such as the
+    source's half that R1 contains.
+    """
+    r1, r2, r3 = resistors
+    s = 2j * math.pi * freq
+    conductance = 1 / r1 + 1 / r2 + 1 / r3
+    parts = {
+        "r1": thermal(r1 - quiet),
+        "r2": thermal(r2) * r1 / r2,
+        "r3": thermal(r3) * abs(1 + r1 / r2 + s * c1_side * r1),
+    }
+    amp_gain = abs(r1 * ((conductance + s * c1_side) * (1 + s * c2 * r3) - 1 / r3))
+    return parts, amp_gain
+
+
+def pga_noise(r_in, r_feedback):
+    """Resistor noise of an inverting PGA at its input, and its op-amp's noise gain."""
+    parts = {"r_in": thermal(r_in), "r_feedback": thermal(r_feedback) * r_in / r_feedback}
+    return parts, 1 + r_in / r_feedback
+
+
 def string(total, gains_db):
     """Segment resistances of a PGA string from input to output."""
     taps = [total / (1 + 10 ** (g / 20)) for g in gains_db]
@@ -77,8 +145,7 @@ def network(g1_db):
     # hold against the source's open-circuit voltage.
     lpf1 = mfb(10 ** (g1_db / 20), F0, Q_LPF1,
                2 * LPF1_C1_UNITS * CAP_UNIT, LPF1_C2_UNITS * CAP_UNIT)
-    lpf2 = mfb(10 ** (g2_db / 20), F0, Q_LPF2,
-               2 * LPF2_C1_UNITS * CAP_UNIT, LPF2_C2_UNITS * CAP_UNIT)
+    lpf2_c1_units, lpf2_c2_units, lpf2 = lpf2_capacitors(10 ** (g2_db / 20))
     inject = SERVO_INJECT_RATIO * lpf1[0]
     loop = 10 ** (MAX_GAIN_DB / 20) / SERVO_INJECT_RATIO
     servo_c = SERVO_C_UNITS * CAP_UNIT
@@ -88,6 +155,7 @@ def network(g1_db):
     return {
         "lpf1_r1": lpf1[0] - SOURCE_SIDE, "lpf1_r2": lpf1[1], "lpf1_r3": lpf1[2],
         "lpf2_r1": lpf2[0], "lpf2_r2": lpf2[1], "lpf2_r3": lpf2[2],
+        "lpf2_c1_units": lpf2_c1_units, "lpf2_c2_units": lpf2_c2_units,
         "pga1_seg": string(PGA1_TOTAL, PGA1_GAINS_DB),
         "pga2_seg": string(PGA2_TOTAL, PGA2_GAINS_DB),
         "servo_rinj": inject, "servo_rs": narrow, "servo_rw": wide,
