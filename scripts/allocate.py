@@ -16,8 +16,8 @@ noise from the fitted gamma and the bench's gm at that stage's bias, and the
 PGA tap trees at their budget resistance. It leaves out flicker noise (gamma
 is read at 4 MHz), the bias and CMFB circuits, the capbank switches, the
 servo apart from its injection resistors, and the op-amps' finite gain and
-bandwidth. Against the noise testbench it reads about 5 % low at G1 = 6 dB,
-mostly from the flicker noise of LPF1's op-amp.
+bandwidth. Against the noise testbench at tt it read 4.7 % low at G1 = 3.5 dB
+and at 6 dB, and LPF1's op-amp gave most of the difference.
 """
 
 import argparse
