@@ -22,7 +22,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 BENCHES       = gain response noise iip3 wakeup pd function stability servo_range
 
-.PHONY: all venv netlist sequencer test pytest clean $(BENCHES:%=typical-%) $(BLOCKS:%=block-%) crossings
+.PHONY: all venv netlist sequencer allocate test pytest clean $(BENCHES:%=typical-%) $(BLOCKS:%=block-%) crossings
 
 # every testbench at the typical corner; make -j runs them side by side
 all: $(BENCHES:%=typical-%)
@@ -72,6 +72,11 @@ $(BLOCKS:%=block-%): block-%: netlist sequencer
 # each block's shortest testbench at the crossed corners, outside CI
 crossings: venv netlist sequencer
 	$(PYTHON) scripts/crossings.py -j 4
+
+# ---------------------------------------------------------------- gain allocation
+# op-amp fit, equation (11) over G1 with the noise limit, values for the chosen G1
+allocate: venv build/opamp.spice
+	$(PYTHON) scripts/allocate.py --run-dir build/allocate --write
 
 # ---------------------------------------------------------------- tests
 pytest: venv
