@@ -150,6 +150,26 @@ The xschem symbol of rppd ties its body to the net sub!, which the leaf
 netlists leave local to each subcircuit. Each deck that includes them
 declares ``.global sub!``.
 
+2.3 LPF2 admitted only unity gain
+---------------------------------
+
+The allocation could not move G1 from 6 dB, because LPF2's C1 per side over
+C2 was 4, and a multiple-feedback section needs at least 4 Q^2 (1 + K),
+which is 4 only at K = 1. LPF2's capacitor units are now chosen for its gain
+by scripts/network.py: C1 of 3 units and C2 of 1 above 0 dB.
+
+2.4 The noise row moves G1 off equation (11)'s choice
+-----------------------------------------------------
+
+Equation (11) prefers G1 = 0 dB, but there the prediction of the noise at
+500 kHz is 40 nV/rtHz, against 35. With fixed capacitors LPF1's resistors
+grow as its gain falls (R1 3.9 kohm at 3.5 dB against 2.4 kohm at 6 dB), and
+PGA1's noise is divided by less gain. The allocation therefore takes the
+least current whose predicted noise is 20 % under the row. With no margin it
+chose 1.5 dB, predicted at 34.0 nV/rtHz, and the noise testbench at typical
+read 35.74 nV/rtHz there. The prediction reads about 5 % low, most of it in
+LPF1's op-amp, whose flicker noise it leaves out.
+
 3. Testbenches
 ==============
 

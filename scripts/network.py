@@ -61,7 +61,8 @@ def mfb(gain, f0, q, c1_side, c2):
     disc = (product * total) ** 2 - 4 * k * product
     if disc < 0:
         raise ValueError("no real solution for these capacitors")
-    # the smaller root gives the larger R1, so less noise from R1
+    # The smaller root gives the larger R1. The other root gives less noise
+    # from R1 but is not taken yet (pending key lpf1_noise_root).
     x = (product * total - math.sqrt(disc)) / (2 * k * product)
     r1 = 1 / x
     return r1, gain * r1, product / r1

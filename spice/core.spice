@@ -25,7 +25,7 @@ xpga2 o3p o3n outp outn g2_0 g2_1 g2_2 g2_3 g2b0 g2b1 g2b2 g2b3
 xservo outp outn xp xn servo_wide tune0 tune1 tune2 tune3 tune4 tb0 tb1 tb2 tb3 tb4
 + vcm ib5 en_a enb_a vdd vss servo
 
-* code complements; the tune lines fan out to 53 capbank units
+* code complements; the tune lines fan out to 50 capbank units
 xmt0n tb0 tune0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xmt0p tb0 tune0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 xmt1n tb1 tune1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1

@@ -68,21 +68,44 @@ function and power-down testbenches use a 2 ns pulse through 1 kohm. Both are on
 
 ## 2. Gain allocation
 
-LPF1's gain G1 is 6 dB, and LPF2 gives 0 dB. scripts/allocate.py fits the constants of equations (3) to (7) of
-"An Integrated Low Power CMOS Baseband Analog Design for Direct Conversion Receiver" (Section 2) to the op-amp
-block testbench benches/blocks/opamp_fit.sp, run at typical (1.2 V, 27 C) with ibias from 2.5 to 20 uA. Gamma
-comes from the op-amp's input noise at 4 MHz, K from the third-order term of a DC sweep of an inverting
-amplifier of gain 10, and A_o from the loaded open-loop gain. The fit gives K = 3.17 uV, gamma = 2.71 and
-A_o = 67.1 dB. With E_f taken as LPF1's attenuation of the 3 and 5.5 MHz tones (32 dB), equation (11) is least
-at a cell 1 gain of 12.2 dB, below the 20 to 26 dB that G1 of 0 to 6 dB allows, so over that range the
-equation prefers G1 = 0 dB and gives 7.7 times its current at 6 dB.
+LPF1's gain G1 is 3.5 dB and LPF2 gives 2.5 dB. `make allocate` runs the op-amp block testbench
+benches/blocks/opamp_fit.sp at typical, fits K, gamma and A_o of equations (3) to (5) of "An Integrated Low
+Power CMOS Baseband Analog Design for Direct Conversion Receiver" (Section 2) and evaluates equation (11) for
+G1 from 0 to 6 dB. For each G1 it also predicts the input-referred noise at 500 kHz at maximum gain, with each
+stage's resistors referred through that stage's transfer and each op-amp's noise taken from the fit at its
+bias. G1 is the least-current point whose prediction is at most 28 nV/rtHz, the noise row's 35 nV/rtHz less
+20 %. The prediction leaves out flicker noise, the bias and CMFB circuits, the capbank switches and the servo
+apart from its injection resistors. The target writes spice/values.spice and LPF2's capacitor units in
+spice/lpf2.spice, and the committed files are what it wrote. Its output was:
 
-The build still uses G1 = 6 dB, because LPF2's capacitor set (C1 of 4 units floating, C2 of 2 units per side)
-admits a Butterworth multiple-feedback section only at unity gain, and scripts/network.py accepts no other G1.
-Moving to G1 = 0 dB needs LPF2's C1 raised to at least 6 units, and the noise row then has less margin
-(23.4 nV/rtHz at 6 dB against 35). This is open and listed in signoff/pending. The absolute currents of
-equation (11) are a few microamps, since the DC loop gain cubed in equation (3) is far larger than the loop
-gain at the tone frequencies, so the equation ranks the choices of G1 but does not set the current budget.
+```
+Op-amp fit over 6 bias points: K = 3.115 uV, gamma = 2.713, A0 = 67.10 dB
+Equation (11) at 46 dB, E_f = 32.0 dB; input noise at 500 kHz against 28.0 nV/rtHz (35 less 20 %)
+  G1 dB cell 1 uA cell 2 uA  total uA noise nV  LPF2 C1, C2
+    0.0    3.2164    0.0158    3.2322    40.06  3, 1
+    0.5    3.8121    0.0133    3.8254    37.94  3, 1
+    1.0    4.5184    0.0112    4.5296    35.93  3, 1
+    1.5    5.3559    0.0095    5.3653    34.04  3, 1
+    2.0    6.3488    0.0080    6.3568    32.24  3, 1
+    2.5    7.5262    0.0067    7.5330    30.55  3, 1
+    3.0    8.9222    0.0057    8.9279    28.94  3, 1
+    3.5   10.5773    0.0048   10.5821    27.42  3, 1
+    4.0   12.5396    0.0041   12.5436    25.98  3, 1
+    4.5   14.8660    0.0034   14.8694    24.61  3, 1
+    5.0   17.6240    0.0029   17.6269    23.31  3, 1
+    5.5   20.8934    0.0024   20.8958    22.06  3, 1
+    6.0   24.7689    0.0021   24.7709    20.71  4, 2
+Chosen G1 = 3.5 dB, the least current with noise at most 28.0 nV/rtHz
+Predicted noise 27.42 nV/rtHz: LPF1 25.70, PGA1 8.94, LPF2 3.33, PGA2 0.74
+Wrote spice/values.spice and LPF2's capacitor units in spice/lpf2.spice
+```
+
+Equation (11) alone prefers G1 = 0 dB, where the predicted noise is 40 nV/rtHz. The margin was checked
+against the noise testbench at typical (`signoff sim signoff/sunlath.toml noise --corner tt`): 28.78 nV/rtHz at
+G1 = 3.5 dB against the predicted 27.42, and 35.74 nV/rtHz at G1 = 1.5 dB, which the prediction with no margin
+would have chosen. The absolute currents of equation (11) are a few microamps, because the DC loop gain cubed
+in equation (3) is far larger than the loop gain at the tone frequencies, so the equation ranks the choices of
+G1 but does not set the current budget.
 
 ## 3. Building and testing
 
