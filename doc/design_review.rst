@@ -212,15 +212,6 @@ that covers it. Findings not yet mended are on the pending list under
        in the tuning search. LPF1's drawn R1 is the designed R1 less half
        the 500 ohm source, so the source's resistance completes it.
      - gain, response, function and iip3 testbenches
-   * - C10
-     - Equation (11) preferred G1 = 0 dB, but the build used 6 dB because
-       LPF2's capacitor set admitted only unity gain.
-     - high
-     - scripts/allocate.py takes the least current of equation (11) whose
-       predicted noise is 20 % under the noise row and writes the values;
-       LPF2's capacitor units follow its gain. G1 is 3.5 dB.
-     - ``make allocate`` (quoted in the README), tests/test_allocate.py,
-       the noise testbench
    * - C5 to C8
      - Active power, servo leakage, op-amp common mode and second state.
      - high to medium
@@ -234,6 +225,15 @@ that covers it. Findings not yet mended are on the pending list under
        fails on any ngspice error line (sunlath.measure.ngspice_errors). The
        misses wait for the op-amp repairs of C5, C7 and C8.
      - stability testbench; the misses are open
+   * - C10
+     - Equation (11) preferred G1 = 0 dB, but the build used 6 dB because
+       LPF2's capacitor set admitted only unity gain.
+     - high
+     - scripts/allocate.py takes the least current of equation (11) whose
+       predicted noise is 20 % under the noise row and writes the values;
+       LPF2's capacitor units follow its gain. G1 is 3.5 dB.
+     - ``make allocate`` (quoted in the README), tests/test_allocate.py,
+       the noise testbench
    * - C11
      - Slips in the measurement code went through the tests.
      - medium
