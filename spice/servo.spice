@@ -53,35 +53,38 @@ xrsn17 rn16  rn17  sub! rppd w=0.5u l={servo_rs_l_n} m=1 b=0
 xrsn18 rn17  rn18  sub! rppd w=0.5u l={servo_rs_l_n} m=1 b=0
 xrsn19 rn18  gn    sub! rppd w=0.5u l={servo_rs_l_n} m=1 b=0
 
-* wide mode: a parallel bar switched at the virtual ground, 225 kHz at 46 dB
-xrwp sp wp sub! rppd w=0.5u l={servo_rw_l_n} m=1 b=0
-xrwn sn wn sub! rppd w=0.5u l={servo_rw_l_n} m=1 b=0
-xmwpn wp wide  gp vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xmwpp wp wideb gp vdd sg13_lv_pmos w=5u l=0.13u ng=1 m=1
-xmwnn wn wide  gn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xmwnp wn wideb gn vdd sg13_lv_pmos w=5u l=0.13u ng=1 m=1
+* wide mode: a parallel bar, switched at its sense end so that the switch
+* leaks into the chain output and not into the virtual ground; 225 kHz at 46 dB
+xmwpn sp wide  wp vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmwpp sp wideb wp vdd sg13_lv_pmos w=5u l=0.13u ng=1 m=1
+xmwnn sn wide  wn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmwnp sn wideb wn vdd sg13_lv_pmos w=5u l=0.13u ng=1 m=1
+xrwp wp gp sub! rppd w=0.5u l={servo_rw_l_n} m=1 b=0
+xrwn wn gn sub! rppd w=0.5u l={servo_rw_l_n} m=1 b=0
 
 * mode inverter, minimum size
 xmin wideb wide vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xmip wideb wide vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
-* integrator capacitor, 8 units of 5 pF per side
-xcip_0  on gp t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
-xcip_1  on gp t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
-xcip_2  on gp t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
-xcip_3  on gp t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
-xcip_4  on gp t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
-xcip_5  on gp t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
-xcip_6  on gp t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
-xcip_7  on gp t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
-xcin_0  op gn t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
-xcin_1  op gn t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
-xcin_2  op gn t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
-xcin_3  op gn t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
-xcin_4  op gn t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
-xcin_5  op gn t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
-xcin_6  op gn t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
-xcin_7  op gn t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
+* integrator capacitor, 8 units of 5 pF per side; the switch side (bot) is
+* on the op-amp outputs, since its junction leakage on the 4 Mohm virtual
+* ground would shift the input common mode and the output offset
+xcip_0  gp on t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
+xcip_1  gp on t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
+xcip_2  gp on t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
+xcip_3  gp on t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
+xcip_4  gp on t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
+xcip_5  gp on t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
+xcip_6  gp on t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
+xcip_7  gp on t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
+xcin_0  gn op t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
+xcin_1  gn op t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
+xcin_2  gn op t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
+xcin_3  gn op t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
+xcin_4  gn op t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
+xcin_5  gn op t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
+xcin_6  gn op t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
+xcin_7  gn op t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
 * integrator op-amp, 0.1 mA class
 xamp gp gn op on vcm ibias en enb vdd vss opamp
 
