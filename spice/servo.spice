@@ -53,8 +53,9 @@ xrsn17 rn16  rn17  sub! rppd w=0.5u l={servo_rs_l_n} m=1 b=0
 xrsn18 rn17  rn18  sub! rppd w=0.5u l={servo_rs_l_n} m=1 b=0
 xrsn19 rn18  gn    sub! rppd w=0.5u l={servo_rs_l_n} m=1 b=0
 
-* wide mode: a parallel bar, switched at its sense end so that the switch
-* leaks into the chain output and not into the virtual ground; 225 kHz at 46 dB
+* wide mode, a parallel bar for 225 kHz at 46 dB
+* The switch is placed at the sense end of the bar, so that most of its charge
+* at the mode change goes into the chain output and not into the integrator.
 xmwpn sp wide  wp vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xmwpp sp wideb wp vdd sg13_lv_pmos w=5u l=0.13u ng=1 m=1
 xmwnn sn wide  wn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
@@ -66,9 +67,9 @@ xrwn wn gn sub! rppd w=0.5u l={servo_rw_l_n} m=1 b=0
 xmin wideb wide vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xmip wideb wide vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
-* integrator capacitor, 8 units of 5 pF per side; the switch side (bot) is
-* on the op-amp outputs, since its junction leakage on the 4 Mohm virtual
-* ground would shift the input common mode and the output offset
+* integrator capacitor, 8 units of 5 pF per side
+* The switch side (bot) faces the op-amp outputs. On the 4 Mohm virtual ground
+* its junction leakage lifted the input common mode and added output offset.
 xcip_0  gp on t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
 xcip_1  gp on t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
 xcip_2  gp on t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
