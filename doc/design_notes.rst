@@ -170,6 +170,30 @@ chose 1.5 dB, predicted at 34.0 nV/rtHz, and the noise testbench at typical
 read 35.74 nV/rtHz there. The prediction reads about 5 % low, most of it in
 LPF1's op-amp, whose flicker noise it leaves out.
 
+2.5 Servo virtual-ground leakage
+--------------------------------
+
+Seen
+   servo_range read 17.8 mV at ss_hot in CI (16.4 mV in a signoff sim run
+   of the same netlist), against 20 mV. gp sat at 0.754 V against 0.650 V
+   at outp, and the servo op-amp's input pair was in triode (VDS 81 mV
+   against VDSAT 175 mV).
+
+Cause
+   The integrator's capacitor arrays had their switch junctions on the
+   4 Mohm virtual ground, which leaked 23 nA per side at 125 C.
+
+Fix
+   The arrays are turned, so their switches face the op-amp outputs, and
+   the wide-mode switch sits at the sense end of its bar, so its charge at
+   the mode change goes into the chain output. The leakage into gp fell to
+   0.19 nA and gp sits within 1 mV of outp. In signoff sim runs of
+   servo_range the range became 40.8, 29.4, 23.2, 53.3 and 49.9 mV at tt,
+   ss_cold, ss_hot, ff_cold and ff_hot, and the wake-up bench at ss_hot
+   with its ten samples gave 1.79 mV of offset and 157 mV of servo swing.
+   The margin left at ss_hot is set by the op-amp's 0.72 V output common
+   mode there, whose gain falls as its high side nears the supply.
+
 3. Testbenches
 ==============
 

@@ -212,8 +212,16 @@ that covers it. Findings not yet mended are on the pending list under
        in the tuning search. LPF1's drawn R1 is the designed R1 less half
        the 500 ohm source, so the source's resistance completes it.
      - gain, response, function and iip3 testbenches
-   * - C5 to C8
-     - Active power, servo leakage, op-amp common mode and second state.
+   * - C6
+     - The integrator's capacitor arrays leaked about 29 nA into the 4 Mohm
+       virtual ground at ss_hot, and the range was 17.8 mV.
+     - high
+     - The arrays are turned so that their switches sit on the integrator's
+       outputs, and the wide-mode switch is at the sense end of its bar
+       (design notes, Section 2.5).
+     - servo_range at every corner, wakeup_offset and servo_swing
+   * - C5, C7, C8
+     - Active power, op-amp common mode and second state.
      - high to medium
      - Not mended yet.
      - open
