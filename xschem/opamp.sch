@@ -189,7 +189,7 @@ C {lab_pin.sym} 2720 -270 0 1 {name=l103 sig_type=std_logic lab=zerop}
 C {lab_pin.sym} 2680 -300 0 0 {name=l104 sig_type=std_logic lab=vz}
 C {lab_pin.sym} 2720 -330 0 1 {name=l231 sig_type=std_logic lab=gatep}
 C {lab_pin.sym} 2720 -300 0 1 {name=l232 sig_type=std_logic lab=gatep}
-T {triode, about 2/gm of M18 at every bias} 2600 -240 0 0 0.2 0.2 {}
+T {triode, tracks 1/gm of M18} 2600 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -300 0 0 {name=MZ2 l=0.3u w=30u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -270 0 1 {name=l105 sig_type=std_logic lab=zeron}
 C {lab_pin.sym} 2980 -300 0 0 {name=l106 sig_type=std_logic lab=vz}
@@ -395,7 +395,7 @@ C {lab_pin.sym} 5700 870 0 0 {name=l183 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 5700 930 0 0 {name=l184 sig_type=std_logic lab=vss}
 T {CMFB gate line} 5600 960 0 0 0.2 0.2 {}
 T {nulling gate replica} 2600 810 0 0 0.3 0.3 {}
-T {MB and MZ1, MZ2 sit in wells tied to their sources, so their thresholds match and the stack fits at 1.08 V.} 2600 780 0 0 0.2 0.2 {}
+T {MB, MZ1 and MZ2 sit in wells tied to their sources, so their thresholds match and the replica gains headroom.} 2600 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 900 0 0 {name=MA l=0.3u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 930 0 1 {name=l235 sig_type=std_logic lab=za}
 C {lab_pin.sym} 2680 900 0 0 {name=l236 sig_type=std_logic lab=za}
