@@ -129,8 +129,66 @@ Cause
    near one, the hardest case for the op-amp.
 
 Fix
-   The servo op-amp runs at 20 uA, as LPF1's does, for 0.9 mA in place of
-   0.13 mA. Its margin is 52 deg at typical and 44 deg at ff_hot.
+   The servo op-amp first ran at 20 uA, as LPF1's does, for 0.9 mA in place
+   of 0.13 mA, with 52 deg at typical and 44 deg at ff_hot. Section 1.7 put
+   it back at 2.5 uA.
+
+1.7 Nulling resistor that tracks the output stage
+-------------------------------------------------
+
+Seen
+   With the servo op-amp back at 2.5 uA, a fixed nulling resistor cannot
+   serve both its bias and LPF1's 20 uA. At 2.5 uA and typical, 1/gm of the
+   output device M18 measured 1.16 to 1.22 kohm.
+
+Fix
+   The nulling resistors are triode PMOS (MZ1, MZ2, fifteen 2 um fingers)
+   whose gate vz comes from a replica leg: MA, one finger of M18 at its
+   current density, and MB, one finger of MZ, fed with half of ibias. Their
+   on-resistance then follows 1/gm of M18 with the bias. The Miller
+   capacitors grew from 2.6 to 3.6 pF and M18/M19 to 200 um. The servo's
+   op-amp runs at 2.5 uA (MP5 in the bias block is one 2 um finger), and
+   active power at typical fell from 4.22 to 3.23 mW in a signoff sim run
+   of the function testbench (3.232 mW from an operating point).
+
+Two failures were met on the way. A single 40 um finger for MZ against
+MB's 2 um finger gave thresholds of 0.58 and 0.38 V and an on-resistance
+about 20 times too high, so MZ is built from MB's own fingers. At ss_cold
+above 10 uA the replica ran out of headroom, since vz sits two PMOS
+source-gate drops below VDD: the on-resistance rose to 4 to 8 times 1/gm of
+M18, and the margin in unity feedback fell to -11 deg at 20 uA. NMOS MZ3 and
+MZ4 (gate on en) in parallel take over there, because their gate drive grows
+where the PMOS loses it.
+
+1.8 CMFB imbalance and cascode headroom
+---------------------------------------
+
+Seen
+   LPF1's output common mode was 0.653, 0.670 and 0.716 V at tt, ss_cold
+   and ss_hot, and its input pair's VDS was 143 mV against VDSAT 168 mV at
+   ss_hot.
+
+Cause
+   The fixed load share was mirrored through degenerated PMOS and the tail
+   through plain NMOS, so the CMFB carried a 10 uA imbalance. One tail
+   under both CMFB degeneration resistors dropped 128 mV at 20 uA and
+   pushed M26 toward triode.
+
+Fix
+   The fixed loads (M5, M6, 4.5 times ibias) and the CMFB loads (M7, M8,
+   5.5 times) now add up to the pair's current, M14 is 20.5 times because
+   M13 returns 0.5 times into the tail, and each CMFB degeneration resistor
+   has its own tail source (M26, M38). The cascodes M3 and M4 grew to
+   150 um. A 2x CMFB tail with a 1:6 mirror was tried first and halved the
+   vcmfb pole: the chain's CM margin fell to 7 to 36 deg. The op-amp block
+   testbench (benches/blocks/opamp_bias.sp) then gave LPF1's output common
+   mode within 20 mV of 0.6 V at tt, ss_cold and ff_hot, but +51 mV at ss_hot
+   and -30 mV at ff_cold. At ss_hot with 20 uA the tail (0.34 V), VDSAT of
+   M1 (0.17 V) and VDSAT of M3 (0.2 V) add up to more than gatep (0.59 V),
+   so M3 is 0.1 V into triode. At 2.5 uA the common mode sits 15 to 38 mV
+   low, because M9 in the pbias leg runs at a VDS of about 0.7 V against
+   0.25 V for M16, and drain-induced barrier lowering makes that leg 46 %
+   high. Both remain open.
 
 2. Kit and netlists
 ===================

@@ -220,10 +220,32 @@ that covers it. Findings not yet mended are on the pending list under
        outputs, and the wide-mode switch is at the sense end of its bar
        (design notes, Section 2.5).
      - servo_range at every corner, wakeup_offset and servo_swing
-   * - C5, C7, C8
-     - Active power, op-amp common mode and second state.
-     - high to medium
-     - Not mended yet.
+   * - C5
+     - Active power 4.22 mW at tt, the servo's op-amp at 20 uA because its
+       fixed nulling resistor lay below 1/gm of the output stage at 2.5 uA.
+     - high
+     - Triode PMOS nulling resistors biased from a replica of the output
+       stage, with NMOS in parallel for ss_cold (design notes, Section
+       1.7); the servo's op-amp at 2.5 uA. 3.23 mW at tt, against the 3.0 mW
+       target, which is open.
+     - function (power at every corner), active_power
+   * - C7
+     - LPF1's output common mode up to 0.716 V, a 10 uA CMFB imbalance, the
+       input pair in triode at ss_hot.
+     - medium
+     - Load shares that add up to the pair's current, one CMFB tail source
+       per side, wider cascodes (design notes, Section 1.8). LPF1's common
+       mode is within 20 mV at three corners but +51 mV at ss_hot and
+       -30 mV at ff_cold, which is open.
+     - benches/blocks/opamp_bias.sp, run at every corner outside CI
+   * - C8
+     - A second stable state held off by a restart guard with no
+       hysteresis.
+     - medium
+     - Not mended: the guard stays, and the start-up runs from the dead
+       state and from a supply ramp at every corner with mismatch are not
+       made. The op-amp block testbench ramps supply, enable and bias from
+       zero at every corner and three biases, and every copy settled.
      - open
    * - C9
      - Stability misses (43.2 and 43.9 deg); tune 0 and 31 only at minimum
