@@ -5,6 +5,7 @@
 * The tuning code is the best one for this corner (tune_search.ctl).
 
 .include $ROOT/benches/chain_ac.inc
+.include $ROOT/benches/op_solver.inc
 .include $ROOT/benches/tune_search.ctl
 
 .control

@@ -125,6 +125,7 @@ def main(argv):
         "* tuning search on the core, written by benches/macro_bench.py",
         netlist,
         inline(os.path.join(ROOT, "benches", "chain_ac.inc")),
+        inline(os.path.join(ROOT, "benches", "op_solver.inc")),
         inline(os.path.join(ROOT, "benches", "tune_search.ctl")),
         ".end", ""])
     codes = [value for name, value in figures(run(folder, "search", search)) if name == "tune_code"]

@@ -4,6 +4,7 @@
 * response_post.py, which prints the ripple of each.
 
 .include $ROOT/benches/chain_ac.inc
+.include $ROOT/benches/op_solver.inc
 .include $ROOT/benches/tune_search.ctl
 
 .control

@@ -5,6 +5,7 @@
 * output leaves +/-30 mV, since past it the integrator has run out of swing.
 
 .include $ROOT/benches/chain_ac.inc
+.include $ROOT/benches/op_solver.inc
 .include $ROOT/benches/tune_search.ctl
 
 .control

@@ -222,6 +222,8 @@ def deck(folder):
             handle.write(probed)
         front = front.replace(f".include $ROOT/spice/{stage}.spice", f".include {path}")
     parts.append(front.replace("$ROOT", ROOT))
+    with open(os.path.join(ROOT, "benches", "op_solver.inc")) as handle:
+        parts.append(handle.read())
     with open(os.path.join(ROOT, "benches", "tune_search.ctl")) as handle:
         parts.append(handle.read())
     lines, runs = control()

@@ -124,6 +124,10 @@ Two commands are used:
 Both commands first make a Python virtual environment in .venv from requirements.txt, unless it is already
 up to date. `.ci/run` runs `make test`, then prints the time of each testbench run and the pending list.
 
+Three more targets make figures quoted here and in doc/, outside CI: `make allocate` (Section 2),
+`make crossings` (each block's shortest testbench at four crossed corners, written to doc/crossings.rst) and
+`make block-NAME`, which runs the block testbench benches/blocks/NAME.sp at the corner its deck names.
+
 ## 4. Files
 
 | Folder | Contents |
