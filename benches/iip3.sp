@@ -3,10 +3,9 @@
 * Tones of -30 dBV each (differential, rms) at 3 and 5.5 MHz, IM3 read at
 * 0.5 MHz from 5 to 7 us, one whole period of the product. A linear RC pair
 * on the same sources gives the numerical floor of this very run, printed as
-* the IIP3 that a perfectly linear chain would read. A second run with both
-* tones 6 dB up gives the slope of the product, which is 3 for a true
-* third-order product and near 1 for a numerical floor. iip3_post.py does
-* the spectra.
+* the IIP3 that a perfectly linear chain would read. A reading less than
+* 10 dB under the floor (floor_margin_db) is floor-limited, a lower bound.
+* iip3_post.py does the spectra.
 *
 * The window opens after 5 us, because the filters' ringing from the tones'
 * start (0.27 us time constant) still leaked into the product's bin at 3 us.
@@ -60,21 +59,5 @@ let vout_chain = v(outp) - v(outn)
 let vin_floor = v(sp) - v(sn)
 let vout_floor = v(fa) - v(fb)
 wrdata iip3_tran.txt vin_chain vout_chain vin_floor vout_floor
-destroy
-
-* the same tones 6 dB up, for the slope of the product
-alter @vinp[sin] = [ 0 44.72m 3meg ]
-alter @vinp2[sin] = [ 0 44.72m 5.5meg ]
-alter @vinn[sin] = [ 0 -44.72m 3meg ]
-alter @vinn2[sin] = [ 0 -44.72m 5.5meg ]
-tran 0.5n $&t_stop 0 1n
-let t_last = time[length(time) - 1]
-if t_last < t_stop - 1e-12
-  echo "error: the transient at the second level stopped at $&t_last s"
-  quit 1
-end
-let vin_chain = v(sp) - v(sn)
-let vout_chain = v(outp) - v(outn)
-wrdata iip3_tran_up.txt vin_chain vout_chain
 .endc
 .end

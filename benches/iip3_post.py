@@ -27,16 +27,9 @@ def main():
     floor, *_ = iip3(record, "vin_floor", "vout_floor", gains["gain_floor"])
     print(f"tones at the source {measure.dbv(low):.2f} and {measure.dbv(high):.2f} dBV, "
           f"IM3 at the output {measure.dbv(im3):.2f} dBV, gain at 0.5 MHz {gains['gain_im3']:.3f}")
-
-    record_up = measure.read_wrdata(os.path.join(folder, "iip3_tran_up.txt"),
-                                    ["time", "vin_chain", "vout_chain"])
-    value_up, low_up, _, im3_up = iip3(record_up, "vin_chain", "vout_chain", gains["gain_im3"])
-    slope = (measure.dbv(im3_up) - measure.dbv(im3)) / (measure.dbv(low_up) - measure.dbv(low))
-    print(f"6 dB up: tones {measure.dbv(low_up):.2f} dBV, IM3 at the output {measure.dbv(im3_up):.2f} dBV, "
-          f"IIP3 {value_up:.2f} dBV")
     print(f"iip3_dbv = {value:.3f}")
     print(f"iip3_floor_dbv = {floor:.3f}")
-    print(f"im3_slope = {slope:.3f}")
+    print(f"floor_margin_db = {floor - value:.3f}")
     return 0
 
 

@@ -277,9 +277,10 @@ that covers it. Findings not yet mended are on the pending list under
      - IIP3 reading 20.25 dBV against a floor of 23.0 dBV.
      - low
      - The reading was a numerical product (design notes, Section 3.9).
-       The window moved to 5 to 7 us with the steps held at 1 ns, and a
-       second run 6 dB up prints the product's slope with every reading.
-     - iip3 testbench (iip3_floor_dbv, im3_slope)
+       The window moved to 5 to 7 us with the steps held at 1 ns. A second
+       tone level 6 dB up showed a slope of 3.16 at typical, and the floor
+       then lay 11.4 dB over the reading; every run prints that margin.
+     - iip3 testbench (iip3_floor_dbv, floor_margin_db)
    * - C13
      - Figures without their run.
      - low
