@@ -20,7 +20,8 @@ from sunlath import cells, measure  # noqa: E402
 
 STAGES = ("lpf1", "pga1", "lpf2", "pga2", "servo")
 # The op-amp loops start above the servo's narrow corner, where the servo's own
-# loop no longer adds to theirs; the servo loop is swept from 10 Hz.
+# loop no longer adds to theirs. The servo's op-amp, an integrator, is already
+# near -90 deg at 100 kHz, so it and the servo loop are swept from 10 Hz.
 AMP_SWEEP = "ac dec 20 100k 1g"
 SERVO_SWEEP = "ac dec 20 10 1g"
 
@@ -133,7 +134,7 @@ def set_codes(tune, g1, g2, wide):
 
 def measure_loop(tag, stage, a_p, a_n, mode):
     """Control lines for one loop and mode; writes tag.txt with T."""
-    sweep = SERVO_SWEEP if stage == "servo" and a_p == "gp" else AMP_SWEEP
+    sweep = SERVO_SWEEP if stage == "servo" else AMP_SWEEP
     phase = "0" if mode == "cm" else "180"
     v_p, v_n = f"v.xdut.x{stage}.vprb_{a_p}", f"v.xdut.x{stage}.vprb_{a_n}"
     i_p, i_n = f"i.xdut.x{stage}.iprb_{a_p}", f"i.xdut.x{stage}.iprb_{a_n}"
