@@ -350,7 +350,17 @@ netlist in d_cosim.
 The KLU solver took a third off each operating point of the chain, but it
 reported a singular matrix at the floating plates of the off capacitor bits
 and aborted the operating point of one code pair at typical and one at
-ff_cold in the gain testbench. Every bench keeps ngspice's default solver.
+ff_cold in the gain testbench. With rshunt = 1e12 (1 Tohm from every node)
+the singular matrix is gone. On single operating points of the chain at
+typical, ss_cold and ff_cold (copies of the response deck), KLU with rshunt
+took 7 to 22 % off the default solver's time and gave the same outputs
+within 1 uV. KLU with source stepping in place of gmin stepping halved the
+stability bench's time at ff_hot with the same margins, but in the gain and
+servo-range benches source stepping failed on 3 to 11 operating points of a
+run and each fell back to a transient operating point, which was slower.
+The AC testbenches and the tuning search therefore take KLU with rshunt and
+the default gmin stepping (benches/op_solver.inc), and the transient
+testbenches keep the default solver.
 
 3.8 Transient stops at the reference input
 ------------------------------------------
