@@ -286,3 +286,116 @@ that covers it. Findings not yet mended are on the pending list under
      - low
      - Not mended yet.
      - open
+
+4. Review of the reworked op-amp
+================================
+
+The op-amp's nulling resistor became a triode MOS biased from a replica of
+the output stage (design notes, Section 1.7), so the cell was reviewed again
+by a reviewer with no part in the rework, given only the specification and
+the cell's schematic and netlist. The reviewer built stand-in stages (not the
+project's networks: resistive stages of 5 kohm with no lead capacitors,
+multiple-feedback biquads of 5 kohm, an integrator of 100 kohm and 40 pF)
+and ran them at the five corners, with 30 mismatch seeds where stated. The
+findings below are open unless the last column names what covers them; none
+has been mended yet, and all are on the pending list under
+``opamp_review``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix proposed
+     - Covered by
+   * - R1
+     - The resistor body node sub! is not a port of the cell. Run alone, it
+       floats: every operating point reports a singular matrix, and the
+       power-down current reads 317 nA at ss_cold against 0.07 nA with the
+       body tied to vss.
+     - high
+     - A body terminal on the cell, tied to vss, so the netlist needs no
+       global node.
+     - The project's benches declare sub! global and tie it to ground, so
+       their figures are not affected; the cell itself is open (LVS of the
+       drawn cell must tie the body to the substrate).
+   * - R2
+     - Resistive stages lose margin with load capacitance at fixed Miller
+       capacitance: 44.0 deg with 1 pF and 10.0 deg with 20 pF at 10 uA,
+       ff_cold, and a sustained 412 mV oscillation at 20 uA with 20 pF.
+       0.5 pF across each feedback resistor gave 68.7 deg with 1 pF.
+     - high
+     - Lead capacitors on the gain stages' feedback resistors, a Miller
+       capacitance that follows the bias, and a bound on each stage's load.
+     - The project's PGAs have lead capacitors, and the stability testbench
+       runs every stage in its own network (46.98 deg at worst, ff_hot);
+       the load bound is open.
+   * - R3
+     - At ss_hot and 20 uA the input pair and cascode have 0.28 V between
+       gatep and the tail and M3 is 114 mV out of saturation; M12 is out of
+       saturation at most corners and M5 at ff_hot. A biquad's loop gain
+       falls from 55.2 dB at tt to 40.6 dB at ss_hot.
+     - medium
+     - A lower VSG of M18 to raise gatep, a lower VGS of M13, headroom for
+       M12.
+     - open (design notes, Section 1.8)
+   * - R4
+     - The CMFB absorbs bias-mirror errors: M9 carries 0.46 to 0.87 of
+       ibias against 0.5, and over 30 seeds the output common mode lies
+       -52 to -19 mV off at ff_cold and 10 uA, +36 to +69 mV at ss_hot and
+       20 uA.
+     - medium
+     - Mirrors at equal VDS (cascoded or longer), a smaller share on the
+       CMFB devices.
+     - open
+   * - R5
+     - With the CMFB path cut, the rest of the common-mode loop is
+       regenerative (+18 dB at tt), because the tail source M14 has a low
+       output resistance. For a source common mode under 0.2 V the restart
+       guard's inverter sits between its levels.
+     - medium
+     - A cascoded or longer tail source, so that the CMFB wins without the
+       guard.
+     - open (finding C8)
+   * - R6
+     - The restart guard fires at every power-down release and drives both
+       outputs toward the supply: at tt the output common mode reaches
+       1.18 V and the supply 2.65 mA peak, settling in 0.53 us; the servo
+       integrator at ss_cold settles after 5.8 us.
+     - medium
+     - vcmfb preset to its operating level in power-down, or the guard
+       delayed after en.
+     - The wake-up testbench (offset from 10 us, mismatch, every corner)
+       measures the result; the excursion itself is open.
+   * - R7
+     - Power-down leakage at ff_hot is 0.90 uA an op-amp, mostly in M30, M31
+       and the guard's MD3 and MD4, 4.5 uA for five op-amps.
+     - low
+     - A switch in the guard's pull-down path, longer devices.
+     - pd_current (8.8 uA at ff_hot in a signoff sim run against 10 uA)
+   * - R8
+     - The CMFB loads M7 and M8 are not degenerated and carry 37 % of the
+       input noise power (4.26 nV/rtHz at 20 uA and tt).
+     - low
+     - Degenerate M7 and M8 as M5 and M6 are, or move the share to M5 and
+       M6.
+     - The noise row (28.8 nV/rtHz at tt against 35)
+   * - R9
+     - The replica's sink MR leaves saturation at ss_cold above 10 uA and at
+       ss_hot at 20 uA, where the untracked NMOS MZ3 sets the nulling
+       resistance; it spans 1.0 to 2.6 times 1/gm of M18, and the
+       integrator's margin is 47.6 deg at ff_hot.
+     - low
+     - More headroom for the replica sink, a nulling resistance of at
+       least 2/gm at ff_hot.
+     - stability_dm (the servo's op-amp at ff_hot)
+
+The reviewer found sound: start-up from all nodes at 0 V and from 200 us
+supply ramps at every corner in the servo, resistive and biquad stages,
+including a cascade with bias arriving 30 to 50 us after the supply; the
+biquad loops (61 deg at least); the input offset (0.31 to 0.36 mV sigma); the
+state of every node in power-down. Slew rate, distortion, supply rejection,
+the project's own networks, the crossed corners and extracted layout were not
+looked at.
