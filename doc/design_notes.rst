@@ -190,6 +190,33 @@ Fix
    0.25 V for M16, and drain-induced barrier lowering makes that leg 46 %
    high. Both remain open.
 
+1.9 Reworked op-amp out of the build after transient stops at ff_cold
+----------------------------------------------------------------------
+
+Seen
+   In the clean-clone CI run of commit ef10095, with the op-amp of
+   Sections 1.7 and 1.8, G1 = 3.5 dB and the servo's turned arrays, the
+   function testbench stopped at 14.0 us at ff_cold ("timestep too small",
+   trouble reported at node iref), and four of the eleven wake-up runs at
+   ff_cold stopped between 5.2 and 13.1 us the same way. Every other row
+   was met at every corner: worst gain error -0.43 dB, step 1.93 dB, f3db
+   0.950 to 1.038 MHz, ripple 0.48 dB, noise 28.85 nV/rtHz, IIP3 36.6 dBV,
+   active power 3.23 mW, power-down current 8.82 uA and servo range 37.2 mV.
+   The stability bench also stopped at ss_cold, on LPF2's differential loop
+   at tune 31, whose loop gain started at -90.03 deg at 100 kHz and failed
+   the test for positive feedback (fixed in the measurement code).
+
+Cause
+   Not found yet. The stops came after power-down release at times that
+   differ from sample to sample, and ngspice names the node with the largest
+   error, so iref need not be the source.
+
+Fix
+   None yet. The rework (xschem/opamp.sch, ib5 in xschem/bias.sch and its
+   block testbench) is reverted in the build until the stops are
+   understood, and stays in the history for its return. Rows judged on the
+   first-cut op-amp again: stability_dm and stability_cm are open as before.
+
 2. Kit and netlists
 ===================
 

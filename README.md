@@ -22,6 +22,13 @@ filter ahead of it.
 
 ## 1. Results
 
+The netlist has changed since the run below: gains are now referred to the source's open-circuit voltage with
+LPF1's R1 reduced by half the source, G1 is 3.5 dB (Section 2) and the servo's capacitor arrays are turned. A
+clean-clone CI run of commit ef10095, which also held a reworked op-amp, met every row it measured but stopped
+in the function and wake-up transients at ff_cold, so the op-amp rework is out of the build again (design
+notes, Section 1.9). The present netlist has not had a whole CI run yet; the signoff sim runs made of it are
+named in the design notes.
+
 Every figure below comes from one `signoff run signoff/sunlath.toml` of `.ci/run` on a clean clone of commit
 0e8cef7 (2026-12-23), on the schematic netlists: no block is drawn yet, so none is extracted, and no figure
 comes from a model. Worst is the value furthest toward the limit over the corners named, with the corner where
