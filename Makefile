@@ -21,6 +21,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 .DELETE_ON_ERROR:
 
 BENCHES       = gain response noise iip3 wakeup pd function stability servo_range
+BLOCKS        = $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
 .PHONY: all venv netlist sequencer allocate test pytest clean $(BENCHES:%=typical-%) $(BLOCKS:%=block-%) crossings
 
@@ -60,8 +61,6 @@ include mk/cosim.mk
 # ---------------------------------------------------------------- block benches
 # make block-NAME runs benches/blocks/NAME.sp at the corner its deck names,
 # outside sign-off; the log goes to build/blocks/NAME/NAME.log
-BLOCKS        = $(basename $(notdir $(wildcard benches/blocks/*.sp)))
-
 $(BLOCKS:%=block-%): block-%: netlist sequencer
 	@mkdir -p build/blocks/$*
 	cp $(KIT)/libs.tech/ngspice/.spiceinit build/blocks/$*/

@@ -204,7 +204,9 @@ Seen
    active power 3.23 mW, power-down current 8.82 uA and servo range 37.2 mV.
    The stability bench also stopped at ss_cold, on LPF2's differential loop
    at tune 31, whose loop gain started at -90.03 deg at 100 kHz and failed
-   the test for positive feedback (fixed in the measurement code).
+   the test for positive feedback. Every loop is now swept from 10 Hz, where
+   its loop gain is still real, as the servo's loops already were; the
+   test is unchanged.
 
 Cause
    Not found yet. The stops came after power-down release at times that
