@@ -19,10 +19,11 @@ sys.path.insert(0, ROOT)
 from sunlath import cells, measure  # noqa: E402
 
 STAGES = ("lpf1", "pga1", "lpf2", "pga2", "servo")
-# Every loop is swept from 10 Hz, where its loop gain is still real and
-# positive. From 100 kHz an op-amp whose pole lies below the sweep started
-# near -90 deg (LPF2 at ss_cold, the servo's op-amp at ff_cold).
-SWEEP = "ac dec 20 10 1g"
+# The op-amp loops start above the servo's narrow corner, where the servo's own
+# loop no longer adds to theirs. The servo's op-amp, an integrator, is already
+# near -90 deg at 100 kHz, so it and the servo loop are swept from 10 Hz.
+AMP_SWEEP = "ac dec 20 100k 1g"
+SERVO_SWEEP = "ac dec 20 10 1g"
 
 # the op-amp's CMFB sense node, fed from its outputs
 SENSE_NODE = "vcms"
@@ -133,6 +134,7 @@ def set_codes(tune, g1, g2, wide):
 
 def measure_loop(tag, stage, a_p, a_n, mode):
     """Control lines for one loop and mode; writes tag.txt with T."""
+    sweep = SERVO_SWEEP if stage == "servo" else AMP_SWEEP
     phase = "0" if mode == "cm" else "180"
     v_p, v_n = f"v.xdut.x{stage}.vprb_{a_p}", f"v.xdut.x{stage}.vprb_{a_n}"
     i_p, i_n = f"i.xdut.x{stage}.iprb_{a_p}", f"i.xdut.x{stage}.iprb_{a_n}"
@@ -147,7 +149,7 @@ def measure_loop(tag, stage, a_p, a_n, mode):
         f"alter {v_p} acmag = 1",
         f"alter {v_n} acmag = 1",
         f"alter {v_n} acphase = {phase}",
-        SWEEP,
+        sweep,
         f"let tv = -({node_p} {combine} {node_n}) / ({node_p} {combine} {node_n} - 2)",
         "destroy",
         f"alter {v_p} acmag = 0",
@@ -155,7 +157,7 @@ def measure_loop(tag, stage, a_p, a_n, mode):
         f"alter {i_p} acmag = 1",
         f"alter {i_n} acmag = 1",
         f"alter {i_n} acphase = {phase}",
-        SWEEP,
+        sweep,
         f"let iab = i({v_p}) {combine} i({v_n})",
         "let ti = -iab / (2 + iab)",
         "let loop_t = (tv * ti - 1) / (tv + ti + 2)",

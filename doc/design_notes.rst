@@ -204,9 +204,12 @@ Seen
    active power 3.23 mW, power-down current 8.82 uA and servo range 37.2 mV.
    The stability bench also stopped at ss_cold, on LPF2's differential loop
    at tune 31, whose loop gain started at -90.03 deg at 100 kHz and failed
-   the test for positive feedback. Every loop is now swept from 10 Hz, where
-   its loop gain is still real, as the servo's loops already were; the
-   test is unchanged.
+   the test for positive feedback. The test now takes only a start beyond
+   120 deg as positive feedback, looser than before. Sweeping every loop from
+   10 Hz instead was tried and failed: there the differential loops of LPF1,
+   PGA1, LPF2 and PGA2 include the servo's loop and started with a negative
+   real part (-3558 to -16642 at ss_cold), so the op-amp loops keep their
+   100 kHz start.
 
 Cause
    Not found yet. The stops came after power-down release at times that

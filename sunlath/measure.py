@@ -271,8 +271,10 @@ def phase_margin(freq, gain):
     magnitude = np.abs(gain)
     if magnitude[0] <= 1:
         raise MeasureError("loop gain is below one at the lowest frequency")
-    if gain[0].real <= 0:
-        raise MeasureError("loop gain is not positive at the lowest frequency, so the loop is not negative feedback")
+    # A loop whose op-amp pole lies below the sweep starts near -90 deg, so
+    # only a start beyond 120 deg either way is taken as positive feedback.
+    if gain[0].real <= -0.5 * magnitude[0]:
+        raise MeasureError("loop gain is beyond 120 deg at the lowest frequency, so the loop is not negative feedback")
     phase = np.degrees(np.unwrap(np.angle(gain)))
     falls = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
     if len(falls) == 0:

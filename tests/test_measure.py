@@ -273,6 +273,16 @@ def test_ngspice_errors_none():
     assert measure.ngspice_errors(log) == []
 
 
+def test_phase_margin_of_loop_starting_past_minus_90():
+    # dominant pole at 1 kHz, sweep from 100 kHz: the phase starts just past -90 deg
+    freq = np.logspace(5, 9, 81)
+    t = two_pole_loop(freq, a0=1e5, p1=1e3, p2=4e6)
+    assert t[0].real < 0
+    unity = freq[np.argmin(abs(abs(t) - 1))]
+    exact = 180 - np.degrees(np.arctan(unity / 1e3) + np.arctan(unity / 4e6))
+    assert measure.phase_margin(freq, t) == pytest.approx(exact, abs=1.0)
+
+
 def test_phase_margin_rejects_positive_feedback():
     freq = np.logspace(1, 9, 201)
     with pytest.raises(MeasureError):
