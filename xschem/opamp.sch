@@ -30,36 +30,36 @@ C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 320 30 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 320 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {matches M1} 200 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=M3 l=0.5u w=50u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=M3 l=0.5u w=150u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l9 sig_type=std_logic lab=gatep}
 C {lab_pin.sym} -20 -300 0 0 {name=l10 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 20 -270 0 1 {name=l11 sig_type=std_logic lab=midp}
 C {lab_pin.sym} 20 -300 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {cascode lifts first-stage gain} -100 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=M4 l=0.5u w=50u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide, low VDSAT for ss_hot headroom} -100 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=M4 l=0.5u w=150u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -330 0 1 {name=l13 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 280 -300 0 0 {name=l14 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 320 -270 0 1 {name=l15 sig_type=std_logic lab=midn}
 C {lab_pin.sym} 320 -300 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {matches M3} 200 -240 0 0 0.2 0.2 {}
 T {first-stage loads} -100 -690 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=M5 l=2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=M5 l=2u w=45u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -570 0 1 {name=l17 sig_type=std_logic lab=gatep}
 C {lab_pin.sym} -20 -600 0 0 {name=l18 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 -630 0 1 {name=l19 sig_type=std_logic lab=loadp}
 C {lab_pin.sym} 20 -600 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {fixed 4x ibias share, long for low flicker} -100 -540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -600 0 0 {name=M6 l=2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fixed 4.5x share, nine fingers of M11} -100 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -600 0 0 {name=M6 l=2u w=45u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -570 0 1 {name=l21 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 280 -600 0 0 {name=l22 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 320 -630 0 1 {name=l23 sig_type=std_logic lab=loadn}
 C {lab_pin.sym} 320 -600 0 1 {name=l24 sig_type=std_logic lab=vdd}
 T {matches M5} 200 -540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -900 0 0 {name=R1 w=2u l=7.5u model=rppd body=sub! spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -900 0 0 {name=R1 w=2u l=6.67u model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -930 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 -870 0 0 {name=l26 sig_type=std_logic lab=loadp}
-T {degeneration cuts load noise} -100 -840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -900 0 0 {name=R2 w=2u l=7.5u model=rppd body=sub! spiceprefix=X b=0 m=1}
+T {R3 / 9, cuts load noise} -100 -840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 -900 0 0 {name=R2 w=2u l=6.67u model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -930 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 -870 0 0 {name=l28 sig_type=std_logic lab=loadn}
 T {matches R1} 200 -840 0 0 0.2 0.2 {}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 620 -570 0 1 {name=l29 sig_type=std_logic lab=gatep}
 C {lab_pin.sym} 580 -600 0 0 {name=l30 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 620 -630 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 -600 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {CMFB share, 5.5x ibias at balance} 500 -540 0 0 0.2 0.2 {}
+T {CMFB share, 5.5x at balance, sums to 10x} 500 -540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -600 0 0 {name=M8 l=1u w=55u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -570 0 1 {name=l33 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 880 -600 0 0 {name=l34 sig_type=std_logic lab=vcmfb}
@@ -97,7 +97,7 @@ T {bias diode, one finger of M5} 1400 -540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 -900 0 0 {name=R3 w=2u l=60u model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 -930 0 0 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1500 -870 0 0 {name=l50 sig_type=std_logic lab=pbdeg}
-T {eight times R1} 1400 -840 0 0 0.2 0.2 {}
+T {nine times R1} 1400 -840 0 0 0.2 0.2 {}
 T {cascode bias} 1100 -690 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=M12 l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -570 0 1 {name=l51 sig_type=std_logic lab=vcas}
@@ -116,12 +116,12 @@ C {lab_pin.sym} 1220 -270 0 1 {name=l57 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1220 -300 0 1 {name=l58 sig_type=std_logic lab=vss}
 T {sets input pair VDS near 0.17 V} 1100 -240 0 0 0.2 0.2 {}
 T {tail and reference} 500 210 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M14 l=1u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M14 l=1u w=205u ng=41 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 1 {name=l59 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 580 300 0 0 {name=l60 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 620 330 0 1 {name=l61 sig_type=std_logic lab=sntail}
 C {lab_pin.sym} 620 300 0 1 {name=l62 sig_type=std_logic lab=vss}
-T {200 uA, 20x reference} 500 360 0 0 0.2 0.2 {}
+T {20.5x, M13 returns 0.5x into the tail} 500 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M15 l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=l63 sig_type=std_logic lab=sntail}
 C {lab_pin.sym} 580 600 0 0 {name=l64 sig_type=std_logic lab=en}
@@ -141,13 +141,13 @@ C {lab_pin.sym} 1820 630 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 600 0 1 {name=l74 sig_type=std_logic lab=vss}
 T {copies switch drop of the legs} 1700 660 0 0 0.2 0.2 {}
 T {output stage} 2000 -690 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -600 0 0 {name=M18 l=0.3u w=150u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -600 0 0 {name=M18 l=0.3u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -570 0 1 {name=l75 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2080 -600 0 0 {name=l76 sig_type=std_logic lab=gatep}
 C {lab_pin.sym} 2120 -630 0 1 {name=l77 sig_type=std_logic lab=outsrc}
 C {lab_pin.sym} 2120 -600 0 1 {name=l78 sig_type=std_logic lab=vdd}
-T {low VSG keeps cascode headroom} 2000 -540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -600 0 0 {name=M19 l=0.3u w=150u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.5x per finger, low VSG for headroom} 2000 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -600 0 0 {name=M19 l=0.3u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -570 0 1 {name=l79 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2380 -600 0 0 {name=l80 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 2420 -630 0 1 {name=l81 sig_type=std_logic lab=outsrc}
@@ -184,19 +184,36 @@ C {lab_pin.sym} 2720 -930 0 1 {name=l101 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2720 -900 0 1 {name=l102 sig_type=std_logic lab=vdd}
 T {header cuts output leakage in power-down} 2600 -840 0 0 0.2 0.2 {}
 T {Miller compensation} 2600 -390 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 2700 -300 0 0 {name=R4 w=1u l=2.5u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2700 -330 0 0 {name=l103 sig_type=std_logic lab=gatep}
-C {lab_pin.sym} 2700 -270 0 0 {name=l104 sig_type=std_logic lab=zerop}
-T {0.72 kohm, zero set for 10 and 20 uA} 2600 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3000 -300 0 0 {name=R5 w=1u l=2.5u model=rppd body=sub! spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3000 -330 0 0 {name=l105 sig_type=std_logic lab=gaten}
-C {lab_pin.sym} 3000 -270 0 0 {name=l106 sig_type=std_logic lab=zeron}
-T {matches R4} 2900 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2700 0 0 0 {name=C1 model=cap_cmim w=43u l=40u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -300 0 0 {name=MZ1 l=0.3u w=30u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 -270 0 1 {name=l103 sig_type=std_logic lab=zerop}
+C {lab_pin.sym} 2680 -300 0 0 {name=l104 sig_type=std_logic lab=vz}
+C {lab_pin.sym} 2720 -330 0 1 {name=l231 sig_type=std_logic lab=gatep}
+C {lab_pin.sym} 2720 -300 0 1 {name=l232 sig_type=std_logic lab=gatep}
+T {triode, tracks 1/gm of M18} 2600 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -300 0 0 {name=MZ2 l=0.3u w=30u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -270 0 1 {name=l105 sig_type=std_logic lab=zeron}
+C {lab_pin.sym} 2980 -300 0 0 {name=l106 sig_type=std_logic lab=vz}
+C {lab_pin.sym} 3020 -330 0 1 {name=l233 sig_type=std_logic lab=gaten}
+C {lab_pin.sym} 3020 -300 0 1 {name=l234 sig_type=std_logic lab=gaten}
+T {matches MZ1} 2900 -240 0 0 0.2 0.2 {}
+T {At ss_cold the MZ gate runs out of headroom above 10 uA, so an NMOS in parallel takes over as VSG of M18 grows.} 2600 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -300 0 0 {name=MZ3 l=0.2u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3320 -330 0 1 {name=l255 sig_type=std_logic lab=zerop}
+C {lab_pin.sym} 3280 -300 0 0 {name=l256 sig_type=std_logic lab=en}
+C {lab_pin.sym} 3320 -270 0 1 {name=l257 sig_type=std_logic lab=gatep}
+C {lab_pin.sym} 3320 -300 0 1 {name=l258 sig_type=std_logic lab=vss}
+T {parallel to MZ1} 3200 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -300 0 0 {name=MZ4 l=0.2u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 -330 0 1 {name=l259 sig_type=std_logic lab=zeron}
+C {lab_pin.sym} 3580 -300 0 0 {name=l260 sig_type=std_logic lab=en}
+C {lab_pin.sym} 3620 -270 0 1 {name=l261 sig_type=std_logic lab=gaten}
+C {lab_pin.sym} 3620 -300 0 1 {name=l262 sig_type=std_logic lab=vss}
+T {matches MZ3} 3500 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2700 0 0 0 {name=C1 model=cap_cmim w=43u l=56u m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 -30 0 0 {name=l107 sig_type=std_logic lab=zerop}
 C {lab_pin.sym} 2700 30 0 0 {name=l108 sig_type=std_logic lab=outp}
-T {2.6 pF, 60 MHz at ss_hot} 2600 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3000 0 0 0 {name=C2 model=cap_cmim w=43u l=40u m=1 spiceprefix=X}
+T {3.6 pF, servo PM at ff_hot} 2600 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 0 0 0 {name=C2 model=cap_cmim w=43u l=56u m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 -30 0 0 {name=l109 sig_type=std_logic lab=zeron}
 C {lab_pin.sym} 3000 30 0 0 {name=l110 sig_type=std_logic lab=outn}
 T {matches C1} 2900 60 0 0 0.2 0.2 {}
@@ -233,17 +250,23 @@ T {matches M24} 4100 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3900 300 0 0 {name=R8 w=0.5u l=6u model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3900 270 0 0 {name=l127 sig_type=std_logic lab=cmsp}
 C {lab_pin.sym} 3900 330 0 0 {name=l128 sig_type=std_logic lab=cmtail}
-T {3.2 kohm degeneration sets CMFB crossover} 3800 360 0 0 0.2 0.2 {}
+T {6.4 kohm between sources sets CMFB crossover} 3800 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4200 300 0 0 {name=R9 w=0.5u l=6u model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4200 270 0 0 {name=l129 sig_type=std_logic lab=cmsn}
 C {lab_pin.sym} 4200 330 0 0 {name=l130 sig_type=std_logic lab=cmtail}
 T {matches R8} 4100 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 600 0 0 {name=M26 l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3920 570 0 1 {name=l131 sig_type=std_logic lab=cmtail}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 600 0 0 {name=M26 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3920 570 0 1 {name=l131 sig_type=std_logic lab=cmsp}
 C {lab_pin.sym} 3880 600 0 0 {name=l132 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 3920 630 0 1 {name=l133 sig_type=std_logic lab=sncm}
 C {lab_pin.sym} 3920 600 0 1 {name=l134 sig_type=std_logic lab=vss}
-T {CMFB tail, 4x ibias} 3800 660 0 0 0.2 0.2 {}
+T {2x per side, no DC drop in R8 and R9} 3800 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 600 0 0 {name=M38 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 570 0 1 {name=l251 sig_type=std_logic lab=cmsn}
+C {lab_pin.sym} 4180 600 0 0 {name=l252 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 4220 630 0 1 {name=l253 sig_type=std_logic lab=sncm}
+C {lab_pin.sym} 4220 600 0 1 {name=l254 sig_type=std_logic lab=vss}
+T {matches M26} 4100 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 900 0 0 {name=M27 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3920 870 0 1 {name=l135 sig_type=std_logic lab=sncm}
 C {lab_pin.sym} 3880 900 0 0 {name=l136 sig_type=std_logic lab=en}
@@ -371,3 +394,29 @@ C {sg13g2_pr/cap_cpara.sym} 5700 900 0 0 {name=C9 model=cparasitic C=10f spicepr
 C {lab_pin.sym} 5700 870 0 0 {name=l183 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 5700 930 0 0 {name=l184 sig_type=std_logic lab=vss}
 T {CMFB gate line} 5600 960 0 0 0.2 0.2 {}
+T {nulling gate replica} 2600 810 0 0 0.3 0.3 {}
+T {MB, MZ1 and MZ2 sit in wells tied to their sources, so their thresholds match and the replica gains headroom.} 2600 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 900 0 0 {name=MA l=0.3u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 930 0 1 {name=l235 sig_type=std_logic lab=za}
+C {lab_pin.sym} 2680 900 0 0 {name=l236 sig_type=std_logic lab=za}
+C {lab_pin.sym} 2720 870 0 1 {name=l237 sig_type=std_logic lab=outsrc}
+C {lab_pin.sym} 2720 900 0 1 {name=l238 sig_type=std_logic lab=vdd}
+T {one finger of M18 at its density} 2600 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 900 0 0 {name=MB l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 930 0 1 {name=l239 sig_type=std_logic lab=vz}
+C {lab_pin.sym} 2980 900 0 0 {name=l240 sig_type=std_logic lab=vz}
+C {lab_pin.sym} 3020 870 0 1 {name=l241 sig_type=std_logic lab=za}
+C {lab_pin.sym} 3020 900 0 1 {name=l242 sig_type=std_logic lab=za}
+T {one MZ1 finger, sets its overdrive} 2900 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 900 0 0 {name=MR l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3320 870 0 1 {name=l243 sig_type=std_logic lab=vz}
+C {lab_pin.sym} 3280 900 0 0 {name=l244 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 3320 930 0 1 {name=l245 sig_type=std_logic lab=snz}
+C {lab_pin.sym} 3320 900 0 1 {name=l246 sig_type=std_logic lab=vss}
+T {0.5x ibias} 3200 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 900 0 0 {name=MRS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 870 0 1 {name=l247 sig_type=std_logic lab=snz}
+C {lab_pin.sym} 3580 900 0 0 {name=l248 sig_type=std_logic lab=en}
+C {lab_pin.sym} 3620 930 0 1 {name=l249 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3620 900 0 1 {name=l250 sig_type=std_logic lab=vss}
+T {power-down switch} 3500 960 0 0 0.2 0.2 {}
