@@ -29,6 +29,17 @@ if t_last < t_stop - 1e-12
   quit 1
 end
 
+* a servo whose common mode cycles gives no figure
+let servo_cm = (v(xdut.xcore.xservo.op) + v(xdut.xcore.xservo.on)) / 2
+meas tran servo_cm_max max servo_cm from=15.5u to=35.5u
+meas tran servo_cm_min min servo_cm from=15.5u to=35.5u
+let servo_cm_pp = (servo_cm_max - servo_cm_min) * 1e3
+echo "servo_cm_pp_mv = $&servo_cm_pp"
+if servo_cm_pp > 50
+  echo "error: the servo's output common mode moves by $&servo_cm_pp mV"
+  quit 1
+end
+
 meas tran idd_mean avg i(vdd) from=15.5u to=35.5u
 let p_active = -idd_mean * v(vdd)[0] * 1e3
 echo "p_active_mw = $&p_active"

@@ -157,12 +157,12 @@ C {lab_pin.sym} 2480 -200 0 0 {name=l86 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 2520 -230 0 1 {name=l87 sig_type=std_logic lab=vdd_sw}
 C {lab_pin.sym} 2520 -200 0 1 {name=l88 sig_type=std_logic lab=vdd}
 T {10 uA, four fingers} 2580 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -200 0 0 {name=MP5 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -200 0 0 {name=MP5 l=2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -170 0 1 {name=l89 sig_type=std_logic lab=ib5}
 C {lab_pin.sym} 2980 -200 0 0 {name=l90 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 3020 -230 0 1 {name=l91 sig_type=std_logic lab=vdd_sw}
 C {lab_pin.sym} 3020 -200 0 1 {name=l92 sig_type=std_logic lab=vdd}
-T {2.5 uA, one finger, servo} 3080 -210 0 0 0.2 0.2 {}
+T {10 uA, four fingers; at 5 uA and less the integrator's common mode oscillates at ff_cold} 3080 -210 0 0 0.2 0.2 {}
 T {common-mode sense} 1000 0 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 1000 120 0 0 {name=RCP w=0.5e-6 l=192e-6 model=rppd body=sub! spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 90 0 1 {name=l93 sig_type=std_logic lab=inp}
