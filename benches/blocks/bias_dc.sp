@@ -74,7 +74,7 @@ let nominal[0] = 20
 let nominal[1] = 10
 let nominal[2] = 10
 let nominal[3] = 10
-let nominal[4] = 2.5
+let nominal[4] = 10
 let at_045    = vector(5)
 let error_max = 0
 let windows   = vector(3)
