@@ -190,8 +190,8 @@ Fix
    0.25 V for M16, and drain-induced barrier lowering makes that leg 46 %
    high. Both remain open.
 
-1.9 Reworked op-amp out of the build after transient stops at ff_cold
-----------------------------------------------------------------------
+1.9 Servo's common mode cycling at 2.5 uA, ff_cold
+--------------------------------------------------
 
 Seen
    In the clean-clone CI run of commit ef10095, with the op-amp of
@@ -202,25 +202,40 @@ Seen
    was met at every corner: worst gain error -0.43 dB, step 1.93 dB, f3db
    0.950 to 1.038 MHz, ripple 0.48 dB, noise 28.85 nV/rtHz, IIP3 36.6 dBV,
    active power 3.23 mW, power-down current 8.82 uA and servo range 37.2 mV.
-   The stability bench also stopped at ss_cold, on LPF2's differential loop
-   at tune 31, whose loop gain started at -90.03 deg at 100 kHz and failed
-   the test for positive feedback. The test now takes only a start beyond
-   120 deg as positive feedback, looser than before. Sweeping every loop from
-   10 Hz instead was tried and failed: there the differential loops of LPF1,
-   PGA1, LPF2 and PGA2 include the servo's loop and started with a negative
-   real part (-3558 to -16642 at ss_cold), so the op-amp loops keep their
-   100 kHz start.
+   The rework was taken out of the build until the cause was found.
 
 Cause
-   Not found yet. The stops came after power-down release at times that
-   differ from sample to sample, and ngspice names the node with the largest
-   error, so iref need not be the source.
+   The servo integrator's op-amp at 2.5 uA. A copy of the function
+   testbench's deck at ff_cold (tune code 26), run again with every node
+   saved, stopped at the same 14.02 us. Its servo output common mode cycled
+   from the power-down release on, between about 0.3 V and the supply with
+   a period near 0.3 us, and the supply current peaked at 6.7 mA. Each fall
+   of the output common mode drags the op-amp's inputs with it through the
+   40 pF integrating capacitors, because the only other path to them is the
+   4 Mohm input resistors. The tail then collapses, the input pair starves,
+   and the restart guard fires and drives both outputs to the supply, from
+   where the next fall starts. The stop came at one of the guard's firings.
+   The node that ngspice named was not involved. Four more copies of the
+   deck, each run to 4 or 5 us, gave the following. With the guard's two
+   pull-down devices taken out of the servo's op-amp, the integrator fell
+   into the dead state at release and came out of it after 3 us, once its
+   inputs recovered through the resistors. With 40 pF from each input to
+   ground and the guard in, the common mode still cycled. At 5 uA it cycled,
+   and at 10 uA it settled 0.4 us after release. The first cut did not show
+   a stop in CI with its servo at 20 uA, and its servo_swing row was met at
+   ff_cold, but its function runs were not checked for the cycle.
 
 Fix
-   None yet. The rework (xschem/opamp.sch, ib5 in xschem/bias.sch and its
-   block testbench) is reverted in the build until the stops are
-   understood, and stays in the history for its return. Rows judged on the
-   first-cut op-amp again: stability_dm and stability_cm are open as before.
+   ib5 is 10 uA (MP5 four 2 um fingers). The function testbench now prints
+   the peak-to-peak of the servo's output common mode from 15 to 35 us and
+   fails above 50 mV, and the wake-up testbench's servo_swing row (300 mV)
+   catches the same cycle there. A signoff sim run of the function bench at
+   ff_cold then finished with 0.0008 mV of servo common-mode movement and
+   0.24 dB of gain error. Active power at typical rises by about 0.4 mW
+   over the 3.23 mW of the 2.5 uA servo, so the 3.0 mW target is missed.
+   The integrator's common mode at 2.5 uA needs either an input common-mode
+   path that does not run through the integrating capacitors or an output
+   stage whose sinks the CMFB controls. Neither is built.
 
 2. Kit and netlists
 ===================

@@ -226,9 +226,9 @@ that covers it. Findings not yet mended are on the pending list under
      - high
      - Triode PMOS nulling resistors biased from a replica of the output
        stage, with NMOS in parallel for ss_cold (design notes, Section
-       1.7); the servo's op-amp at 2.5 uA. 3.23 mW at tt in CI, against the
-       3.0 mW target. Reverted from the build after transient stops at
-       ff_cold (design notes, Section 1.9), so open.
+       1.7). At 2.5 uA the servo's output common mode cycled at ff_cold
+       (design notes, Section 1.9), so the servo's op-amp runs at 10 uA,
+       and the 3.0 mW target is missed. Open.
      - function (power at every corner), active_power
    * - C7
      - LPF1's output common mode up to 0.716 V, a 10 uA CMFB imbalance, the
@@ -237,7 +237,7 @@ that covers it. Findings not yet mended are on the pending list under
      - Load shares that add up to the pair's current, one CMFB tail source
        per side, wider cascodes (design notes, Section 1.8). LPF1's common
        mode is within 20 mV at three corners but +51 mV at ss_hot and
-       -30 mV at ff_cold. Reverted with C5's rework, so open.
+       -30 mV at ff_cold, so open.
      - benches/blocks/opamp_bias.sp, run at every corner outside CI
    * - C8
      - A second stable state held off by a restart guard with no
@@ -293,8 +293,7 @@ that covers it. Findings not yet mended are on the pending list under
 
 The op-amp's nulling resistor became a triode MOS biased from a replica of
 the output stage (design notes, Section 1.7), so the cell was reviewed again.
-That rework is now out of the build (Section 1.9 of the design notes), and
-the findings apply to it when it returns. It was reviewed
+It was reviewed
 by a reviewer with no part in the rework, given only the specification and
 the cell's schematic and netlist. The reviewer built stand-in stages (not the
 project's networks: resistive stages of 5 kohm with no lead capacitors,
