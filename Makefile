@@ -23,7 +23,8 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 BENCHES       = gain response noise iip3 wakeup pd function stability servo_range
 BLOCKS        = $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: all venv netlist sequencer allocate test pytest clean $(BENCHES:%=typical-%) $(BLOCKS:%=block-%) crossings
+.PHONY: all venv netlist sequencer allocate test pytest clean $(BENCHES:%=typical-%) $(BLOCKS:%=block-%) crossings \
+        layout magic-drc layout-png
 
 # every testbench at the typical corner; make -j runs them side by side
 all: $(BENCHES:%=typical-%)
@@ -76,6 +77,37 @@ crossings: venv netlist sequencer
 # op-amp fit, equation (11) over G1 with the noise limit, values for the chosen G1
 allocate: venv build/opamp.spice
 	$(PYTHON) scripts/allocate.py --run-dir build/allocate --write
+
+# ---------------------------------------------------------------- op-amp layout
+MAGICRC       = $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC         = magic -dnull -noconsole -rcfile $(MAGICRC)
+KLAYOUT_PY    = $(or $(PYTHON_EXE),python3)
+
+layout: build/layout/opamp.gds build/layout/opamp_lvs.spice
+
+build/layout/opamp.gds: layout/opamp.tcl layout/finish.py
+	@rm -rf build/layout/cells && mkdir -p build/layout/cells
+	cd build/layout/cells && $(MAGIC) $(abspath layout/opamp.tcl) > ../opamp.log 2>&1 \
+	  || { tail -n 20 ../opamp.log; exit 1; }
+	@! grep -E '^Error|no column' build/layout/opamp.log
+	mv build/layout/cells/opamp.gds $@
+	$(KLAYOUT_PY) layout/finish.py $@
+
+# The wire loads (cparasitic) stand for what the layout draws, so LVS leaves them out.
+build/layout/opamp_lvs.spice: build/opamp.spice
+	@mkdir -p build/layout
+	grep -v -i ' cparasitic ' $< > $@
+
+# Magic's own rules on the drawn cell; any error fails
+magic-drc: build/layout/opamp.gds
+	cd build/layout/cells && $(MAGIC) $(abspath layout/magic_drc.tcl) > ../magic_drc.log 2>&1 \
+	  || { tail -n 20 ../magic_drc.log; exit 1; }
+	@grep -E '^drc_errors = ' build/layout/magic_drc.log
+	@grep -q '^drc_errors = 0$$' build/layout/magic_drc.log
+
+# doc/opamp_layout.png is generated: make layout-png
+layout-png: build/layout/opamp.gds
+	PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) $(KLAYOUT_PY) layout/finish.py $< --png doc/opamp_layout.png --width 640
 
 # ---------------------------------------------------------------- tests
 pytest: venv
