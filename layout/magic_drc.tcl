@@ -7,11 +7,11 @@ drc euclidean on
 drc style drc(full)
 drc check
 drc catchup
-set count [drc list count total]
 set errors 0
 foreach {why boxes} [drc listall why] {
     puts "rule: $why ([llength $boxes])"
     incr errors [llength $boxes]
 }
+puts "drc_count = [drc list count total]"
 puts "drc_errors = $errors"
 quit -noprompt

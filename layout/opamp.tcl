@@ -103,10 +103,13 @@ set resistors {
 }
 set segments 10
 
-# name w l {top bottom}; the top plate is the first node
+# name w l {top bottom}; the top plate is the first node. C1 and C2 are two
+# halves each, because top metal 1 wider than 30 um needs slots.
 set capacitors {
-    C1   43  56   {zerop outp}
-    C2   43  56   {zeron outn}
+    C1a  21.5 56  {zerop outp}
+    C1b  21.5 56  {zerop outp}
+    C2a  21.5 56  {zeron outn}
+    C2b  21.5 56  {zeron outn}
     C3   26  26   {outp vcms}
     C4   26  26   {outn vcms}
 }
@@ -129,7 +132,7 @@ set rows_above {
     {M5 M7 M18 M37 M19 M8 M6}
     {M30 M34 MZ1 MZ3 M11 M28 MA MB M29 M12 MZ4 MZ2 M32 M31}
     {R3 R1 R6 R8 R9 R7 R2 R10}
-    {C1 C3 C4 C2}
+    {C1a C1b C3 C4 C2b C2a}
 }
 set rows_below {
     {MX1 M1a M2a M2b M1b MX2}
@@ -215,7 +218,7 @@ proc draw_mos {name cx cy side} {
         set xk [expr {$cx + ($k - $nf / 2.0) * $pitch}]
         set level [expr {$k % 2 ? $level2 : $level1}]
         rect metal1 [expr {$xk - 0.13}] [expr {$level - 0.5}] [expr {$xk + 0.13}] [expr {$bottom + 0.1}]
-        rect via1   [expr {$xk - 0.13}] [expr {$level - 0.4}] [expr {$xk + 0.13}] $level
+        rect via1   [expr {$xk - 0.1}] [expr {$level - 0.4}] [expr {$xk + 0.1}] $level
     }
     rect metal2 $left [expr {$level1 - 0.4}] $right $level1
     rect metal2 $left [expr {$level2 - 0.4}] $right $level2
@@ -464,14 +467,19 @@ foreach request $order {
     rect via2 [expr {$found - 0.15}] $y0 [expr {$found + 0.15}] $y1
 }
 
-# capacitor plates come down on metal5 (bottom) and top metal 1 (top)
+# Capacitor plates come down on metal5 (bottom) and top metal 2 (top). Top
+# metal 1 must not leave the plate, because Magic takes such a wire for an
+# unrelated one near the MIM (MIM.e).
 foreach plate $plates {
     lassign $plate net kind x y
     set yt $track_above($net)
     if {$kind eq "bottom"} {
         rect metal5 [expr {$x - 0.5}] [expr {$yt - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.3}]
     } else {
-        rect metal6 [expr {$x - 1.0}] [expr {$yt - 1.0}] [expr {$x + 1.0}] $y
+        rect via6   [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+        rect metal7 [expr {$x - 1.0}] [expr {$yt + 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+        rect metal6 [expr {$x - 1.0}] [expr {$yt - 1.0}] [expr {$x + 1.0}] [expr {$yt + 3.0}]
+        rect via6   [expr {$x - 1.0}] [expr {$yt + 1.0}] [expr {$x + 1.0}] [expr {$yt + 3.0}]
         rect metal5 [expr {$x - 0.7}] [expr {$yt - 0.7}] [expr {$x + 0.7}] [expr {$yt + 0.7}]
         rect via5   [expr {$x - 0.5}] [expr {$yt - 0.5}] [expr {$x + 0.5}] [expr {$yt + 0.5}]
     }
