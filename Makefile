@@ -24,7 +24,7 @@ BENCHES       = gain response noise iip3 wakeup pd function stability servo_rang
 BLOCKS        = $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
 .PHONY: all venv netlist sequencer allocate test pytest clean $(BENCHES:%=typical-%) $(BLOCKS:%=block-%) crossings \
-        layout magic-drc layout-png
+        layout magic-drc layout-png signoff-opamp
 
 # every testbench at the typical corner; make -j runs them side by side
 all: $(BENCHES:%=typical-%)
@@ -104,6 +104,10 @@ magic-drc: build/layout/opamp.gds
 	  || { tail -n 20 ../magic_drc.log; exit 1; }
 	@grep -E '^drc_errors = ' build/layout/magic_drc.log
 	@grep -q '^drc_errors = 0$$' build/layout/magic_drc.log
+
+# the drawn op-amp's own configuration: DRC, LVS, extraction, its row and fault
+signoff-opamp: netlist layout
+	signoff run signoff/opamp.toml -j 1
 
 # doc/opamp_layout.png is generated: make layout-png
 layout-png: build/layout/opamp.gds

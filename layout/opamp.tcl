@@ -4,7 +4,9 @@
 # Run in Magic batch from the output folder:
 #   magic -dnull -noconsole -rcfile $KIT/libs.tech/magic/ihp-sg13g2.magicrc opamp.tcl
 
+# Fixed seed, so that the generated cells keep their names from run to run.
 drc off
+catch {random seed 1}
 snap internal
 cellname rename (UNNAMED) opamp
 load opamp
@@ -12,7 +14,6 @@ load opamp
 # ---------------------------------------------------------------- geometry
 set gap       3.0
 set row_gap   2.5
-set wire      0.3
 set pitch3    0.56
 set track_w   0.5
 set track_p   1.0
@@ -25,7 +26,9 @@ proc rect {layer x0 y0 x1 y1} {
 }
 
 # ---------------------------------------------------------------- devices
-# name model w(finger) l nf {d g s b}, nets as in build/opamp.spice
+# name model w(finger) l nf {d g s b}, nets as in build/opamp.spice. M1 and
+# M2 are four groups of six fingers each. MX1 to MX4 are the pair's dummies,
+# wholly on vss so that LVS drops them.
 set devices {
     M1a  nmos 10 1    6  {midp inp tail vss}
     M1b  nmos 10 1    6  {midp inp tail vss}
@@ -138,23 +141,16 @@ set rows_below {
     {MX1 M1a M2a M2b M1b MX2}
     {MX3 M2c M1c M1d M2d MX4}
     {M20 M3 M4 M21}
-    {M22 M15 M14 M23}
-    {M16 M17 M9 M10 M13 M35 M36 MR MRS M24 M25 M26 M38 M27 MD1 MD2 MD6 MD7 MD8 MD3 MD4 M33}
+    {M22 M14 M23}
+    {M16 M17 M9 M10 M13 M35 M36 MR MD3 M26 M24 M15 M25 M38 MD4 MRS MD1 MD2 MD6 MD7 MD8 M27 M33}
 }
 
-proc mos_half {name} {
-    global mos
-    lassign $mos($name) model w l nf
-    return [list [expr {$nf * ($l + 0.38) / 2.0 + 0.51}] [expr {$w / 2.0 + 0.495}]]
-}
-
-# footprint: width, height above the abutment centre, height below it
+# footprint: width, height above the device centre, height below it
 proc footprint {name} {
     global mos res cap segments
     if {[info exists mos($name)]} {
-        lassign [mos_half $name] hx hy
-        lassign $mos($name) model w
-        return [list [expr {max(2 * $hx + 2.0, 7.0)}] [expr {$w / 2.0 + 1.6}] [expr {$w / 2.0 + 3.4}]]
+        lassign $mos($name) model w l nf
+        return [list [expr {max($nf * ($l + 0.38) + 3.02, 7.0)}] [expr {$w / 2.0 + 1.6}] [expr {$w / 2.0 + 3.4}]]
     } elseif {[info exists res($name)]} {
         lassign $res($name) w l
         return [list [expr {$w + 5.0}] [expr {$l / 2.0 + 1.0}] [expr {$l / 2.0 + 1.0}]]
@@ -267,18 +263,16 @@ proc draw_mos {name cx cy side} {
 }
 
 # a resistor head: strap from x0 to x1 at the head of the body
-proc head {cx cy l end} {
+proc head {cy l end} {
     return [expr {$cy + $end * ($l / 2.0 + 0.24)}]
 }
 
-proc draw_res {name cx cy side} {
+proc draw_res {name x y side} {
     global res
     lassign $res($name) w l nets
-    set at [place rppd $name $cx $cy w $w l $l m 1 bar 0 guard 0]
-    # place puts the lower left at (cx, cy); move the strap to the real centre
-    lassign $at rx ry
+    lassign [place rppd $name $x $y w $w l $l m 1 bar 0 guard 0] rx ry
     foreach end {1 -1} net $nets {
-        set yh [head $rx $ry $l $end]
+        set yh [head $ry $l $end]
         rect metal2 [expr {$rx - 2.0}] [expr {$yh - 0.2}] [expr {$rx + 2.0}] [expr {$yh + 0.2}]
         want $net [expr {$rx - 2.0}] [expr {$rx + 2.0}] [expr {$yh - 0.2}] [expr {$yh + 0.2}] $side
     }
@@ -297,16 +291,16 @@ proc draw_string {name x cy side nets} {
         lassign [lindex $centres $i] xa ya
         lassign [lindex $centres [expr {$i + 1}]] xb yb
         set end [expr {$i % 2 ? -1 : 1}]
-        set yh [head $xa $ya $l $end]
+        set yh [head $ya $l $end]
         rect metal2 [expr {$xa - 0.3}] [expr {$yh - 0.2}] [expr {$xb + 0.3}] [expr {$yh + 0.2}]
     }
     lassign [lindex $centres 0] xa ya
-    set yh [head $xa $ya $l -1]
+    set yh [head $ya $l -1]
     rect metal2 [expr {$xa - 2.6}] [expr {$yh - 0.2}] [expr {$xa + 0.3}] [expr {$yh + 0.2}]
     want [lindex $nets 0] [expr {$xa - 2.6}] [expr {$xa + 0.3}] [expr {$yh - 0.2}] [expr {$yh + 0.2}] $side
     lassign [lindex $centres end] xa ya
     set end [expr {($segments - 2) % 2 ? 1 : -1}]
-    set yh [head $xa $ya $l $end]
+    set yh [head $ya $l $end]
     rect metal2 [expr {$xa - 0.3}] [expr {$yh - 0.2}] [expr {$xa + 2.6}] [expr {$yh + 0.2}]
     want [lindex $nets 1] [expr {$xa - 0.3}] [expr {$xa + 2.6}] [expr {$yh - 0.2}] [expr {$yh + 0.2}] $side
 }
