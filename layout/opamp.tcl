@@ -481,40 +481,42 @@ foreach plate $plates {
     lappend reach($net,[expr {$yt}]) $x
 }
 
-# links between the two tracks of a net, right of every riser
-set right_end [snap [expr {[tcl::mathfunc::max {*}[lmap r $risers {lindex $r 0}]] + 2.0}]]
-foreach plate $plates {
-    set right_end [snap [expr {max($right_end, [lindex $plate 2] + 2.0)}]]
-}
+# links between the two tracks of a net, where their spans overlap
 foreach net $nets {
-    if {$net in $upper && $net in $lower} {
-        riser $net $right_end [expr {$track_below($net) - 0.25}] [expr {$track_above($net) + 0.25}] $track_below($net)
-        rect via3 [expr {$right_end - 0.15}] [expr {$track_above($net) - 0.15}] [expr {$right_end + 0.15}] [expr {$track_above($net) + 0.15}]
-        lappend reach($net,[expr {$track_above($net)}]) $right_end
-        set right_end [snap [expr {$right_end + $pitch3}]]
+    if {$net ni $upper || $net ni $lower} continue
+    set above [lsort -real $reach($net,[expr {$track_above($net)}])]
+    set below [lsort -real $reach($net,[expr {$track_below($net)}])]
+    set middle [expr {(max([lindex $above 0], [lindex $below 0]) + min([lindex $above end], [lindex $below end])) / 2.0}]
+    set ylo [expr {$track_below($net) - 0.25}]
+    set yhi [expr {$track_above($net) + 0.25}]
+    set columns {}
+    for {set k -600} {$k <= 600} {incr k} {
+        lappend columns [list [snap [expr {$k * $pitch3}]] [expr {abs($k * $pitch3 - $middle)}]]
     }
+    foreach column [lsort -real -index 1 $columns] {
+        set x [lindex $column 0]
+        if {[free $x $ylo $yhi]} break
+    }
+    riser $net $x $ylo $yhi $track_below($net)
+    rect via3 [expr {$x - 0.15}] [expr {$track_above($net) - 0.15}] [expr {$x + 0.15}] [expr {$track_above($net) + 0.15}]
+    lappend reach($net,[expr {$track_above($net)}]) $x
 }
 
 # ---------------------------------------------------------------- tracks
-set left_end 0
-foreach key [array names reach] {
-    set left_end [expr {min($left_end, [lindex [lsort -real $reach($key)] 0] - 2.0)}]
-}
-set ports {inp inn outp outn vcm ibias en enb vdd vss}
 foreach key [array names reach] {
     lassign [split $key ,] net yt
     set xs [lsort -real $reach($key)]
-    set x0 [expr {$net in $ports ? $left_end : [lindex $xs 0] - 0.5}]
+    set x0 [expr {[lindex $xs 0] - 0.5}]
     rect metal4 $x0 [expr {$yt - $track_w / 2.0}] [expr {[lindex $xs end] + 0.5}] [expr {$yt + $track_w / 2.0}]
-    set port_track($net) $yt
+    set port_at($net) [list $x0 $yt]
 }
 
 # ---------------------------------------------------------------- ports
 set index 1
-foreach net $ports {
-    set yt $port_track($net)
-    box [format %.3fum [snap $left_end]] [format %.3fum [snap [expr {$yt - 0.25}]]] \
-        [format %.3fum [snap [expr {$left_end + 1.0}]]] [format %.3fum [snap [expr {$yt + 0.25}]]]
+foreach net {inp inn outp outn vcm ibias en enb vdd vss} {
+    lassign $port_at($net) x yt
+    box [format %.3fum [snap $x]] [format %.3fum [snap [expr {$yt - 0.25}]]] \
+        [format %.3fum [snap [expr {$x + 0.5}]]] [format %.3fum [snap [expr {$yt + 0.25}]]]
     label $net c metal4
     port make $index
     incr index
