@@ -95,7 +95,7 @@ set devices {
     MRS  nmos 1  0.13 1  {snz en vss vss}
 }
 
-# name w l {top bottom}; R6 and R7 are ten segments of 38 um each
+# name w l {top bottom}
 set resistors {
     R1   2   6.67 {vdd loadp}
     R2   2   6.67 {vdd loadn}
@@ -104,7 +104,12 @@ set resistors {
     R8   0.5 6    {cmsp cmtail}
     R9   0.5 6    {cmsn cmtail}
 }
-set segments 10
+
+# name w l(segment) segments {first last}; strings of segments in series
+set strings {
+    R6   0.5 38   10  {outp vcms}
+    R7   0.5 38   10  {outn vcms}
+}
 
 # name w l {top bottom}; the top plate is the first node. C1 and C2 are two
 # halves each, because top metal 1 wider than 30 um needs slots.
@@ -122,6 +127,9 @@ foreach {name model w l nf nets} $devices {
 }
 foreach {name w l nets} $resistors {
     set res($name) [list $w $l $nets]
+}
+foreach {name w l count nets} $strings {
+    set str($name) [list $w $l $count $nets]
 }
 foreach {name w l nets} $capacitors {
     set cap($name) [list $w $l $nets]
@@ -147,15 +155,16 @@ set rows_below {
 
 # footprint: width, height above the device centre, height below it
 proc footprint {name} {
-    global mos res cap segments
+    global mos res str cap
     if {[info exists mos($name)]} {
         lassign $mos($name) model w l nf
         return [list [expr {max($nf * ($l + 0.38) + 3.02, 7.0)}] [expr {$w / 2.0 + 1.6}] [expr {$w / 2.0 + 3.4}]]
     } elseif {[info exists res($name)]} {
         lassign $res($name) w l
         return [list [expr {$w + 5.0}] [expr {$l / 2.0 + 1.0}] [expr {$l / 2.0 + 1.0}]]
-    } elseif {$name in {R6 R7}} {
-        return [list [expr {3.0 * $segments + 2.0}] 20.0 20.0]
+    } elseif {[info exists str($name)]} {
+        lassign $str($name) w l count
+        return [list [expr {3.0 * $count + 2.0}] [expr {$l / 2.0 + 1.0}] [expr {$l / 2.0 + 1.0}]]
     } else {
         lassign $cap($name) w l
         return [list [expr {$w + 1.2}] [expr {$l / 2.0 + 0.6}] [expr {$l / 2.0 + 0.6}]]
@@ -278,16 +287,15 @@ proc draw_res {name x y side} {
     }
 }
 
-# R6 and R7: segments in series, joined at alternate ends
-proc draw_string {name x cy side nets} {
-    global segments
-    set l 38
+# segments side by side, joined at alternate ends
+proc draw_string {name x cy side} {
+    global str
+    lassign $str($name) w l count nets
     set centres {}
-    for {set i 0} {$i < $segments} {incr i} {
-        set at [place rppd ${name}_$i [expr {$x + 3.0 * $i}] $cy w 0.5 l $l m 1 bar 0 guard 0]
-        lappend centres $at
+    for {set i 0} {$i < $count} {incr i} {
+        lappend centres [place rppd ${name}_$i [expr {$x + 3.0 * $i}] $cy w $w l $l m 1 bar 0 guard 0]
     }
-    for {set i 0} {$i < $segments - 1} {incr i} {
+    for {set i 0} {$i < $count - 1} {incr i} {
         lassign [lindex $centres $i] xa ya
         lassign [lindex $centres [expr {$i + 1}]] xb yb
         set end [expr {$i % 2 ? -1 : 1}]
@@ -299,7 +307,7 @@ proc draw_string {name x cy side nets} {
     rect metal2 [expr {$xa - 2.6}] [expr {$yh - 0.2}] [expr {$xa + 0.3}] [expr {$yh + 0.2}]
     want [lindex $nets 0] [expr {$xa - 2.6}] [expr {$xa + 0.3}] [expr {$yh - 0.2}] [expr {$yh + 0.2}] $side
     lassign [lindex $centres end] xa ya
-    set end [expr {($segments - 2) % 2 ? 1 : -1}]
+    set end [expr {($count - 2) % 2 ? 1 : -1}]
     set yh [head $ya $l $end]
     rect metal2 [expr {$xa - 0.3}] [expr {$yh - 0.2}] [expr {$xa + 2.6}] [expr {$yh + 0.2}]
     want [lindex $nets 1] [expr {$xa - 0.3}] [expr {$xa + 2.6}] [expr {$yh - 0.2}] [expr {$yh + 0.2}] $side
@@ -316,7 +324,7 @@ proc draw_cap {name cx cy} {
 }
 
 proc place_row {items ybase dir side} {
-    global gap mos res cap
+    global gap mos res str cap
     set total [expr {-$gap}]
     set up 0
     set down 0
@@ -336,10 +344,9 @@ proc place_row {items ybase dir side} {
         } elseif {[info exists res($item)]} {
             lassign $res($item) w l
             draw_res $item [expr {$cx - $w / 2.0 - 0.5}] [expr {$cy - $l / 2.0 - 0.5}] $side
-        } elseif {$item eq "R6"} {
-            draw_string R6 [expr {$x + 1.0}] [expr {$cy - 19.5}] $side {outp vcms}
-        } elseif {$item eq "R7"} {
-            draw_string R7 [expr {$x + 1.0}] [expr {$cy - 19.5}] $side {outn vcms}
+        } elseif {[info exists str($item)]} {
+            lassign $str($item) w l
+            draw_string $item [expr {$x + 1.0}] [expr {$cy - $l / 2.0 - 0.5}] $side
         } else {
             draw_cap $item $cx $cy
         }
@@ -351,14 +358,14 @@ proc place_row {items ybase dir side} {
 # ---------------------------------------------------------------- channel
 # Each net has a track in the upper half of the channel for the rows above
 # and one in the lower half for the rows below, so that risers from the two
-# sides never share a column. A net on both sides has its tracks joined by
-# a link at the right of the channel.
+# sides never share a column. A net on both sides has its two tracks joined
+# by a link where their spans overlap.
 set nets {inp inn outp outn vcm ibias en enb vdd vss midp midn tail vcas gatep gaten
           pbias loadp loadn vcmfb snpb pbdeg casdeg sntail snbias outsrc snoutp snoutn
           zerop zeron vz vcms cmsp cmsn cmtail cmref sncm okcm lowcm za snz}
 
 proc row_nets {rows} {
-    global mos res cap
+    global mos res str cap
     set found {}
     foreach row $rows {
         foreach item $row {
@@ -366,10 +373,10 @@ proc row_nets {rows} {
                 lappend found {*}[lindex $mos($item) 4]
             } elseif {[info exists res($item)]} {
                 lappend found {*}[lindex $res($item) 2]
-            } elseif {[info exists cap($item)]} {
-                lappend found {*}[lindex $cap($item) 2]
+            } elseif {[info exists str($item)]} {
+                lappend found {*}[lindex $str($item) 3]
             } else {
-                lappend found outp outn vcms
+                lappend found {*}[lindex $cap($item) 2]
             }
         }
     }
