@@ -529,6 +529,15 @@ foreach net {inp inn outp outn vcm ibias en enb vdd vss} {
     incr index
 }
 
+# inner nets keep their schematic names in the extracted netlist, for probes
+foreach net $nets {
+    if {$net in {inp inn outp outn vcm ibias en enb vdd vss}} continue
+    lassign $port_at($net) x yt
+    box [format %.3fum [snap $x]] [format %.3fum [snap [expr {$yt - 0.25}]]] \
+        [format %.3fum [snap [expr {$x + 0.5}]]] [format %.3fum [snap [expr {$yt + 0.25}]]]
+    label $net c metal4
+}
+
 # ---------------------------------------------------------------- output
 select top cell
 writeall force
