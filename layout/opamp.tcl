@@ -141,7 +141,7 @@ foreach {name w l nets} $capacitors {
 # at each end, and every matched pair sits mirrored about x = 0.
 set rows_above {
     {M5 M7 M18 M37 M19 M8 M6}
-    {M30 M34 MZ1 MZ3 M11 M28 MA MB M29 M12 MZ4 MZ2 M32 M31}
+    {M30 M34 MZ1 MZ3 MD3 M11 M28 MA MB M29 M12 MD4 MZ4 MZ2 M32 M31}
     {R3 R1 R6 R8 R9 R7 R2 R10}
     {C1a C1b C3 C4 C2b C2a}
 }
@@ -150,7 +150,7 @@ set rows_below {
     {MX3 M2c M1c M1d M2d MX4}
     {M20 M3 M4 M21}
     {M22 M14 M23}
-    {M16 M17 M9 M10 M13 M35 M36 MR MD3 M26 M24 M15 M25 M38 MD4 MRS MD1 MD2 MD6 MD7 MD8 M27 M33}
+    {M16 M17 M9 M10 M13 M35 M36 MR M26 M24 M15 M25 M38 MRS MD1 MD2 MD6 MD7 MD8 M27 M33}
 }
 
 # footprint: width, height above the device centre, height below it
@@ -414,12 +414,13 @@ foreach row $rows_below {
 # ---------------------------------------------------------------- risers
 # Each terminal gets a metal3 riser to its net's metal4 track. A column is
 # taken only where no other riser overlaps it in height, narrowest strap first.
+# A column with a free one on each side is preferred, to keep coupling down.
 set risers {}
-proc free {x ylo yhi} {
+proc free {x ylo yhi {space 1}} {
     global risers pitch3
     foreach used $risers {
         lassign $used xu lo hi
-        if {abs($x - $xu) < $pitch3 - 0.01 && $ylo < $hi + 0.3 && $yhi > $lo - 0.3} {
+        if {abs($x - $xu) < $space * $pitch3 - 0.01 && $ylo < $hi + 0.3 && $yhi > $lo - 0.3} {
             return 0
         }
     }
@@ -454,12 +455,15 @@ foreach request $order {
     for {set k $first} {$k <= $last} {incr k} {
         lappend columns [list [snap [expr {$k * $pitch3}]] [expr {abs($k * $pitch3 - $middle)}]]
     }
-    foreach column [lsort -real -index 1 $columns] {
-        set x [lindex $column 0]
-        if {[free $x $ylo $yhi]} {
-            set found $x
-            break
+    foreach space {2 1} {
+        foreach column [lsort -real -index 1 $columns] {
+            set x [lindex $column 0]
+            if {[free $x $ylo $yhi $space]} {
+                set found $x
+                break
+            }
         }
+        if {$found ne ""} break
     }
     if {$found eq ""} {
         error "no column for $net between $x0 and $x1 at $y0"
