@@ -8,7 +8,7 @@ import klayout.db as db
 
 
 def add_extblock(path):
-    """Magic writes rppd with no EXTBlock (111/0), which the kit's decks expect over every poly resistor."""
+    """Magic writes rppd with no EXTBlock (111/0), so its PolyRes marker (128/0) is copied there."""
     layout = db.Layout()
     layout.read(path)
     polyres = layout.layer(128, 0)
