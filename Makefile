@@ -117,8 +117,12 @@ layout-png: build/layout/opamp.gds
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-test: venv netlist sequencer cosim pytest
-	signoff run signoff/sunlath.toml
+# both configurations run, and either failing fails the target
+test: venv netlist sequencer cosim pytest layout magic-drc
+	status=0; \
+	signoff run signoff/opamp.toml -j 1 || status=1; \
+	signoff run signoff/sunlath.toml || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -463,9 +463,81 @@ Fix
    (floor_margin_db) instead, and a margin under 10 dB marks a
    floor-limited reading.
 
-4. Open misses
+4. Layout
+=========
+
+The op-amp with its CMFB is drawn by layout/opamp.tcl from the kit's Magic
+device generators, in mirrored rows above and below a central wiring channel
+that holds a metal4 track for each net. ``make signoff-opamp`` runs its own
+configuration (DRC in the kit's KLayout deck, LVS in netgen, the unity-gain
+row at every corner and the planted LVS fault), and ``make magic-drc`` runs
+Magic's own rules.
+
+4.1 Wiring channel out of columns
+---------------------------------
+
+The script stopped with "no column for okcm", and later for vss, under the
+widest row, because risers from above and below shared columns and
+single-finger straps were too short to reach one. Each net now has an upper
+and a lower track joined by one link, straps are at least 7 um long, columns
+lie on a 0.56 um grid, and neighbouring straps of one net share a riser.
+
+4.2 Guard rings against the implant and latch-up rules
+------------------------------------------------------
+
+KLayout's DRC reported pSD.i (136), pSD.j (231), LU.d and LU.d1 on the
+generators' guard rings, whose top and bottom sides had been left without
+contacts so that wires could cross. That left implant close to the gates and
+tap diffusion more than 6 um from a contact. The guard rings are dropped and
+a contacted tap strip runs under every device.
+
+4.3 Resistor strings and Magic's rules
+--------------------------------------
+
+M2.d showed the last segment of R6 and R7 joined at its wrong end, and the
+end-parity rule was mended before LVS compared anything. Magic's own rules
+then failed Slt.c on the 43 um top metal of C1 and C2, which are now two
+21.5 um halves each, MIM.e where a top-metal-1 wire of the parent cell ran
+near a MIM (the top plates now leave on top metal 2), and V1.c (875 errors)
+on vias as wide as the 0.26 um metal1 columns, now 0.2 um.
+
+4.4 No rppd in LVS
+------------------
+
+Magic writes rppd without the EXTBlock layer (111/0), so LVS found no
+resistor at all. layout/finish.py copies the PolyRes marker (128/0) into it.
+
+4.5 Wiring capacitance
+----------------------
+
+The first drawn cell had 3697 fF of wiring, 187 fF of it on gatep. Links
+placed where each net's risers are and the guard's pull-downs moved beside
+the nulling devices brought it to 2246 fF. The schematic's wire loads had been
+estimated at 20 fF on gatep and gaten, 30 fF on the outputs and 10 fF on
+vcmfb, against 126, 140 and 98 fF of extracted wiring, coupling included.
+The schematic now carries the extracted totals, each taken to vss.
+
+4.6 Extracted op-amp in the chain's testbenches
+-----------------------------------------------
+
+With the op-amp's layout key in signoff/sunlath.toml, every stage simulates
+the extracted cell, which holds 399 devices (one per finger) against 65 in
+the schematic, 621 wiring capacitors and 26 nets that only capacitance
+reaches, each tied to ground through 1e15 ohm. A signoff sim run of the
+function testbench at ff_cold had not left its tuning search after 9 minutes,
+where the schematic's search takes about 1.5 minutes, and the open-loop block
+testbench stopped at 0.2 ps and 25 fs with two and four extracted copies. At
+that pace the CI run would pass its 120-minute limit, so the build keeps the
+layout key out and simulates the schematic with the extracted wire loads.
+A signoff sim run of the noise testbench at typical with the key in gave
+28.851 nV/rtHz.
+Finger merging in the extracted netlist and the floating nets are not mended.
+
+5. Open misses
 ==============
 
-The servo's correction range is 17.8 mV at ss_hot, against 20 mV, and 32 to
-58 mV at the other corners. The stability misses of Sections 1.5 and 1.6
-(43.2 and 43.9 deg) are also open. Each is on the pending list.
+Active power is 3.671 mW at typical against the 3.0 mW target, because the
+servo's op-amp runs at 10 uA (Section 1.9). LPF1's output common mode is
++51 mV at ss_hot and -30 mV at ff_cold (Section 1.8). The op-amp keeps its
+restart guard, and the noise and IIP3 rows are judged on the schematic
+(Section 4.6). Each is on the pending list.

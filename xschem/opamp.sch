@@ -646,33 +646,34 @@ N 8760 -450 8760 -360 {}
 N 9020 -450 9020 -360 {}
 N 9240 -450 9240 -360 {}
 C {lab_pin.sym} 8240 -480 0 1 {name=l119 sig_type=std_logic lab=vss}
-T {estimated wire loads} 6740 -80 0 0 0.3 0.3 {}
+T {wire loads of the drawn cell} 6740 -80 0 0 0.3 0.3 {}
+T {Each is the net's whole extracted wiring capacitance, coupling included, taken to vss.} 6740 -50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 6740 120 0 0 {name=l120 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 6840 30 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 6840 30 0 0 {name=C5 model=cparasitic C=125f spiceprefix=X}
 T {first-stage node wiring} 6850 140 0 0 0.2 0.2 {}
 N 6840 0 6840 -20 {}
 C {lab_pin.sym} 6840 -20 0 1 {name=l121 sig_type=std_logic lab=gatep}
 N 6840 60 6840 120 {}
 N 6740 120 6840 120 {}
-C {sg13g2_pr/cap_cpara.sym} 7060 30 0 0 {name=C6 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 7060 30 0 0 {name=C6 model=cparasitic C=125f spiceprefix=X}
 T {first-stage node wiring} 7070 140 0 0 0.2 0.2 {}
 N 7060 0 7060 -20 {}
 C {lab_pin.sym} 7060 -20 0 1 {name=l122 sig_type=std_logic lab=gaten}
 N 7060 60 7060 120 {}
 N 6840 120 7060 120 {}
-C {sg13g2_pr/cap_cpara.sym} 7280 30 0 0 {name=C7 model=cparasitic C=30f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 7280 30 0 0 {name=C7 model=cparasitic C=140f spiceprefix=X}
 T {output wiring} 7290 140 0 0 0.2 0.2 {}
 N 7280 0 7280 -20 {}
 C {lab_pin.sym} 7280 -20 0 1 {name=l123 sig_type=std_logic lab=outp}
 N 7280 60 7280 120 {}
 N 7060 120 7280 120 {}
-C {sg13g2_pr/cap_cpara.sym} 7500 30 0 0 {name=C8 model=cparasitic C=30f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 7500 30 0 0 {name=C8 model=cparasitic C=140f spiceprefix=X}
 T {output wiring} 7510 140 0 0 0.2 0.2 {}
 N 7500 0 7500 -20 {}
 C {lab_pin.sym} 7500 -20 0 1 {name=l124 sig_type=std_logic lab=outn}
 N 7500 60 7500 120 {}
 N 7280 120 7500 120 {}
-C {sg13g2_pr/cap_cpara.sym} 7720 30 0 0 {name=C9 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 7720 30 0 0 {name=C9 model=cparasitic C=100f spiceprefix=X}
 T {CMFB gate line} 7730 140 0 0 0.2 0.2 {}
 N 7720 0 7720 -20 {}
 C {lab_pin.sym} 7720 -20 0 1 {name=l125 sig_type=std_logic lab=vcmfb}

@@ -23,7 +23,7 @@ filter ahead of it.
 ## 1. Results
 
 The netlist has changed since the run below. Gains are now referred to the source's open-circuit voltage with
-LPF1's R1 reduced by half the source, G1 is 3.5 dB (Section 2), the servo's capacitor arrays are turned, and the
+LPF1's R1 reduced by half the source, G1 is 3.5 dB (Section 3), the servo's capacitor arrays are turned, and the
 op-amp is the reworked cell of design notes Sections 1.7 and 1.8, with the servo's op-amp at 10 uA (Section
 1.9). The present netlist has not had a whole CI run yet. Signoff sim runs of it gave 0.299 dB of gain error and
 3.671 mW at tt and 0.244 dB at ff_cold in the function testbench, 0.65 mV of wake-up offset (mean + 3 sigma)
@@ -74,7 +74,20 @@ power window, and counts 144.002 clock cycles from the synchroniser to servo_wid
 times as long, and the wake-up testbench drives clk from a sine through 1 kohm for the same reason; the
 function and power-down testbenches use a 2 ns pulse through 1 kohm. Both are on the pending list.
 
-## 2. Gain allocation
+## 2. Op-amp layout
+
+The op-amp with its CMFB is drawn by layout/opamp.tcl from the kit's Magic device generators. The input pair
+is a two-dimensional common centroid with dummies, and the loads, mirrors, CMFB halves and Miller capacitors are
+mirrored about the centre line. A `make signoff-opamp` run of this layout outside CI (2026-12-24) ended
+SIGNOFF PASS: no DRC violation in the kit's KLayout deck, the layout and schematic matched uniquely in netgen, 67602 um2
+of area and 2246 fF of wiring, and the planted fault (an input-pair finger wired to the wrong side) caught by
+LVS. Its own row, the unity-gain frequency on the extracted cell with PGA2's load at 10 uA, was 65.44 MHz at
+worst (ss_hot) against at least 60 MHz. The chain's testbenches still simulate the
+schematic, which carries the drawn cell's extracted wire loads (design notes, Section 4.6).
+
+![Op-amp layout](doc/opamp_layout.png)
+
+## 3. Gain allocation
 
 LPF1's gain G1 is 3.5 dB and LPF2 gives 2.5 dB. `make allocate` runs the op-amp block testbench
 benches/blocks/opamp_fit.sp at typical, fits K, gamma and A_o of equations (3) to (5) of "An Integrated Low
@@ -115,7 +128,7 @@ would have chosen. The absolute currents of equation (11) are a few microamps, b
 in equation (3) is far larger than the loop gain at the tone frequencies, so the equation ranks the choices of
 G1 but does not set the current budget.
 
-## 3. Building and testing
+## 4. Building and testing
 
 The project needs the `signoff` command, which judges every row of the specification at every corner. Its last
 line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
@@ -127,20 +140,25 @@ Two commands are used:
 | Command | What it does |
 |---|---|
 | `make` | Sets up the Python environment, netlists the leaf cells, synthesises the sequencer and runs every testbench at the typical corner |
-| `make test` | What CI runs: the same build, the Python tests and the whole `signoff run` at every corner |
+| `make test` | What CI runs: the same build, the Python tests, the op-amp's layout with Magic's DRC, `signoff run signoff/opamp.toml` and the whole `signoff run signoff/sunlath.toml` at every corner |
 
 Both commands first make a Python virtual environment in .venv from requirements.txt, unless it is already
 up to date. `.ci/run` runs `make test`, then prints the time of each testbench run and the pending list.
 
-Three more targets make figures quoted here and in doc/, outside CI: `make allocate` (Section 2),
+`make layout` draws the op-amp with its CMFB (build/layout/opamp.gds), `make magic-drc` runs Magic's own rules
+on it and fails on any error, `make signoff-opamp` runs its configuration alone, and `make layout-png` writes
+doc/opamp_layout.png, which is generated and committed.
+
+Three more targets make figures quoted here and in doc/, outside CI: `make allocate` (Section 3),
 `make crossings` (each block's shortest testbench at four crossed corners, written to doc/crossings.rst) and
 `make block-NAME`, which runs the block testbench benches/blocks/NAME.sp at the corner its deck names.
 
-## 4. Files
+## 5. Files
 
 | Folder | Contents |
 |---|---|
 | xschem/ | Leaf cells: op-amp, capacitor array, tap-select tree, bias |
+| layout/ | Magic script that draws the op-amp, its GDS fix-up and Magic's DRC run |
 | spice/ | Hand-written levels above them: lpf1, pga1, lpf2, pga2, servo, core, sunlath, and generated resistor values |
 | rtl/ | The wake-up sequencer in SystemVerilog |
 | benches/ | ngspice testbenches and their post-processing |
