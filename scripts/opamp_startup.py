@@ -64,9 +64,9 @@ def at_corner(text, corner, seed, build):
     return text.replace("../../build/", build + "/")
 
 
-def run(corner, seed, folder):
+def run(corner, seed, folder, deck_path=DECK):
     """Run one corner and sample; returns (figures, problems)."""
-    with open(DECK) as handle:
+    with open(deck_path) as handle:
         text = handle.read()
     try:
         text = at_corner(text, corner, seed, os.path.join(ROOT, "build"))

@@ -21,7 +21,9 @@ vsub          sub!          0             0
 
 * ---------------------------------------------------------------- dead state
 * en rises at 100 ns. The outputs start at ground and gatep, gaten and vcmfb
-* at the supply, which is the second stable state held by its own loop.
+* at the supply, the second stable state. The outputs are undriven while en is
+* low, so the resistive stage's drift toward its source common mode (0.54 V at
+* tt by 100 ns) and only the integrator's stay near ground.
 vdd_dead_res  vdd_dead_res  0             {vdd}
 vdd_dead_int  vdd_dead_int  0             {vdd}
 vbias_dead    vbias_dead    0             {vdd}
