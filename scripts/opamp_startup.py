@@ -6,7 +6,8 @@
 Each run takes the kit's mismatch libraries of its corner and the sample number
 as its seed, as sign-off does for the wake-up testbench. A case fails when its
 output common mode leaves 0.6 V by more than 50 mV anywhere in the last
-microsecond, and a whole run fails when ngspice stops or reports an error.
+microsecond, and a whole run fails when ngspice stops or reports an error, or
+when its operating point fell back to a transient one.
 """
 
 import argparse
@@ -93,6 +94,10 @@ def run(corner, seed, folder, deck_path=DECK):
 
     problems = [f"ngspice exited with {result.returncode}"] if result.returncode else []
     problems += [f"log line {number}: {line.strip()}" for number, line in measure.ngspice_errors(lines)]
+
+    # a transient operating point ignores .ic, so the dead state was never set
+    if any(line.startswith("Note: Transient op started") for line in lines):
+        problems.append("the operating point failed and the .ic values were dropped")
     figures = {}
     for line in lines:
         match = FIGURE.match(line)

@@ -12,6 +12,11 @@
 .option seed=1
 .option num_threads=1 method=gear reltol=1e-4
 
+* Without rshunt the operating point at ss_cold fails on the nodes that float
+* in power-down, and the transient operating point that ngspice falls back to
+* drops the .ic values, so the dead state is never set.
+.option rshunt=1e12
+
 * Each op-amp has its own supply, so i(vdd_CASE_STAGE) is its current alone,
 * and its own resistor to the common-mode reference, because a shared vcm node
 * carried one op-amp's common-mode swing into the other's CMFB. The bias
@@ -179,13 +184,17 @@ foreach case dead ramp pd
     meas tran m_dm avg dm from=$&t_final to=$&t_stop
     let err = abs(cm - m_cm)
     meas tran m_err max err from=$&t_event to=$&t_stop
-    meas tran m_cross when err=10e-3 cross=last
     let settle_us = -999
     if m_err < 10e-3 & m_err > -900
       let settle_us = 0
     end
-    if m_err >= 10e-3 & m_cross > -900
-      let settle_us = 1e6 * (m_cross - t_event)
+
+    * a common mode that never leaves the band has no crossing to find
+    if m_err >= 10e-3
+      meas tran m_cross when err=10e-3 cross=last
+      if m_cross > -900
+        let settle_us = 1e6 * (m_cross - t_event)
+      end
     end
     let dev = abs(cm - 0.6)
     let m_dev = -999
