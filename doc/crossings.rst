@@ -62,23 +62,23 @@ The results follow, one row a testbench and crossing.
    * - bias
      - bias_dc
      - ss_cold_low
-     - fails: ib_err_pct = 701.1 outside None to 10.0
-     - ib_err_pct 701.1, vcm_v 0.6, idd_pd_ua 2.444e-05
+     - works
+     - ib_err_pct 0.6867, vcm_v 0.6, idd_pd_ua 2.412e-05
    * - bias
      - bias_dc
      - ff_hot_low
-     - fails: ib_err_pct = 706.9 outside None to 10.0
-     - ib_err_pct 706.9, vcm_v 0.6, idd_pd_ua 0.1019
+     - works
+     - ib_err_pct 0.8728, vcm_v 0.6, idd_pd_ua 0.09977
    * - bias
      - bias_dc
      - ff_passives_high
-     - fails: ib_err_pct = 711.9 outside None to 10.0
-     - ib_err_pct 711.9, vcm_v 0.6, idd_pd_ua 0.003628
+     - works
+     - ib_err_pct 1.498, vcm_v 0.6, idd_pd_ua 0.003592
    * - bias
      - bias_dc
      - ss_passives_low
-     - fails: ib_err_pct = 705.2 outside None to 10.0
-     - ib_err_pct 705.2, vcm_v 0.6, idd_pd_ua 8.651e-05
+     - works
+     - ib_err_pct 0.6636, vcm_v 0.6, idd_pd_ua 8.529e-05
    * - capbank
      - capbank_ac
      - ss_cold_low
@@ -123,22 +123,22 @@ The results follow, one row a testbench and crossing.
      - opamp_ol
      - ss_cold_low
      - works
-     - outcm_mv 611.2, idd_pd_ua 4.434e-05, a0_db 73.69, pm_deg 66.34
+     - outcm_mv 590.1, idd_pd_ua 7.287e-05, a0_db 74.79, pm_deg 67.08
    * - opamp
      - opamp_ol
      - ff_hot_low
      - works
-     - outcm_mv 631, idd_pd_ua 0.7967, a0_db 61.43, pm_deg 49.89
+     - outcm_mv 610.7, idd_pd_ua 0.833, a0_db 60.32, pm_deg 62.07
    * - opamp
      - opamp_ol
      - ff_passives_high
      - works
-     - outcm_mv 607.5, idd_pd_ua 0.01945, a0_db 70.68, pm_deg 63.33
+     - outcm_mv 582.9, idd_pd_ua 0.02158, a0_db 71.03, pm_deg 67.81
    * - opamp
      - opamp_ol
      - ss_passives_low
      - works
-     - outcm_mv 601.1, idd_pd_ua 0.0007028, a0_db 72.07, pm_deg 50.21
+     - outcm_mv 581.4, idd_pd_ua 0.0008005, a0_db 72.73, pm_deg 67.86
    * - sequencer
      - sequencer_pd
      - ss_cold_low

@@ -7,7 +7,8 @@
 .include ../../build/opamp.spice
 .global sub!
 
-.param vdd=1.2 ires=20u iint=2.5u
+* LPF1 and the servo integrator biases
+.param vdd=1.2 ires=20u iint=10u
 .temp 27
 .option seed=1
 .option num_threads=1 method=gear reltol=1e-4
@@ -54,7 +55,7 @@ rd_res_fn     outp_dead_res inn_dead_res  5k
 cd_res_p      outp_dead_res 0             1p
 cd_res_n      outn_dead_res 0             1p
 
-* integrator, 2.5 uA
+* integrator, 10 uA
 xdead_int     inp_dead_int inn_dead_int outp_dead_int outn_dead_int vcm_dead_int ib_dead_int en_dead enb_dead vdd_dead_int 0 opamp
 rd_int_ip     cm_dead       inp_dead_int  100k
 rd_int_in     cm_dead       inn_dead_int  100k
@@ -94,7 +95,7 @@ rr_res_fn     outp_ramp_res inn_ramp_res  5k
 cr_res_p      outp_ramp_res 0             1p
 cr_res_n      outn_ramp_res 0             1p
 
-* integrator, 2.5 uA
+* integrator, 10 uA
 xramp_int     inp_ramp_int inn_ramp_int outp_ramp_int outn_ramp_int vcm_ramp_int ib_ramp_int en_ramp enb_ramp vdd_ramp_int 0 opamp
 rr_int_ip     cm_ramp       inp_ramp_int  100k
 rr_int_in     cm_ramp       inn_ramp_int  100k
@@ -130,7 +131,7 @@ rp_res_fn     outp_pd_res   inn_pd_res    5k
 cp_res_p      outp_pd_res   0             1p
 cp_res_n      outn_pd_res   0             1p
 
-* integrator, 2.5 uA
+* integrator, 10 uA
 xpd_int       inp_pd_int inn_pd_int outp_pd_int outn_pd_int vcm_pd_int ib_pd_int en_pd enb_pd vdd_pd_int 0 opamp
 rp_int_ip     cm_pd         inp_pd_int    100k
 rp_int_in     cm_pd         inn_pd_int    100k
