@@ -23,7 +23,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 BENCHES       = gain response noise iip3 wakeup pd function stability servo_range
 BLOCKS        = $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: all venv netlist sequencer allocate test pytest clean $(BENCHES:%=typical-%) $(BLOCKS:%=block-%) crossings \
+.PHONY: all venv netlist sequencer allocate test pytest clean $(BENCHES:%=typical-%) $(BLOCKS:%=block-%) crossings startup \
         layout magic-drc layout-png signoff-opamp
 
 # every testbench at the typical corner; make -j runs them side by side
@@ -72,6 +72,10 @@ $(BLOCKS:%=block-%): block-%: netlist sequencer
 # each block's shortest testbench at the crossed corners, outside CI
 crossings: venv netlist sequencer
 	$(PYTHON) scripts/crossings.py -j 4
+
+# op-amp start-up from the dead state, a supply ramp and power-down release, every corner with mismatch
+startup: venv netlist
+	$(PYTHON) scripts/opamp_startup.py --run-dir build/startup -j 3
 
 # ---------------------------------------------------------------- gain allocation
 # op-amp fit, equation (11) over G1 with the noise limit, values for the chosen G1

@@ -12,13 +12,13 @@ import argparse
 import concurrent.futures
 import os
 import re
-import shutil
 import subprocess
 import sys
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, ROOT)
 
+from sunlath import kit  # noqa: E402
 from sunlath import measure  # noqa: E402
 
 # name, MOS, rppd and cap_cmim corner, temperature (C), supply (V)
@@ -41,7 +41,6 @@ BENCHES = [
                                    "gclk_v": (None, "0.1")}),
 ]
 
-KIT = "ihp-sg13g2"
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$")
 
 
@@ -77,15 +76,10 @@ def run(bench, crossing, folder):
     except CrossingError as error:
         return {}, [f"deck not set: {error}"]
 
-    # the kit is named here, since a shell may hold another one in PDK
-    env = dict(os.environ, PDK=KIT)
-    env.setdefault("PDK_ROOT", "/opt/pdk")
-    os.makedirs(folder, exist_ok=True)
-    init = os.path.join(env["PDK_ROOT"], KIT, "libs.tech", "ngspice", ".spiceinit")
     try:
-        shutil.copyfile(init, os.path.join(folder, ".spiceinit"))
+        env = kit.run_folder(folder)
     except OSError as error:
-        return {}, [f"can't copy {init}: {error.strerror}"]
+        return {}, [f"can't copy {error.filename}: {error.strerror}"]
     deck = os.path.join(folder, f"{bench}.sp")
     with open(deck, "w") as handle:
         handle.write(text)

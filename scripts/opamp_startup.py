@@ -14,13 +14,13 @@ import argparse
 import concurrent.futures
 import os
 import re
-import shutil
 import subprocess
 import sys
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, ROOT)
 
+from sunlath import kit  # noqa: E402
 from sunlath import measure  # noqa: E402
 
 # name, MOS, rppd and cap_cmim corner, temperature (C), supply (V)
@@ -37,7 +37,6 @@ STAGES = ["res", "int"]
 NODES = ["gatep", "gaten", "vcmfb", "okcm", "lowcm", "tail", "inp"]
 CM_BOUND_MV = 50.0
 
-KIT = "ihp-sg13g2"
 DECK = os.path.join(ROOT, "benches", "blocks", "opamp_startup.sp")
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$")
 
@@ -74,14 +73,10 @@ def run(corner, seed, folder, deck_path=DECK):
     except DeckError as error:
         return {}, [f"deck not set: {error}"]
 
-    env = dict(os.environ, PDK=KIT)
-    env.setdefault("PDK_ROOT", "/opt/pdk")
-    os.makedirs(folder, exist_ok=True)
-    init = os.path.join(env["PDK_ROOT"], KIT, "libs.tech", "ngspice", ".spiceinit")
     try:
-        shutil.copyfile(init, os.path.join(folder, ".spiceinit"))
+        env = kit.run_folder(folder)
     except OSError as error:
-        return {}, [f"can't copy {init}: {error.strerror}"]
+        return {}, [f"can't copy {error.filename}: {error.strerror}"]
     deck = os.path.join(folder, "opamp_startup.sp")
     with open(deck, "w") as handle:
         handle.write(text)

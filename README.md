@@ -149,8 +149,9 @@ up to date. `.ci/run` runs `make test`, then prints the time of each testbench r
 on it and fails on any error, `make signoff-opamp` runs its configuration alone, and `make layout-png` writes
 doc/opamp_layout.png, which is generated and committed.
 
-Three more targets make figures quoted here and in doc/, outside CI: `make allocate` (Section 3),
-`make crossings` (each block's shortest testbench at four crossed corners, written to doc/crossings.rst) and
+Four more targets make figures quoted here and in doc/, outside CI: `make allocate` (Section 3),
+`make crossings` (each block's shortest testbench at four crossed corners, written to doc/crossings.rst),
+`make startup` (the op-amp's start-up runs at every corner with ten mismatch samples) and
 `make block-NAME`, which runs the block testbench benches/blocks/NAME.sp at the corner its deck names.
 
 ## 5. Files
