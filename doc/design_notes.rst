@@ -237,6 +237,33 @@ Fix
    path that does not run through the integrating capacitors or an output
    stage whose sinks the CMFB controls. Neither is built.
 
+1.10 Start-up runs with the restart guard
+-----------------------------------------
+
+The guard stays, so ``make startup`` (scripts/opamp_startup.py with
+benches/blocks/opamp_startup.sp) starts the op-amp at every corner with ten
+mismatch samples each, in a resistive stage at 20 uA (5 kohm, 0.6 V source
+common mode) and a stand-in integrator (100 kohm, 40 pF). Three cases run:
+the dead state (outputs at ground, gatep, gaten and vcmfb at the supply, en
+released at 100 ns), a 10 us supply ramp with en high, and release from
+power-down at 1 us. A case fails when its output common mode lies more than
+50 mV from 0.6 V anywhere in its last microsecond.
+
+With the integrator at 2.5 uA, 191 of the 200 dead-state and ramp cases
+passed and no run stopped. The nine misses were the resistive stage at
+ss_hot, at 651 to 667 mV, which is the operating point of Section 1.8 and
+not a failed start. Released from power-down, the integrator cycled in 9 of
+10 samples at tt and in every sample at ff_cold and ff_hot, with a period of
+0.29 us and its output common mode between 0.26 and 1.32 V, as in Section
+1.9. A copy of the cell without the guard's pull-downs started in every case
+at tt and ff_cold, and the released integrator settled in 8.7 and 9.2 us.
+Three testbench faults were met on the way. A vcm node shared through one
+100 kohm resistor carried the integrator's swing into the other stage's
+CMFB, so each op-amp now has its own. At ss_cold the operating point failed
+and ngspice's fallback to a transient operating point dropped the .ic values,
+so the dead state was never set. rshunt mends that, and the runner rejects
+the fallback.
+
 2. Kit and netlists
 ===================
 

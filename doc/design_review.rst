@@ -243,19 +243,21 @@ that covers it. Findings not yet mended are on the pending list under
      - A second stable state held off by a restart guard with no
        hysteresis.
      - medium
-     - Not mended: the guard stays, and the start-up runs from the dead
-       state and from a supply ramp at every corner with mismatch are not
-       made. The op-amp block testbench ramps supply, enable and bias from
-       zero at every corner and three biases, and every copy settled.
-     - open
+     - Not mended: the guard stays. Start-up from the dead state, from a
+       supply ramp and from power-down release is run at every corner with
+       ten mismatch samples (design notes, Section 1.10).
+     - make startup, outside CI; open
    * - C9
      - Stability misses (43.2 and 43.9 deg); tune 0 and 31 only at minimum
        gain; the bench read only ngspice's exit code.
      - high
      - The stability bench also runs tune 0 and 31 at maximum gain and
-       fails on any ngspice error line (sunlath.measure.ngspice_errors). The
-       misses wait for the op-amp repairs of C5, C7 and C8.
-     - stability testbench; the misses are open
+       fails on any ngspice error line (sunlath.measure.ngspice_errors).
+       With the reworked op-amp and the drawn cell's wire loads, signoff sim
+       runs gave 46.46 deg (differential, ff_hot), 52.09 deg (common mode,
+       ff_cold) and 51.83 deg (servo, ff_cold) at worst over ff_hot and
+       ff_cold, short of the 50 deg aim in the differential loop.
+     - stability testbench at every corner
    * - C10
      - Equation (11) preferred G1 = 0 dB, but the build used 6 dB because
        LPF2's capacitor set admitted only unity gain.
