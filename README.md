@@ -27,8 +27,8 @@ LPF1's R1 reduced by half the source, G1 is 3.5 dB (Section 3), the servo's capa
 op-amp is the reworked cell of design notes Sections 1.7 and 1.8, with the servo's op-amp at 10 uA (Section
 1.9). The present netlist has not had a whole CI run yet. Signoff sim runs of it gave 0.299 dB of gain error and
 3.671 mW at tt and 0.244 dB at ff_cold in the function testbench, 0.65 mV of wake-up offset (mean + 3 sigma)
-and 72.1 mV of servo swing over the eleven wake-up runs at ff_cold, and 48.2, 58.02 and 52.45 deg of
-differential, common-mode and servo margin at ff_hot.
+and 72.1 mV of servo swing over the eleven wake-up runs at ff_cold, and 46.46, 56.35 and 52.44 deg of
+differential, common-mode and servo margin at ff_hot with the drawn cell's wire loads.
 
 Every figure below comes from one `signoff run signoff/sunlath.toml` of `.ci/run` on a clean clone of commit
 0e8cef7 (2026-12-23), on the schematic netlists: no block is drawn yet, so none is extracted, and no figure
