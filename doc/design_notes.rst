@@ -264,6 +264,17 @@ and ngspice's fallback to a transient operating point dropped the .ic values,
 so the dead state was never set. rshunt mends that, and the runner rejects
 the fallback.
 
+With the integrator at the servo's 10 uA, the runner was stopped after 35 of
+its 50 runs (tt, ss_cold and ss_hot in full, five samples at ff_cold, none at
+ff_hot) to leave the machine to a CI run. Every dead-state and ramp case of
+the integrator passed, and the resistive stage missed five cases at ss_hot
+on its operating point as before. Released from power-down, the stand-in
+integrator still cycled in 6 of 10 samples at tt and in all five at ff_cold.
+The servo's own network, with 4 Mohm input resistors, did not cycle in the
+macro's runs at 10 uA (Section 1.9), but the cell's release in an integrator
+is not safe, and removing the guard's pull-downs is the fix these runs point
+to.
+
 2. Kit and netlists
 ===================
 
