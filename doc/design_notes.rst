@@ -272,8 +272,16 @@ on its operating point as before. Released from power-down, the stand-in
 integrator still cycled in 6 of 10 samples at tt and in all five at ff_cold.
 The servo's own network, with 4 Mohm input resistors, did not cycle in the
 macro's runs at 10 uA (Section 1.9), but the cell's release in an integrator
-is not safe, and removing the guard's pull-downs is the fix these runs point
-to.
+is not safe.
+
+Removing the guard's pull-downs alone is not the fix either. The runner's
+deck with MD3 and MD4 deleted from a copy of the cell and the integrator at
+2.5 uA, run for mismatch sample 1 at each corner, started the integrator in
+every case at every corner (settled 4.6 to 15.5 us after its start), but the
+resistive stage stayed in the dead state at ss_cold in all three cases
+(580 mV off) and ended 62 to 142 mV off at tt, ss_hot and ff_hot. A cell
+without the guard needs a common-mode loop that wins from the dead state,
+such as the longer or cascoded tail source of finding R5.
 
 2. Kit and netlists
 ===================
