@@ -24,13 +24,18 @@ BENCHES       = gain response noise iip3 wakeup pd function stability servo_rang
 BLOCKS        = $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
 .PHONY: all venv netlist sequencer allocate test pytest clean $(BENCHES:%=typical-%) $(BLOCKS:%=block-%) crossings startup \
-        layout magic-drc layout-png signoff-opamp
+        layout pex magic-drc layout-png signoff-opamp $(BENCHES:%=extracted-%)
 
 # every testbench at the typical corner; make -j runs them side by side
 all: $(BENCHES:%=typical-%)
 
 $(BENCHES:%=typical-%): venv netlist sequencer cosim
 	signoff sim signoff/sunlath.toml $(@:typical-%=%) --corner tt
+
+# the same with the drawn op-amp as extracted (outside CI); CORNER=ff_hot for another
+CORNER ?= tt
+$(BENCHES:%=extracted-%): venv netlist sequencer cosim layout pex
+	signoff sim signoff/sunlath_extracted.toml $(@:extracted-%=%) --corner $(CORNER)
 
 # ---------------------------------------------------------------- python
 venv: $(VENV)/installed
@@ -102,6 +107,17 @@ build/layout/opamp_lvs.spice: build/opamp.spice
 	@mkdir -p build/layout
 	grep -v -i ' cparasitic ' $< > $@
 
+# The drawn op-amp as extracted, for signoff/sunlath_extracted.toml: Magic's
+# devices and wiring capacitors in the schematic's ports (layout/pex.py)
+pex: build/layout/opamp_pex.spice
+
+build/layout/opamp_pex.spice: build/layout/opamp.gds layout/pex.tcl layout/pex.py
+	@rm -rf build/layout/pex && mkdir -p build/layout/pex
+	cp $< build/layout/pex/opamp.gds
+	cd build/layout/pex && $(MAGIC) $(abspath layout/pex.tcl) > pex.log 2>&1 \
+	  || { tail -n 20 pex.log; exit 1; }
+	python3 layout/pex.py build/layout/pex/opamp_magic.spice build/layout/pex/opamp_flat.ext $@
+
 # Magic's own rules on the drawn cell; any error fails
 magic-drc: build/layout/opamp.gds
 	cd build/layout/cells && $(MAGIC) $(abspath layout/magic_drc.tcl) > ../magic_drc.log 2>&1 \
@@ -122,7 +138,7 @@ pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # both configurations run, and either failing fails the target
-test: venv netlist sequencer cosim pytest layout magic-drc
+test: venv netlist sequencer cosim pytest layout pex magic-drc
 	status=0; \
 	signoff run signoff/opamp.toml -j 1 || status=1; \
 	signoff run signoff/sunlath.toml || status=1; \

@@ -84,11 +84,15 @@ def probe_opamp(netlist):
     The sense network sits on the op-amp's outputs, so a break at the output
     pins leaves the CMFB loop closed. Here the elements that join an output to
     the sense node are moved to ports sensep and sensen, which the stages tie
-    to the network side of the break, and the break cuts every loop.
+    to the network side of the break, and the break cuts every loop. The
+    network is two resistors and two capacitors (devices); the extracted cell
+    also has wiring capacitors between an output and the sense node, which
+    move with it.
     """
     out = []
     inside = False
     moved = 0
+    wiring = 0
     for line in netlist.splitlines():
         tokens = line.split()
         lowered = [token.lower() for token in tokens]
@@ -103,11 +107,14 @@ def probe_opamp(netlist):
                 side = 1 if nodes[0] in ("outp", "outn") else 2
                 tokens[side] = "sensep" if lowered[side] == "outp" else "sensen"
                 line = " ".join(tokens)
-                moved += 1
+                if lowered[0][0] == "c" and len(tokens) == 4:
+                    wiring += 1
+                else:
+                    moved += 1
         out.append(line)
     if moved != 4:
-        raise measure.MeasureError(f"op-amp netlist has {moved} elements from an output to {SENSE_NODE}, "
-                                   "expected 4")
+        raise measure.MeasureError(f"op-amp netlist has {moved} devices from an output to {SENSE_NODE} "
+                                   f"(and {wiring} wiring capacitors), expected 4")
     return "\n".join(out) + "\n"
 
 

@@ -566,18 +566,64 @@ The schematic now carries the extracted totals, each taken to vss.
 4.6 Extracted op-amp in the chain's testbenches
 -----------------------------------------------
 
-With the op-amp's layout key in signoff/sunlath.toml, every stage simulates
-the extracted cell, which holds 399 devices (one per finger) against 65 in
-the schematic, 621 wiring capacitors and 26 nets that only capacitance
-reaches, each tied to ground through 1e15 ohm. A signoff sim run of the
-function testbench at ff_cold had not left its tuning search after 9 minutes,
-where the schematic's search takes about 1.5 minutes, and the open-loop block
-testbench stopped at 0.2 ps and 25 fs with two and four extracted copies. At
-that pace the CI run would pass its 120-minute limit, so the build keeps the
-layout key out and simulates the schematic with the extracted wire loads.
-A signoff sim run of the noise testbench at typical with the key in gave
-28.851 nV/rtHz.
-Finger merging in the extracted netlist and the floating nets are not mended.
+First try: signoff's own extraction (the layout key in signoff/sunlath.toml)
+holds 399 devices (one per finger) against 65 in the schematic, 621 wiring
+capacitors and 26 nets that only capacitance reaches, each tied to ground
+through 1e15 ohm. A signoff sim run of the function testbench at ff_cold had
+not left its tuning search after 9 minutes, where the schematic's search
+takes about 1.5 minutes, and the open-loop block testbench stopped at 0.2 ps
+and 25 fs with two and four extracted copies.
+
+Second try: the project's own extraction (``make pex``: layout/pex.tcl, then
+layout/pex.py, given to signoff as the cell's ``extracted`` netlist in
+signoff/sunlath_extracted.toml). Magic
+merges parallel fingers, which leaves 86 devices. Ngspice alone on the noise
+testbench's deck at typical, one run at a time beside three others, took
+
+- 148 s with the schematic (with its wire loads),
+- 190 s with the extraction less the 26 rppd bodies,
+- 145 s with that and the CMFB's two ten-bar sense strings merged, and
+- over 8 minutes with the bodies tied to ground through 1e15 ohm (stopped).
+
+All three finished runs gave 28.85 nV/rtHz. The bodies' capacitance to the
+substrate is what the kit's rppd model already holds at postsim=0 (an AC run
+of the model alone gives 14.1 fF for a 60 x 2 um bar, where Magic finds
+15.8 fF, and 3.7 fF for 38 x 0.5 um against 4.8 fF), so pex.py drops it and
+puts each body's other capacitors half on each end of its bar. It merges a
+string of bars as LVS does and puts each joint's capacitors on the string's
+ends by place. The result has 67 devices and 2108 fF of Magic's 2246 fF.
+
+The stability testbench moves the elements between the op-amp's outputs and
+its CMFB sense node to the network side of the loop break. It expected four
+(the two sense resistors and two lead capacitors) and stopped on the
+extracted cell, which also has wiring capacitors there (7.9 and 3.8 fF). It
+now counts the devices and moves the wiring capacitors with them.
+
+With it, signoff sim runs on 2026-12-24 (with the op-amp cell that
+signoff/sunlath_extracted.toml now holds; ``make extracted-BENCH
+CORNER=...``) met noise
+(28.85 nV/rtHz at tt), function at tt (0.300 dB, 3.671 mW), wake-up with its
+ten samples at ff_cold, IIP3 at all five corners (37.01 dBV at worst, ff_hot)
+and stability at tt, ss_cold and ss_hot. Two stability loops miss, both the
+servo's: at ff_hot its differential loop has 42.91 deg (tune 31) against
+46.46 deg on the schematic with its wire loads, and at ff_cold its common-mode
+loop has 43.91 deg. The other loops at those corners have 47.31 deg or more.
+The servo's op-amp is an integrator with a feedback factor near one, and its
+output carries the tune switches of eight capbank units. Three attempts at
+the servo's level, each a stability run at ff_hot:
+
+1. 6 pF across the integrator's inputs, to lower the differential feedback
+   factor: 32.09 deg. The capacitor loads the output through the 40 pF
+   integrator capacitor, so the output pole falls further than the crossover.
+2. 2 pF fixed beside each tuned array, a path with no tune switch in series:
+   42.88 deg.
+3. 4 pF the same way: 42.84 deg. The switches are not the cause; most of each
+   unit's capacitance (its fixed plate) has no switch in series.
+
+The remaining cure is in the op-amp, its output stage or its compensation,
+which changes its layout, so the chain's testbenches in CI stay on the
+schematic and stability_dm on the extracted cell stays on the pending list
+(key extracted_benches).
 
 5. Open misses
 ==============
@@ -585,5 +631,6 @@ Finger merging in the extracted netlist and the floating nets are not mended.
 Active power is 3.671 mW at typical against the 3.0 mW target, because the
 servo's op-amp runs at 10 uA (Section 1.9). LPF1's output common mode is
 +51 mV at ss_hot and -30 mV at ff_cold (Section 1.8). The op-amp keeps its
-restart guard, and the noise and IIP3 rows are judged on the schematic
-(Section 4.6). Each is on the pending list.
+restart guard, and the chain's rows are judged on the schematic in CI
+because two stability loops miss on the extracted op-amp (Section 4.6). Each is
+on the pending list.

@@ -82,8 +82,19 @@ mirrored about the centre line. A `make signoff-opamp` run of this layout outsid
 SIGNOFF PASS: no DRC violation in the kit's KLayout deck, the layout and schematic matched uniquely in netgen, 67602 um2
 of area and 2246 fF of wiring, and the planted fault (an input-pair finger wired to the wrong side) caught by
 LVS. Its own row, the unity-gain frequency on the extracted cell with PGA2's load at 10 uA, was 65.44 MHz at
-worst (ss_hot) against at least 60 MHz. The chain's testbenches still simulate the
-schematic, which carries the drawn cell's extracted wire loads (design notes, Section 4.6).
+worst (ss_hot) against at least 60 MHz.
+
+In CI the chain's testbenches still simulate the op-amp's schematic, which carries the drawn cell's extracted
+wire loads. `make pex` extracts the drawn cell for them (layout/pex.tcl, then layout/pex.py: Magic's devices and
+wiring capacitors, the rppd bodies' substrate capacitance left to the kit's model, each CMFB sense string of ten
+bars merged as LVS merges it; 67 devices and 2108 fF of Magic's 2246 fF), and signoff/sunlath_extracted.toml
+simulates it (`make extracted-BENCH CORNER=...`, outside CI). signoff sim runs of it on 2026-12-24 gave
+28.85 nV/rtHz of noise at tt, IIP3 of 37.01, 37.29, 38.00, 40.31 and 41.95 dBV at ff_hot, ss_cold, ss_hot, tt and
+ff_cold (floor at least 12.6 dB above), 0.300 dB of gain error and 3.671 mW in the function testbench at tt, and
+0.98 mV of wake-up offset (mean + 3 sigma) over the eleven wake-up runs at ff_cold. Stability met at tt, ss_cold
+and ss_hot, but the servo's loops miss at two corners: 42.91 deg differential at ff_hot and 43.91 deg common-mode
+at ff_cold, against at least 45. CI therefore stays on the schematic until the op-amp is mended (pending row
+extracted_benches; design notes, Section 4.6).
 
 ![Op-amp layout](doc/opamp_layout.png)
 
@@ -146,8 +157,10 @@ Both commands first make a Python virtual environment in .venv from requirements
 up to date. `.ci/run` runs `make test`, then prints the time of each testbench run and the pending list.
 
 `make layout` draws the op-amp with its CMFB (build/layout/opamp.gds), `make magic-drc` runs Magic's own rules
-on it and fails on any error, `make signoff-opamp` runs its configuration alone, and `make layout-png` writes
-doc/opamp_layout.png, which is generated and committed.
+on it and fails on any error, `make pex` extracts it for the chain's testbenches (build/layout/opamp_pex.spice),
+`make signoff-opamp` runs its configuration alone, and `make layout-png` writes doc/opamp_layout.png, which is
+generated and committed. `make extracted-BENCH CORNER=NAME` runs one testbench with the extracted op-amp
+(signoff/sunlath_extracted.toml), outside CI.
 
 Four more targets make figures quoted here and in doc/, outside CI: `make allocate` (Section 3),
 `make crossings` (each block's shortest testbench at four crossed corners, written to doc/crossings.rst),
@@ -159,7 +172,7 @@ Four more targets make figures quoted here and in doc/, outside CI: `make alloca
 | Folder | Contents |
 |---|---|
 | xschem/ | Leaf cells: op-amp, capacitor array, tap-select tree, bias |
-| layout/ | Magic script that draws the op-amp, its GDS fix-up and Magic's DRC run |
+| layout/ | Magic script that draws the op-amp, its GDS fix-up, Magic's DRC run and its extraction for the testbenches |
 | spice/ | Hand-written levels above them: lpf1, pga1, lpf2, pga2, servo, core, sunlath, and generated resistor values |
 | rtl/ | The wake-up sequencer in SystemVerilog |
 | benches/ | ngspice testbenches and their post-processing |
