@@ -480,6 +480,25 @@ Fix
    function bench at typical (with a 500 ps pulse clock through the clk
    buffer) then finished, with a gain error of 0.277 dB and 4.22 mW.
 
+Seen again
+   In the CI run of commit 27b5baa one of the 50 wake-up runs (ff_cold,
+   sample 9) stopped with "timestep too small" at 7.94 us, at node nref,
+   the gate of the testbench's reference mirror, which held only the two
+   mirror gates and a current source.
+
+Tried
+   Each on that run's deck, run alone with ngspice: 1 pF on nref (stopped
+   at 7.98 us, at nref), gmin 1e-11 (7.74 us), rshunt 1e12 (5.89 us), a 5 ns
+   step limit (14.2 us) and 10 Mohm from nref to ground (15.8 us). Trapezoidal
+   integration finished that run (167 s), but in a signoff sim run of the
+   wake-up bench with it, tt sample 1, which gear had finished, stopped at
+   0.57 us at nref.
+
+Open
+   No fix is found; the testbench is as it was in the CI run. The node is
+   the testbench's ideal current source into a diode-connected PMOS, which
+   before release carries no current.
+
 3.9 IIP3 read from a numerical product
 --------------------------------------
 

@@ -256,8 +256,12 @@ that covers it. Findings not yet mended are on the pending list under
        With the reworked op-amp and the drawn cell's wire loads, signoff sim
        runs gave 46.46 deg (differential, ff_hot), 52.09 deg (common mode,
        ff_cold) and 51.83 deg (servo, ff_cold) at worst over ff_hot and
-       ff_cold, short of the 50 deg aim in the differential loop.
-     - stability testbench at every corner
+       ff_cold, short of the 50 deg aim in the differential loop. With the
+       drawn cell as extracted (signoff/sunlath_extracted.toml, signoff sim
+       runs of 2026-12-24 outside CI) the servo's loops miss: 42.91 deg
+       differential at ff_hot and 43.91 deg common mode at ff_cold (design
+       notes, Section 4.6; pending row extracted_benches).
+     - stability testbench at every corner; on the extracted cell, open
    * - C10
      - Equation (11) preferred G1 = 0 dB, but the build used 6 dB because
        LPF2's capacitor set admitted only unity gain.

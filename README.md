@@ -22,49 +22,47 @@ filter ahead of it.
 
 ## 1. Results
 
-The netlist has changed since the run below. Gains are now referred to the source's open-circuit voltage with
-LPF1's R1 reduced by half the source, G1 is 3.5 dB (Section 3), the servo's capacitor arrays are turned, and the
-op-amp is the reworked cell of design notes Sections 1.7 and 1.8, with the servo's op-amp at 10 uA (Section
-1.9). The present netlist has not had a whole CI run yet. Signoff sim runs of it gave 0.299 dB of gain error and
-3.671 mW at tt and 0.244 dB at ff_cold in the function testbench, 0.65 mV of wake-up offset (mean + 3 sigma)
-and 72.1 mV of servo swing over the eleven wake-up runs at ff_cold, and 46.46, 56.35 and 52.44 deg of
-differential, common-mode and servo margin at ff_hot with the drawn cell's wire loads.
-
 Every figure below comes from one `signoff run signoff/sunlath.toml` of `.ci/run` on a clean clone of commit
-0e8cef7 (2026-12-23), on the schematic netlists: no block is drawn yet, so none is extracted, and no figure
-comes from a model. Worst is the value furthest toward the limit over the corners named, with the corner where
-it falls. Rows marked open are on the pending list with their reason.
+27b5baa (2026-12-24, make test 4468 s), on the schematic netlists. The op-amp is drawn, but in CI the chain
+simulates its schematic with the drawn cell's wire loads (Section 2); no figure comes from a model. Worst is the
+value furthest toward the limit over the corners named, with the corner where it falls. Rows marked open are on
+the pending list with their reason.
+
+That run ended SIGNOFF FAIL for one reason outside the pending list: one of the 50 wake-up runs (ff_cold,
+sample 9) stopped with "timestep too small" at 7.94 us at node nref, the gate of the testbench's reference
+mirror, so wakeup_offset and servo_swing had no value there. No fix is found yet (design notes, Section 3.8;
+pending row wakeup_stop); the figures of the other 49 wake-up runs are not quoted, as signoff judged none.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| gain_step | 1.5 to 2.5 dB | 1.865 dB | ss_hot | schematic | met |
-| gain_error | -1.5 to 1.5 dB | -0.687 dB | ss_hot | schematic | met |
-| f3db | 0.95 to 1.05 MHz | 1.033 MHz | ss_hot | schematic | met |
-| ripple | at most 1 dB | 0.366 dB | tt | schematic | met |
-| noise | at most 35 nV/rtHz | 23.25 nV/rtHz | tt | schematic | met |
-| iip3 | at least -6 dBV | 20.25 dBV (floor 23.0 dBV) | tt | schematic | met |
-| iip3_stretch | at least 3 dBV | 20.25 dBV | tt | schematic | met (stretch) |
-| wakeup_offset | at most 30 mV, mean + 3 sigma | 12.36 mV | ss_hot | schematic, sequencer in d_cosim | met |
-| active_power | at most 4.7 mW | 4.221 mW | tt | schematic, sequencer in d_cosim | met |
-| pd_current | at most 10 uA | 8.652 uA | ff_hot | schematic, sequencer as transistors | met |
-| function_tt | -1.5 to 1.5 dB | 0.277 dB | tt | schematic, sequencer in d_cosim | met |
-| function | -1.5 to 1.5 dB | -0.490 dB | ss_hot | schematic, sequencer in d_cosim | met |
-| stability_dm | at least 45 deg | 43.2 deg | ff_hot | schematic | open |
-| stability_cm | at least 45 deg | 43.85 deg | ff_cold | schematic | open |
-| stability_servo | at least 45 deg | 52.8 deg | ss_cold | schematic | met |
+| gain_step | 1.5 to 2.5 dB | 2.094 dB | ff_cold | schematic | met |
+| gain_error | -1.5 to 1.5 dB | -0.429 dB | ff_hot | schematic | met |
+| f3db | 0.95 to 1.05 MHz | 0.9504 MHz | ss_cold | schematic | met |
+| ripple | at most 1 dB | 0.479 dB | ss_hot | schematic | met |
+| noise | at most 35 nV/rtHz | 28.85 nV/rtHz | tt | schematic | met |
+| iip3 | at least -6 dBV | 37.22 dBV | ff_hot | schematic | met |
+| iip3_stretch | at least 3 dBV | 37.22 dBV | ff_hot | schematic | met (stretch) |
+| wakeup_offset | at most 30 mV, mean + 3 sigma | no value (one run stopped) | ff_cold | schematic, sequencer in d_cosim | failed in that run |
+| active_power | at most 4.7 mW | 3.671 mW | tt | schematic, sequencer in d_cosim | met |
+| pd_current | at most 10 uA | 8.825 uA | ff_hot | schematic, sequencer as transistors | met |
+| function_tt | -1.5 to 1.5 dB | 0.299 dB | tt | schematic, sequencer in d_cosim | met |
+| function | -1.5 to 1.5 dB | 0.387 dB | ss_cold | schematic, sequencer in d_cosim | met |
+| stability_dm | at least 45 deg | 46.46 deg | ff_hot | schematic | met |
+| stability_cm | at least 45 deg | 52.09 deg | ff_cold | schematic | met |
+| stability_servo | at least 45 deg | 50.10 deg | ss_hot | schematic | met |
 | model_agreement | at most 0.5 dB | not built | | model | open |
 | sequencer_bench, sequencer_reset | 0 | not built | | | open |
 | flow_routing, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built | | | open |
-| servo_switch_time (own) | 8.5 to 9.6 us | 9.132 us | ff_cold | schematic, sequencer in d_cosim | met |
-| servo_swing (own) | at most 300 mV, mean + 3 sigma | 181.8 mV | ss_hot | schematic, sequencer in d_cosim | met |
-| servo_range (own) | at least 20 mV | 17.82 mV | ss_hot | schematic | open |
+| servo_switch_time (own) | 8.5 to 9.6 us | 9.132 us | ff_hot | schematic, sequencer in d_cosim | met |
+| servo_swing (own) | at most 300 mV, mean + 3 sigma | no value (one run stopped) | ff_cold | schematic, sequencer in d_cosim | failed in that run |
+| servo_range (own) | at least 20 mV | 34.52 mV | ss_hot | schematic | met |
 
-The function testbench gives 0.277, 0.336, -0.490, 0.286 and -0.126 dB of gain error at tt, ss_cold, ss_hot,
-ff_cold and ff_hot, and 4.22, 3.53, 3.79, 4.73 and 5.04 mW of supply power. All 55 wake-up runs (a nominal
-run and ten mismatch samples at each corner) reached their end.
+The function testbench gives 0.299, 0.387, 0.052, 0.244 and -0.210 dB of gain error at tt, ss_cold, ss_hot,
+ff_cold and ff_hot, and 3.671, 3.036, 3.286, 4.116 and 4.426 mW of supply power. The 3.0 mW target of the
+first-cut review is missed at tt (pending row first_cut_review).
 
-The IIP3 reading lies within 3 dB of the testbench's own numerical floor, so the chain's true IIP3 is at
-least the figure shown.
+Each IIP3 run also prints the testbench's own numerical floor; in that run it lay 12.8 dB (ff_cold) to 17.3 dB
+(ff_hot) above the reading.
 
 The function and wake-up testbenches run the sequencer's synthesised gate netlist in Icarus through d_cosim,
 with kit buffers as transistors on pd, en and servo_wide. The sequencer's own supply current is therefore not
