@@ -131,7 +131,7 @@ def main():
 
     merged, used = [], set()
     for d in bars:
-        if id(d) in used or any(n in joints for n in d[1][:2]) and not _is_string_end(d, joints):
+        if id(d) in used or all(n in joints for n in d[1][:2]):  # done, or inside a string
             continue
         string, ends = _walk(d, joints, at_end)
         for s in string:
@@ -182,15 +182,9 @@ def main():
           f"(less {len(bodies)} bodies' substrate capacitance and the joints' capacitance to their own ends)")
 
 
-def _is_string_end(d, joints):
-    return sum(n in joints for n in d[1][:2]) == 1
-
-
 def _walk(d, joints, at_end):
     """The string of bars through d, and its nets from one end to the other."""
     a, b = d[1][:2]
-    if a in joints and b in joints:
-        raise AssertionError("walk starts at a string's end")
     start, nxt = (a, b) if b in joints else (b, a)
     string, ends = [d], [start, nxt]
     while nxt in joints:
