@@ -494,10 +494,57 @@ Tried
    wake-up bench with it, tt sample 1, which gear had finished, stopped at
    0.57 us at nref.
 
-Open
-   No fix is found; the testbench is as it was in the CI run. The node is
-   the testbench's ideal current source into a diode-connected PMOS, which
-   before release carries no current.
+Cause
+   Not the testbench. A copy of that run's deck, run again to 8.1 us with
+   the servo's nodes saved, stopped at the same 7.94 us with nref and iref
+   steady (0.777 V and 0.504 V) for the last 60 ns. The servo integrator's
+   output common mode had cycled between about 0.2 V and the supply with a
+   period near 0.12 us from the release on, as in Section 1.9: the restart
+   guard fired at the release (finding R6), drove both outputs up, the
+   40 pF integrating capacitors carried the fall that followed onto the
+   op-amp's inputs, the tail starved and the guard fired again. With the
+   servo at 10 uA most samples escape this, and this one did not. The node
+   that ngspice named was again not involved.
+
+Fix
+   The guard's pull-downs MD3 and MD4 are 1 um wide and 1 um long in place
+   of 4 um and 0.5 um, eight times weaker. The sizes were chosen with runs
+   on copies of the cell:
+
+   - A short deck with the stand-in integrator of Section 1.10 (100 kohm,
+     40 pF, 10 uA) released from power-down alone, three samples at tt and
+     ff_cold: with 4 / 0.5 um (as drawn before) the output common mode had
+     not settled 18 to 20 us after release (0.58 to 0.71 V off) in 1 of 3
+     samples at tt and in 3 of 3 at ff_cold.
+   - The same deck with the resistive stage added, two samples at tt,
+     ff_cold and ss_cold: with 0.5 / 2 um and with no pull-downs the
+     integrator settled in every sample, and without pull-downs the
+     resistive stage stayed dead at ss_cold.
+   - ``make startup``'s deck (dead state, supply ramp and release, both
+     stages), ten samples at every corner, with 0.5 / 2 um: the resistive
+     stage stayed dead at ss_cold in 15 of its 20 dead-state and ramp cases
+     (gatep 0.87 V, the guard firing but too weak).
+   - That deck, two samples at tt, ss_cold and ff_cold: 2 / 1 um left the
+     released integrator 427 mV off at ff_cold sample 2; 1 / 0.5 um and
+     1 / 1 um passed every case.
+
+   With 1 / 1 um the full start-up deck (dead state, supply ramp and
+   release, both stages) at the five corners with ten samples each passed
+   every case except the resistive stage at ss_hot, whose output common
+   mode sits 50 to 66 mV high, the operating point of Section 1.8 and not a
+   failed start. The CI run's deck at ff_cold sample 9 with the new sizes
+   finished: 0.217 mV offset, 57.4 mV servo swing, servo switch at
+   9.126 us. The layout takes the new sizes from its device table (Magic
+   DRC 0 errors, LVS matched, signoff/opamp.toml SIGNOFF PASS). A signoff
+   sim run of the whole wake-up testbench (five corners, ten samples each,
+   2026-12-24) then finished all 55 runs: wakeup_offset 0.796 mV (ff_hot,
+   mean + 3 sigma), servo_swing 71.9 mV (ff_cold), servo switch 9.125 to
+   9.133 us; and a signoff sim run of the function testbench at ff_cold
+   gave 0.244 dB and 4.116 mW.
+   At the servo's planned 2.5 uA the short release deck with 1 / 1 um
+   still left the integrator 0.30 to 0.37 V off at ff_cold in 3 of 3
+   samples (it settled at tt), so the servo stays at 10 uA and the active
+   power at typical stays over its 3.0 mW target.
 
 3.9 IIP3 read from a numerical product
 --------------------------------------

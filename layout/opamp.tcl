@@ -87,8 +87,8 @@ set devices {
     MD6  pmos 1  0.13 1  {okcm en vdd vdd}
     MD7  pmos 1  0.13 1  {lowcm okcm vdd vdd}
     MD8  nmos 0.5 0.13 1 {lowcm okcm vss vss}
-    MD3  nmos 4  0.5  1  {gatep lowcm vss vss}
-    MD4  nmos 4  0.5  1  {gaten lowcm vss vss}
+    MD3  nmos 1  1    1  {gatep lowcm vss vss}
+    MD4  nmos 1  1    1  {gaten lowcm vss vss}
     MA   pmos 10 0.3  1  {za za outsrc vdd}
     MB   pmos 2  0.3  1  {vz vz za za}
     MR   nmos 5  1    1  {vz ibias snz vss}

@@ -580,9 +580,9 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 8740 -640 0 0 {name=MD7 l=0.13u w=1u ng=1 m=1 mod
 T {inverter} 8770 -604 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 8740 -480 0 0 {name=MD8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {inverter} 8770 -444 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9000 -480 0 0 {name=MD3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {outsinks the fixed load} 9030 -444 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9220 -480 0 0 {name=MD4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9000 -480 0 0 {name=MD3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {restarts ss_cold, too weak to cycle the integrator} 9030 -444 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9220 -480 0 0 {name=MD4 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matches MD3} 9250 -444 0 0 0.2 0.2 {}
 N 8240 -640 8290 -640 {}
 N 8290 -640 8290 -760 {}
