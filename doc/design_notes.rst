@@ -506,9 +506,9 @@ Cause
    servo at 10 uA most samples escape this, and this one did not. The node
    that ngspice named was again not involved.
 
-Fix
-   The guard's pull-downs MD3 and MD4 are 1 um wide and 1 um long in place
-   of 4 um and 0.5 um, eight times weaker. The sizes were chosen with runs
+First fix (commit fcc37eb)
+   The guard's pull-downs MD3 and MD4 were made 1 um wide and 1 um long in
+   place of 4 um and 0.5 um, eight times weaker. The sizes were chosen with runs
    on copies of the cell:
 
    - A short deck with the stand-in integrator of Section 1.10 (100 kohm,
@@ -545,6 +545,62 @@ Fix
    still left the integrator 0.30 to 0.37 V off at ff_cold in 3 of 3
    samples (it settled at tt), so the servo stays at 10 uA and the active
    power at typical stays over its 3.0 mW target.
+
+Seen in CI
+   The CI run of commit fcc37eb finished every wake-up run and met every
+   row it reached, but the gain and stability testbenches at ss_hot ran
+   past signoff's 30-minute limit, so five rows had no value. With the weaker
+   pull-downs most operating points at ss_hot failed both of ngspice's gmin
+   stepping methods and fell back to source stepping. The first 4 minutes of
+   that gain deck, run alone, reached 36 operating points, none by source
+   stepping, with 4 / 0.5 um, and 14, 13 of them by source stepping, with
+   1 / 1 um. The strong pull-downs keep the dead state out of the
+   operating-point search.
+
+Fix
+   MD3 and MD4 are back at 4 / 0.5 um, and a 2 pF MIM capacitor C10
+   (28 x 46 um, narrower than the 30 um at which top metal needs slots)
+   from okcm to vdd delays the guard instead, as finding R6 proposed. In
+   power-down MD6 holds okcm at the supply; after release MD2's current must
+   discharge C10 before the guard's inverter switches, so the guard fires
+   only if the common-mode loop has not taken over by then, and then
+   slowly. At DC the capacitor is open, and the same 4-minute run of the
+   gain deck at ss_hot reached 36 operating points, none by source
+   stepping. Runs on copies of the cell with an ideal 2 pF:
+
+   - the short release deck with the stand-in integrator, four samples at
+     tt, ff_cold and ff_hot: settled in every sample, 1.7 to 12 us after
+     release, with the output common mode at most 46 mV off at the end;
+   - with 5 pF the same;
+   - the CI run's failing deck (ff_cold, sample 9): finished, 0.228 mV
+     offset, 57.9 mV servo swing.
+
+   With C10 drawn (Magic DRC 0 errors, signoff/opamp.toml SIGNOFF PASS,
+   67826 um2 against 67602), runs of 2026-12-24:
+
+   - ``make startup``'s deck with four samples a corner: the released
+     integrator settled in every sample, 0.8 to 8.0 us after release and
+     at most 44 mV off at the end. The misses were the resistive stage at
+     ss_hot (58 to 63 mV high, the operating point of Section 1.8) and one
+     dead-state integrator at ff_cold that ended 52 mV low (548 mV), where
+     the same sample's other two integrator copies ended at 557 and
+     570 mV: that copy's common-mode error under mismatch, not a failed
+     start. A released stage's output common mode still peaks at 0.75 to
+     1.31 V (finding R6).
+   - signoff sim of the function testbench at tt and ff_cold: 0.299 dB and
+     3.671 mW, 0.244 dB and 4.116 mW.
+   - signoff sim of the whole wake-up testbench (five corners, ten
+     samples each): 54 of 55 runs finished and met (offset 0.09 to 2.03 mV
+     over the samples, servo swing 3.7 to 64.2 mV, servo switch 9.125 to
+     9.133 us). The added capacitor draws its own mismatch, so each sample
+     number now draws other values than in earlier runs. At ss_cold sample 7
+     the tuning search's first operating point failed: gmin and source
+     stepping failed, then ngspice's transient operating point stopped
+     with "timestep too small", and the bench reported the error, so
+     wakeup_offset and servo_swing had no value. Not mended: whether C10
+     takes part (it is open for gmin and source stepping, not for the
+     transient operating point) was not run (pending row
+     wakeup_search_op).
 
 3.9 IIP3 read from a numerical product
 --------------------------------------

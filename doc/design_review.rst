@@ -243,13 +243,17 @@ that covers it. Findings not yet mended are on the pending list under
      - A second stable state held off by a restart guard with no
        hysteresis.
      - medium
-     - Not mended: the guard stays, with its pull-downs eight times weaker
-       (1 by 1 um), because at 4 by 0.5 um its firing at release set the
-       servo integrator cycling (design notes, Section 3.8). Start-up from
-       the dead state, from a supply ramp and from power-down release is
-       run at every corner with ten mismatch samples (design notes,
-       Sections 1.10 and 3.8); with the new sizes every case passed except
-       the resistive stage's operating point at ss_hot.
+     - Not mended: the guard stays, with a 2 pF capacitor (C10) on its
+       sense node that delays it after release, because its firing at
+       release set the servo integrator cycling in a wake-up run; weaker
+       pull-downs, tried first, slowed every operating point at ss_hot
+       (design notes, Section 3.8). Start-up from the dead state, from a
+       supply ramp and from power-down release is run at every corner with
+       mismatch samples (design notes, Sections 1.10 and 3.8); with C10 and
+       four samples a corner the released integrator settled in every
+       sample, and the misses were the resistive stage's operating point at
+       ss_hot and one integrator ending 52 mV low at ff_cold on its
+       common-mode error.
      - make startup, outside CI; the wake-up testbench in CI; open
    * - C9
      - Stability misses (43.2 and 43.9 deg); tune 0 and 31 only at minimum
@@ -380,10 +384,10 @@ has been mended yet, and all are on the pending list under
      - vcmfb preset to its operating level in power-down, or the guard
        delayed after en.
      - The wake-up testbench (offset from 10 us, mismatch, every corner)
-       measures the result. The guard's pull-downs are eight times weaker
-       (design notes, Section 3.8), but in make startup's deck with them the
-       released stages' output common mode still peaks at 0.77 to 1.29 V,
-       so the excursion itself is open.
+       measures the result. The guard is now delayed after release by a
+       2 pF capacitor on its sense node (design notes, Section 3.8), but in
+       make startup's deck with it the released stages' output common mode
+       still peaks at 0.75 to 1.31 V, so the excursion itself is open.
    * - R7
      - Power-down leakage at ff_hot is 0.90 uA an op-amp, mostly in M30, M31
        and the guard's MD3 and MD4, 4.5 uA for five op-amps.

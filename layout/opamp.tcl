@@ -87,8 +87,8 @@ set devices {
     MD6  pmos 1  0.13 1  {okcm en vdd vdd}
     MD7  pmos 1  0.13 1  {lowcm okcm vdd vdd}
     MD8  nmos 0.5 0.13 1 {lowcm okcm vss vss}
-    MD3  nmos 1  1    1  {gatep lowcm vss vss}
-    MD4  nmos 1  1    1  {gaten lowcm vss vss}
+    MD3  nmos 4  0.5  1  {gatep lowcm vss vss}
+    MD4  nmos 4  0.5  1  {gaten lowcm vss vss}
     MA   pmos 10 0.3  1  {za za outsrc vdd}
     MB   pmos 2  0.3  1  {vz vz za za}
     MR   nmos 5  1    1  {vz ibias snz vss}
@@ -120,6 +120,7 @@ set capacitors {
     C2b  21.5 56  {zeron outn}
     C3   26  26   {outp vcms}
     C4   26  26   {outn vcms}
+    C10  28  46   {okcm vdd}
 }
 
 foreach {name model w l nf nets} $devices {
@@ -143,7 +144,7 @@ set rows_above {
     {M5 M7 M18 M37 M19 M8 M6}
     {M30 M34 MZ1 MZ3 MD3 M11 M28 MA MB M29 M12 MD4 MZ4 MZ2 M32 M31}
     {R3 R1 R6 R8 R9 R7 R2 R10}
-    {C1a C1b C3 C4 C2b C2a}
+    {C1a C1b C3 C10 C4 C2b C2a}
 }
 set rows_below {
     {MX1 M1a M2a M2b M1b MX2}

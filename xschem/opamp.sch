@@ -580,9 +580,9 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 8740 -640 0 0 {name=MD7 l=0.13u w=1u ng=1 m=1 mod
 T {inverter} 8770 -604 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 8740 -480 0 0 {name=MD8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {inverter} 8770 -444 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9000 -480 0 0 {name=MD3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {restarts ss_cold, too weak to cycle the integrator} 9030 -444 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 9220 -480 0 0 {name=MD4 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9000 -480 0 0 {name=MD3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {outsinks the fixed load} 9030 -444 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9220 -480 0 0 {name=MD4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matches MD3} 9250 -444 0 0 0.2 0.2 {}
 N 8240 -640 8290 -640 {}
 N 8290 -640 8290 -760 {}
@@ -679,3 +679,8 @@ N 7720 0 7720 -20 {}
 C {lab_pin.sym} 7720 -20 0 1 {name=l125 sig_type=std_logic lab=vcmfb}
 N 7720 60 7720 120 {}
 N 7500 120 7720 120 {}
+C {sg13g2_pr/cap_cmim.sym} 8460 -300 0 0 {name=C10 model=cap_cmim w=28u l=46u m=1 spiceprefix=X}
+T {2 pF: MD2 (2 to 4 uA) needs 0.3 to 0.6 us to pull okcm down after release, so the guard fires late and gently} 8490 -290 0 0 0.2 0.2 {}
+N 8460 -330 8460 -580 {}
+N 8460 -270 8460 -240 {}
+C {lab_pin.sym} 8460 -240 0 0 {name=l200 sig_type=std_logic lab=vdd}
