@@ -597,10 +597,12 @@ Fix
      the tuning search's first operating point failed: gmin and source
      stepping failed, then ngspice's transient operating point stopped
      with "timestep too small", and the bench reported the error, so
-     wakeup_offset and servo_swing had no value. Not mended: whether C10
-     takes part (it is open for gmin and source stepping, not for the
-     transient operating point) was not run (pending row
-     wakeup_search_op).
+     wakeup_offset and servo_swing had no value. That run's search deck,
+     run again with ngspice with C10 wired from okcm to okcm (so that every
+     instance draws the same mismatch), failed gmin and source stepping as
+     before, but then the transient operating point finished and the
+     search went on: C10 takes part in the fallback's failure. Not mended
+     (pending row wakeup_search_op).
 
 3.9 IIP3 read from a numerical product
 --------------------------------------
