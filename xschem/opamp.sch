@@ -680,7 +680,7 @@ C {lab_pin.sym} 7720 -20 0 1 {name=l125 sig_type=std_logic lab=vcmfb}
 N 7720 60 7720 120 {}
 N 7500 120 7720 120 {}
 C {sg13g2_pr/cap_cmim.sym} 8460 -300 0 0 {name=C10 model=cap_cmim w=28u l=46u m=1 spiceprefix=X}
-T {2 pF: MD2 (2 to 4 uA) needs 0.3 to 0.6 us to pull okcm down after release, so the guard fires late and gently} 8490 -290 0 0 0.2 0.2 {}
+T {2 pF: by hand, MD2 (2 to 4 uA) takes 0.3 to 0.6 us to pull okcm down after release, so the guard fires late and gently} 8490 -290 0 0 0.2 0.2 {}
 N 8460 -330 8460 -580 {}
 N 8460 -270 8460 -240 {}
 C {lab_pin.sym} 8460 -240 0 0 {name=l200 sig_type=std_logic lab=vdd}
