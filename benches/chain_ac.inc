@@ -62,3 +62,15 @@ cln  outn 0 1p
 + v(xdut.xlpf2.ap)=0.6 v(xdut.xlpf2.an)=0.6 v(xdut.xpga2.ap)=0.6
 + v(xdut.xpga2.an)=0.6 v(xdut.xservo.gp)=0.6 v(xdut.xservo.gn)=0.6
 + v(xdut.xservo.op)=0.6 v(xdut.xservo.on)=0.6
+
+* every op-amp's restart guard starts off (lowcm low), as it is once the
+* chain is awake. In a signoff sim run of the gain testbench at ss_cold,
+* 2026-12-24, 7 of its operating points (the search's at code 0 and six code
+* pairs) failed both gmin stepping methods and fell back to source stepping
+* and the transient operating point. That deck cut to those six pairs, run
+* with ngspice beside a copy with these nodesets, took 517 s against 303 s;
+* the copy had no fallback, the same tuning code and the same gains to 6
+* digits
+.nodeset v(xdut.xlpf1.xamp.lowcm)=0 v(xdut.xpga1.xamp.lowcm)=0
++ v(xdut.xlpf2.xamp.lowcm)=0 v(xdut.xpga2.xamp.lowcm)=0
++ v(xdut.xservo.xamp.lowcm)=0

@@ -594,15 +594,54 @@ Fix
      over the samples, servo swing 3.7 to 64.2 mV, servo switch 9.125 to
      9.133 us). The added capacitor draws its own mismatch, so each sample
      number now draws other values than in earlier runs. At ss_cold sample 7
-     the tuning search's first operating point failed: gmin and source
+     the tuning search's operating point at code 0 and maximum gain (its
+     second) failed: gmin and source
      stepping failed, then ngspice's transient operating point stopped
      with "timestep too small", and the bench reported the error, so
      wakeup_offset and servo_swing had no value. That run's search deck,
      run again with ngspice with C10 wired from okcm to okcm (so that every
      instance draws the same mismatch), failed gmin and source stepping as
      before, but then the transient operating point finished and the
-     search went on: C10 takes part in the fallback's failure. Not mended
-     (pending row wakeup_search_op).
+     search went on: C10 takes part in the fallback's failure. Mended as
+     follows.
+
+Cause (tuning search)
+   Copies of that search deck, cut to its first operating points and run
+   with ngspice: ngspice's transient operating point starts, by default,
+   with every source at its full value. At code 0 and maximum gain it
+   stopped at once with C10 from okcm to vdd and with C10 from okcm to
+   vss, and finished with C10 shorted. Ordering the search otherwise did
+   not help: with code 31 first, another of code 0's operating points
+   failed the same way, and with maximum gain first the first one failed.
+
+Fix (tuning search)
+   The AC testbenches' solver include ramps the supplies over 10 us in that
+   transient, as at power-up (the last figure of ngspice's optran). The
+   failing point then finished with C10 to vdd and to vss, and the chain's
+   gain at 100 kHz agreed with the shorted case to 6 digits. Gmin and
+   source stepping are unchanged, so only an operating point that reaches
+   the fallback can change. A signoff sim run of the whole wake-up
+   testbench (five corners, ten samples each, 2026-12-24) then finished
+   all 55 runs and met every row: wakeup_offset 2.398 mV (ss_hot, 3 sigma
+   of 10 samples), servo_swing 79.18 mV (ff_cold, 3 sigma), servo switch
+   9.1253 to 9.1324 us.
+
+   The same fallback made the gain testbench slow: in the last CI run on
+   record, with C10, it took 1792 s at ss_cold against signoff's 30-minute
+   limit, and a signoff sim run of it on 2026-12-24 (1313 s on a busy
+   machine) had 7 operating points that failed both gmin stepping methods
+   and went on to source stepping and the transient. The chain's AC
+   include now also starts every op-amp's restart guard off (a nodeset of
+   lowcm at 0, as in the awake chain). A copy of that deck cut to those
+   points took 303 s against 517 s without the nodeset, run side by side
+   with ngspice, with no fallback, the same tuning code and the same gains
+   to 6 digits. The wake-up run above was made before this nodeset; the
+   search deck of its ss_cold sample 7, run again with it, chose the same
+   code 4 (one operating point still reached the transient, which
+   finished). With both changes, signoff sim runs of 2026-12-24: gain at
+   ss_hot 807 s (gain_error -0.182 dB, steps 1.934 to 2.034 dB, no
+   operating point by source stepping), stability at ss_hot 795 s (56.68,
+   63.5 and 50.1 deg), function at tt 0.2992 dB and 3.671 mW.
 
 3.9 IIP3 read from a numerical product
 --------------------------------------
