@@ -365,7 +365,7 @@ and tap-select cells were missing from its deck. It now adds the leaf
 netlists from build/ for every cell that the passed netlist does not define.
 
 3.3 Loop breaks that left loops closed
--------------------------------------
+--------------------------------------
 
 The first stability runs read nonsense: a CMFB loop gain of -20 dB and
 differential loop gains of a few dB at 10 kHz. The chain's input sources
@@ -787,6 +787,44 @@ The remaining cure is in the op-amp, its output stage or its compensation,
 which changes its layout, so the chain's testbenches in CI stay on the
 schematic and stability_dm on the extracted cell stays on the pending list
 (key extracted_benches).
+
+Runs in the op-amp, on 2026-12-24, with the cell as extracted (with C10):
+a signoff sim run of the stability testbench at ff_hot (``make
+extracted-stability CORNER=ff_hot``) missed only the servo's differential
+loop, 43.55 deg at the best tune and 42.74 deg at tune 31, the servo's
+common-mode loop having 50.43 deg and every other loop 49.05 deg or more.
+Copies of that deck cut to the servo's two loops, with devices of the
+extracted op-amp edited in the copy and run with ngspice, at ff_hot and
+with the temperature set to -40 C (ff_cold), differential and common-mode
+margin in degrees at tune 31 (tune 0 in brackets):
+
+============================================  ==============  ==========================
+op-amp                                        ff_hot          ff_cold
+============================================  ==============  ==========================
+as extracted                                  42.74, 50.43    48.05, 44.26 (51.73, 45.86)
+nulling devices 12 and 5 fingers (R x 1.25)   49.21, 51.99    47.61, 46.34 (49.67, 47.98)
+nulling devices 10 and 4 fingers (R x 1.5)    52.39, 53.62    40.39, 48.47 (40.39, 50.15)
+nulling devices 19 and 8 fingers (R x 0.8)    35.02, 49.00    not run
+C1 and C2 1.2 times wider (25.8 um halves)    49.51, 56.84    55.47, 53.28 (59.49, 54.57)
+C1 and C2 1.1 times wider (23.65 um halves)   46.27, 53.87    51.93, 49.12 (55.76, 50.55)
+1.1 times wider, nulling 13 and 5 fingers     51.07, 54.92    52.14, 50.50 (54.94, 51.96)
+1.1 times wider, nulling 14 and 6 fingers     48.23, 54.27    52.47, 49.66 (56.00, 51.11)
+C1 and C2 1.15 times wider (24.7 um halves)   47.88, 55.37    53.69, 51.22 (57.61, 52.59)
+============================================  ==============  ==========================
+
+The nulling devices are MZ1/MZ2 (15 fingers drawn) and MZ3/MZ4 (6). A
+larger nulling resistance helps at ff_hot and hurts the differential loop at
+ff_cold; wider Miller capacitors help at both, but drawn 1.2 times wider
+(4.3 pF) the op-amp's own row ugf_pga2 fell to 57.65 MHz at ss_hot against
+its 60 MHz in signoff/opamp.toml. The combination of 1.1 times wider
+capacitors (4.0 pF) with 13 and 5 nulling fingers, drawn in a working copy
+that is not on main: Magic DRC 0 errors, signoff/opamp.toml SIGNOFF PASS
+(ugf_pga2 73.48 MHz at worst), and signoff sim runs of the stability
+testbench on its extraction met every loop at ff_hot (differential 51.09,
+common-mode 54.95, servo 51.93 deg) and at ff_cold (52.2, 50.53 and
+51.49 deg). Not yet run with it: stability at tt, ss_cold and ss_hot, and
+the rows that a lower unity-gain frequency may move (gain, f3db, ripple,
+IIP3, function, wake-up), on the schematic and on the extraction.
 
 5. Open misses
 ==============

@@ -23,15 +23,12 @@ filter ahead of it.
 ## 1. Results
 
 Every figure below comes from one `signoff run signoff/sunlath.toml` of `.ci/run` on a clean clone of commit
-27b5baa (2026-12-24, make test 4468 s), on the schematic netlists. The op-amp is drawn, but in CI the chain
+746b9fd (2026-12-24, make test 5426 s), on the schematic netlists. The op-amp is drawn, but in CI the chain
 simulates its schematic with the drawn cell's wire loads (Section 2); no figure comes from a model. Worst is the
 value furthest toward the limit over the corners named, with the corner where it falls. Rows marked open are on
 the pending list with their reason.
 
-That run ended SIGNOFF FAIL for one reason outside the pending list: one of the 50 wake-up runs (ff_cold,
-sample 9) stopped with "timestep too small" at 7.94 us at node nref, the gate of the testbench's reference
-mirror, so wakeup_offset and servo_swing had no value there. No fix is found yet (design notes, Section 3.8;
-pending row wakeup_stop); the figures of the other 49 wake-up runs are not quoted, as signoff judged none.
+That run ended SIGNOFF OPEN: every row that is built was met, and the six open rows are the ones not built yet.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -40,28 +37,28 @@ pending row wakeup_stop); the figures of the other 49 wake-up runs are not quote
 | f3db | 0.95 to 1.05 MHz | 0.9504 MHz | ss_cold | schematic | met |
 | ripple | at most 1 dB | 0.479 dB | ss_hot | schematic | met |
 | noise | at most 35 nV/rtHz | 28.85 nV/rtHz | tt | schematic | met |
-| iip3 | at least -6 dBV | 37.22 dBV | ff_hot | schematic | met |
-| iip3_stretch | at least 3 dBV | 37.22 dBV | ff_hot | schematic | met (stretch) |
-| wakeup_offset | at most 30 mV, mean + 3 sigma | no value (one run stopped) | ff_cold | schematic, sequencer in d_cosim | failed in that run |
+| iip3 | at least -6 dBV | 36.53 dBV | ff_hot | schematic | met |
+| iip3_stretch | at least 3 dBV | 36.53 dBV | ff_hot | schematic | met (stretch) |
+| wakeup_offset | at most 30 mV, mean + 3 sigma | 2.398 mV | ss_hot | schematic, sequencer in d_cosim | met |
 | active_power | at most 4.7 mW | 3.671 mW | tt | schematic, sequencer in d_cosim | met |
 | pd_current | at most 10 uA | 8.825 uA | ff_hot | schematic, sequencer as transistors | met |
 | function_tt | -1.5 to 1.5 dB | 0.299 dB | tt | schematic, sequencer in d_cosim | met |
 | function | -1.5 to 1.5 dB | 0.387 dB | ss_cold | schematic, sequencer in d_cosim | met |
 | stability_dm | at least 45 deg | 46.46 deg | ff_hot | schematic | met |
-| stability_cm | at least 45 deg | 52.09 deg | ff_cold | schematic | met |
+| stability_cm | at least 45 deg | 52.46 deg | ff_cold | schematic | met |
 | stability_servo | at least 45 deg | 50.10 deg | ss_hot | schematic | met |
 | model_agreement | at most 0.5 dB | not built | | model | open |
 | sequencer_bench, sequencer_reset | 0 | not built | | | open |
 | flow_routing, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built | | | open |
-| servo_switch_time (own) | 8.5 to 9.6 us | 9.132 us | ff_hot | schematic, sequencer in d_cosim | met |
-| servo_swing (own) | at most 300 mV, mean + 3 sigma | no value (one run stopped) | ff_cold | schematic, sequencer in d_cosim | failed in that run |
+| servo_switch_time (own) | 8.5 to 9.6 us | 9.132 us | ss_cold | schematic, sequencer in d_cosim | met |
+| servo_swing (own) | at most 300 mV, mean + 3 sigma | 79.18 mV | ff_cold | schematic, sequencer in d_cosim | met |
 | servo_range (own) | at least 20 mV | 34.52 mV | ss_hot | schematic | met |
 
-The function testbench gives 0.299, 0.387, 0.052, 0.244 and -0.210 dB of gain error at tt, ss_cold, ss_hot,
+The function testbench gives 0.299, 0.387, 0.034, 0.244 and -0.215 dB of gain error at tt, ss_cold, ss_hot,
 ff_cold and ff_hot, and 3.671, 3.036, 3.286, 4.116 and 4.426 mW of supply power. The 3.0 mW target of the
 first-cut review is missed at tt (pending row first_cut_review).
 
-Each IIP3 run also prints the testbench's own numerical floor; in that run it lay 12.8 dB (ff_cold) to 17.3 dB
+Each IIP3 run also prints the testbench's own numerical floor; in that run it lay 12.4 dB (ff_cold) to 18.0 dB
 (ff_hot) above the reading.
 
 The function and wake-up testbenches run the sequencer's synthesised gate netlist in Icarus through d_cosim,
