@@ -17,7 +17,7 @@
 * transient stopped at once with "timestep too small", with the restart
 * guard's 2 pF from okcm to vdd or to vss, and finished with the capacitor
 * shorted. With the supplies ramped over 10 us, as at power-up, it finished
-* with the capacitor to vdd or to vss, and the chain's gain at 100 kHz agreed
+* with the capacitor to vdd or to vss, and the chain's output at 100 kHz agreed
 * with the shorted case to 6 digits (design notes, Section 3.8). The other
 * figures are ngspice's defaults: first iteration, gmin and source stepping
 * on, 100 ns step, 10 us run.

@@ -618,7 +618,7 @@ Fix (tuning search)
    The AC testbenches' solver include ramps the supplies over 10 us in that
    transient, as at power-up (the last figure of ngspice's optran). The
    failing point then finished with C10 to vdd and to vss, and the chain's
-   gain at 100 kHz agreed with the shorted case to 6 digits. Gmin and
+   output at 100 kHz agreed with the shorted case to 6 digits. Gmin and
    source stepping are unchanged, so only an operating point that reaches
    the fallback can change. A signoff sim run of the whole wake-up
    testbench (five corners, ten samples each, 2026-12-24) then finished
@@ -821,10 +821,14 @@ capacitors (4.0 pF) with 13 and 5 nulling fingers, drawn in a working copy
 that is not on main: Magic DRC 0 errors, signoff/opamp.toml SIGNOFF PASS
 (ugf_pga2 73.48 MHz at worst), and signoff sim runs of the stability
 testbench on its extraction met every loop at ff_hot (differential 51.09,
-common-mode 54.95, servo 51.93 deg) and at ff_cold (52.2, 50.53 and
-51.49 deg). Not yet run with it: stability at tt, ss_cold and ss_hot, and
-the rows that a lower unity-gain frequency may move (gain, f3db, ripple,
-IIP3, function, wake-up), on the schematic and on the extraction.
+common-mode 54.95, servo 51.93 deg), at ff_cold (52.2, 50.53 and
+51.49 deg), at tt (58.45, 57.38, 50.36), at ss_cold (47.87 in the servo's
+differential loop at tune 0, 63.04, 50.6) and at ss_hot (61.52, 63.31,
+49.43). On its schematic, signoff sim runs gave function at tt 0.300 dB and
+3.671 mW, and gain at ff_hot -0.428 dB at worst with steps of 1.954 to
+2.035 dB. Not yet run with it: the other rows and corners (f3db, ripple,
+IIP3, wake-up and the rest) and the chain's testbenches on the extraction
+other than stability.
 
 5. Open misses
 ==============
