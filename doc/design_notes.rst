@@ -826,9 +826,17 @@ common-mode 54.95, servo 51.93 deg), at ff_cold (52.2, 50.53 and
 differential loop at tune 0, 63.04, 50.6) and at ss_hot (61.52, 63.31,
 49.43). On its schematic, signoff sim runs gave function at tt 0.300 dB and
 3.671 mW, and gain at ff_hot -0.428 dB at worst with steps of 1.954 to
-2.035 dB. Not yet run with it: the other rows and corners (f3db, ripple,
-IIP3, wake-up and the rest) and the chain's testbenches on the extraction
-other than stability.
+2.035 dB; IIP3 at the five corners 36.23 dBV at worst (ss_cold); the
+response testbench at the five corners ripple 0.4996 dB at worst, but f3db
+missed at ss_cold, 1.0514 MHz. There the tuning search chose code 4, where
+it chooses code 5 with the op-amp on main (0.9504 MHz in the CI run of
+746b9fd): at one code the f3db of minimum and of maximum gain lie 8.7 %
+apart at ss_cold (0.9676 and 1.0514 MHz), which leaves that corner almost
+none of the 0.95 to 1.05 MHz window, so a small change of the op-amp moves
+it out at either edge. The gain dependence of f3db is the next thing to
+mend before this op-amp can go on main. Not yet run with it: wake-up, the
+other rows, and the chain's testbenches on the extraction other than
+stability.
 
 5. Open misses
 ==============
