@@ -641,7 +641,10 @@ Fix (tuning search)
    finished). With both changes, signoff sim runs of 2026-12-24: gain at
    ss_hot 807 s (gain_error -0.182 dB, steps 1.934 to 2.034 dB, no
    operating point by source stepping), stability at ss_hot 795 s (56.68,
-   63.5 and 50.1 deg), function at tt 0.2992 dB and 3.671 mW.
+   63.5 and 50.1 deg), function at tt 0.2992 dB and 3.671 mW. The CI run
+   of commit 746b9fd, which has both changes, then finished all 55 wake-up
+   runs with the same three figures and met every row that is built
+   (SIGNOFF OPEN, make test 5426 s, gain at ss_cold 1286 s).
 
 3.9 IIP3 read from a numerical product
 --------------------------------------

@@ -254,7 +254,8 @@ that covers it. Findings not yet mended are on the pending list under
        sample, and the misses were the resistive stage's operating point at
        ss_hot and one integrator ending 52 mV low at ff_cold on its
        common-mode error.
-     - make startup, outside CI; the wake-up testbench in CI; open
+     - make startup, outside CI; the wake-up testbench in CI (its 55 runs
+       finished and met in the CI run of commit 746b9fd); open
    * - C9
      - Stability misses (43.2 and 43.9 deg); tune 0 and 31 only at minimum
        gain; the bench read only ngspice's exit code.
