@@ -24,18 +24,18 @@ BENCHES       = gain response noise iip3 wakeup pd function stability servo_rang
 BLOCKS        = $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
 .PHONY: all venv netlist sequencer allocate test pytest clean $(BENCHES:%=typical-%) $(BLOCKS:%=block-%) crossings startup \
-        layout pex magic-drc layout-png signoff-opamp $(BENCHES:%=extracted-%)
+        layout pex magic-drc layout-png signoff-opamp $(BENCHES:%=sim-%)
 
 # every testbench at the typical corner; make -j runs them side by side
 all: $(BENCHES:%=typical-%)
 
-$(BENCHES:%=typical-%): venv netlist sequencer cosim
+$(BENCHES:%=typical-%): venv netlist sequencer cosim layout pex
 	signoff sim signoff/sunlath.toml $(@:typical-%=%) --corner tt
 
-# the same with the drawn op-amp as extracted (outside CI); CORNER=ff_hot for another
+# one testbench at another corner, outside CI: make sim-stability CORNER=ff_hot
 CORNER ?= tt
-$(BENCHES:%=extracted-%): venv netlist sequencer cosim layout pex
-	signoff sim signoff/sunlath_extracted.toml $(@:extracted-%=%) --corner $(CORNER)
+$(BENCHES:%=sim-%): venv netlist sequencer cosim layout pex
+	signoff sim signoff/sunlath.toml $(@:sim-%=%) --corner $(CORNER)
 
 # ---------------------------------------------------------------- python
 venv: $(VENV)/installed
@@ -92,7 +92,7 @@ MAGICRC       = $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC         = magic -dnull -noconsole -rcfile $(MAGICRC)
 KLAYOUT_PY    = $(or $(PYTHON_EXE),python3)
 
-layout: build/layout/opamp.gds build/layout/opamp_lvs.spice
+layout: build/layout/opamp.gds
 
 build/layout/opamp.gds: layout/opamp.tcl layout/finish.py
 	@rm -rf build/layout/cells && mkdir -p build/layout/cells
@@ -102,13 +102,8 @@ build/layout/opamp.gds: layout/opamp.tcl layout/finish.py
 	mv build/layout/cells/opamp.gds $@
 	$(KLAYOUT_PY) layout/finish.py $@
 
-# The wire loads (cparasitic) stand for what the layout draws, so LVS leaves them out.
-build/layout/opamp_lvs.spice: build/opamp.spice
-	@mkdir -p build/layout
-	grep -v -i ' cparasitic ' $< > $@
-
-# The drawn op-amp as extracted, for signoff/sunlath_extracted.toml: Magic's
-# devices and wiring capacitors in the schematic's ports (layout/pex.py)
+# The drawn op-amp as extracted, for every testbench of signoff/sunlath.toml:
+# Magic's devices and wiring capacitors in the schematic's ports (layout/pex.py)
 pex: build/layout/opamp_pex.spice
 
 build/layout/opamp_pex.spice: build/layout/opamp.gds layout/pex.tcl layout/pex.py

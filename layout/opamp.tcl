@@ -64,10 +64,10 @@ set devices {
     M22  nmos 5  0.13 4  {snoutp en vss vss}
     M23  nmos 5  0.13 4  {snoutn en vss vss}
     M37  pmos 10 0.13 6  {outsrc enb vdd vdd}
-    MZ1  pmos 2  0.3  15 {zerop vz gatep gatep}
-    MZ2  pmos 2  0.3  15 {zeron vz gaten gaten}
-    MZ3  nmos 4  0.2  6  {zerop en gatep vss}
-    MZ4  nmos 4  0.2  6  {zeron en gaten vss}
+    MZ1  pmos 2  0.3  13 {zerop vz gatep gatep}
+    MZ2  pmos 2  0.3  13 {zeron vz gaten gaten}
+    MZ3  nmos 4  0.2  5  {zerop en gatep vss}
+    MZ4  nmos 4  0.2  5  {zeron en gaten vss}
     M24  nmos 5  1    8  {vcmfb vcms cmsp vss}
     M25  nmos 5  1    8  {cmref vcm cmsn vss}
     M26  nmos 5  1    4  {cmsp ibias sncm vss}
@@ -114,10 +114,10 @@ set strings {
 # name w l {top bottom}; the top plate is the first node. C1 and C2 are two
 # halves each, because top metal 1 wider than 30 um needs slots.
 set capacitors {
-    C1a  21.5 56  {zerop outp}
-    C1b  21.5 56  {zerop outp}
-    C2a  21.5 56  {zeron outn}
-    C2b  21.5 56  {zeron outn}
+    C1a  23.65 56 {zerop outp}
+    C1b  23.65 56 {zerop outp}
+    C2a  23.65 56 {zeron outn}
+    C2b  23.65 56 {zeron outn}
     C3   26  26   {outp vcms}
     C4   26  26   {outn vcms}
     C10  28  46   {okcm vdd}

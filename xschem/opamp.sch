@@ -202,17 +202,17 @@ C {lab_pin.sym} 1200 -760 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2000 -760 0 0 {name=l42 sig_type=std_logic lab=vdd}
 T {Miller compensation} 2270 -820 0 0 0.3 0.3 {}
 T {At ss_cold the MZ gate runs out of headroom above 10 uA, so an NMOS in parallel takes over as VSG of M18 grows.} 2270 -790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2370 -560 0 0 {name=MZ1 l=0.3u w=30u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2370 -560 0 0 {name=MZ1 l=0.3u w=26u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {triode, tracks 1/gm of M18} 2370 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2670 -560 2 0 {name=MZ3 l=0.2u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2670 -560 2 0 {name=MZ3 l=0.2u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {parallel to MZ1} 2670 -630 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3130 -560 0 1 {name=MZ2 l=0.3u w=30u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3130 -560 0 1 {name=MZ2 l=0.3u w=26u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {matches MZ1} 3130 -650 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2830 -560 2 1 {name=MZ4 l=0.2u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2830 -560 2 1 {name=MZ4 l=0.2u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matches MZ3} 2830 -630 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2520 -470 0 0 {name=C1 model=cap_cmim w=43u l=56u m=1 spiceprefix=X}
-T {3.6 pF, servo PM at ff_hot} 2530 -425 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2980 -470 0 1 {name=C2 model=cap_cmim w=43u l=56u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2520 -470 0 0 {name=C1 model=cap_cmim w=47.3u l=56u m=1 spiceprefix=X}
+T {4.0 pF, servo PM on the extraction at ff_hot} 2530 -425 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2980 -470 0 1 {name=C2 model=cap_cmim w=47.3u l=56u m=1 spiceprefix=X}
 T {matches C1} 2970 -425 0 1 0.2 0.2 {}
 C {lab_pin.sym} 2310 -620 0 0 {name=l43 sig_type=std_logic lab=gatep}
 N 2310 -620 2390 -620 {}
@@ -646,39 +646,6 @@ N 8760 -450 8760 -360 {}
 N 9020 -450 9020 -360 {}
 N 9240 -450 9240 -360 {}
 C {lab_pin.sym} 8240 -480 0 1 {name=l119 sig_type=std_logic lab=vss}
-T {wire loads of the drawn cell} 6740 -80 0 0 0.3 0.3 {}
-T {Each is the net's whole extracted wiring capacitance, coupling included, taken to vss.} 6740 -50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 6740 120 0 0 {name=l120 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 6840 30 0 0 {name=C5 model=cparasitic C=125f spiceprefix=X}
-T {first-stage node wiring} 6850 140 0 0 0.2 0.2 {}
-N 6840 0 6840 -20 {}
-C {lab_pin.sym} 6840 -20 0 1 {name=l121 sig_type=std_logic lab=gatep}
-N 6840 60 6840 120 {}
-N 6740 120 6840 120 {}
-C {sg13g2_pr/cap_cpara.sym} 7060 30 0 0 {name=C6 model=cparasitic C=125f spiceprefix=X}
-T {first-stage node wiring} 7070 140 0 0 0.2 0.2 {}
-N 7060 0 7060 -20 {}
-C {lab_pin.sym} 7060 -20 0 1 {name=l122 sig_type=std_logic lab=gaten}
-N 7060 60 7060 120 {}
-N 6840 120 7060 120 {}
-C {sg13g2_pr/cap_cpara.sym} 7280 30 0 0 {name=C7 model=cparasitic C=140f spiceprefix=X}
-T {output wiring} 7290 140 0 0 0.2 0.2 {}
-N 7280 0 7280 -20 {}
-C {lab_pin.sym} 7280 -20 0 1 {name=l123 sig_type=std_logic lab=outp}
-N 7280 60 7280 120 {}
-N 7060 120 7280 120 {}
-C {sg13g2_pr/cap_cpara.sym} 7500 30 0 0 {name=C8 model=cparasitic C=140f spiceprefix=X}
-T {output wiring} 7510 140 0 0 0.2 0.2 {}
-N 7500 0 7500 -20 {}
-C {lab_pin.sym} 7500 -20 0 1 {name=l124 sig_type=std_logic lab=outn}
-N 7500 60 7500 120 {}
-N 7280 120 7500 120 {}
-C {sg13g2_pr/cap_cpara.sym} 7720 30 0 0 {name=C9 model=cparasitic C=100f spiceprefix=X}
-T {CMFB gate line} 7730 140 0 0 0.2 0.2 {}
-N 7720 0 7720 -20 {}
-C {lab_pin.sym} 7720 -20 0 1 {name=l125 sig_type=std_logic lab=vcmfb}
-N 7720 60 7720 120 {}
-N 7500 120 7720 120 {}
 C {sg13g2_pr/cap_cmim.sym} 8460 -300 0 0 {name=C10 model=cap_cmim w=28u l=46u m=1 spiceprefix=X}
 T {2 pF: by hand, MD2 (2 to 4 uA) takes 0.3 to 0.6 us to pull okcm down after release, so the guard fires late and gently} 8490 -290 0 0 0.2 0.2 {}
 N 8460 -330 8460 -580 {}
