@@ -26,7 +26,7 @@ PGA2_GAINS_DB = [2 * k for k in range(11)]
 
 SERVO_C_UNITS = 8               # integrator, per side, 40 pF
 SERVO_INJECT_RATIO = 25         # injection resistor over LPF1 R1
-SERVO_NARROW_HZ = 8e3           # high-pass corner at 46 dB
+SERVO_NARROW_HZ = 2e3           # high-pass corner at 46 dB
 SERVO_WIDE_HZ = 225e3
 MAX_GAIN_DB = 46.0
 SOURCE_SIDE = 250.0             # half of the 500 ohm differential source

@@ -10,7 +10,9 @@
 .subckt servo sp sn ip in wide t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4
 + vcm ibias en enb vdd vss
 
-* integrator resistor, 4 Mohm per side in 20 bars: 8 kHz corner at 46 dB
+* integrator resistor, 16 Mohm per side in 20 bars: 2 kHz corner at 46 dB
+* At 8 kHz the narrow loop's residual gain at 100 kHz, turned by the filters'
+* phase lag, lifted maximum gain by 0.4 dB and pulled its f3db down.
 xrsp0  sp    rp0   sub! rppd w=0.5u l={servo_rs_l_n} m=1 b=0
 xrsp1  rp0   rp1   sub! rppd w=0.5u l={servo_rs_l_n} m=1 b=0
 xrsp2  rp1   rp2   sub! rppd w=0.5u l={servo_rs_l_n} m=1 b=0

@@ -32,5 +32,5 @@
 .param pga2_s10_l       = 8.6525e-06   $     2292.5 ohm
 .param pga2_s11_l       = 7.7591e-05   $    20000.0 ohm
 .param servo_rinj_l_n   = 2.0159e-04   $   103088.3 ohm
-.param servo_rs_l_n     = 3.8838e-04   $   198472.4 ohm
-.param servo_rw_l_n     = 2.8629e-04   $   146339.1 ohm
+.param servo_rs_l_n     = 1.5543e-03   $   793889.7 ohm
+.param servo_rw_l_n     = 2.7858e-04   $   142401.7 ohm
