@@ -1,4 +1,4 @@
-** opamp_ugf.sp : op-amp unity-gain frequency with PGA2's load
+** opamp_ugf.sp : op-amp unity-gain frequency and phase margin, PGA2's load
 ** ----------------------------------------------------------------------------
 
 .lib cornerMOSlv.lib mos_tt
@@ -40,11 +40,16 @@ rstrn   outn  ref   40k
 .control
 ac dec 40 1 2e9
 let ugf_mhz = -999
+let pm_deg = -999
 let gain = db(v(outp)-v(outn))
+let phase = 180*cph(v(outp)-v(outn))/pi
 meas ac ugf when gain=0
+meas ac phase_ugf find phase when gain=0
 let ugf_mhz = ugf/1e6
+let pm_deg = 180+phase_ugf
 echo "ugf_mhz = $&ugf_mhz"
-if ugf_mhz < -900
+echo "pm_deg = $&pm_deg"
+if ugf_mhz < -900 | pm_deg < -900
   echo "error: no unity-gain crossing"
   quit 1
 end
