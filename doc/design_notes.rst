@@ -820,8 +820,8 @@ larger nulling resistance helps at ff_hot and hurts the differential loop at
 ff_cold; wider Miller capacitors help at both, but drawn 1.2 times wider
 (4.3 pF) the op-amp's own row ugf_pga2 fell to 57.65 MHz at ss_hot against
 its 60 MHz in signoff/opamp.toml. The combination of 1.1 times wider
-capacitors (4.0 pF) with 13 and 5 nulling fingers, drawn in a working copy
-that is not on main: Magic DRC 0 errors, signoff/opamp.toml SIGNOFF PASS
+capacitors (4.0 pF) with 13 and 5 nulling fingers, now the drawn cell:
+Magic DRC 0 errors, signoff/opamp.toml SIGNOFF PASS
 (ugf_pga2 73.48 MHz at worst), and signoff sim runs of the stability
 testbench on its extraction met every loop at ff_hot (differential 51.09,
 common-mode 54.95, servo 51.93 deg), at ff_cold (52.2, 50.53 and
@@ -836,10 +836,39 @@ it chooses code 5 with the op-amp on main (0.9504 MHz in the CI run of
 746b9fd): at one code the f3db of minimum and of maximum gain lie 8.7 %
 apart at ss_cold (0.9676 and 1.0514 MHz), which leaves that corner almost
 none of the 0.95 to 1.05 MHz window, so a small change of the op-amp moves
-it out at either edge. The gain dependence of f3db is the next thing to
-mend before this op-amp can go on main. Not yet run with it: wake-up, the
-other rows, and the chain's testbenches on the extraction other than
-stability.
+it out at either edge. Section 4.7 narrows that spread, and with it this
+op-amp is the one that every testbench simulates, as extracted.
+
+4.7 f3db of minimum and maximum gain
+------------------------------------
+
+With the op-amp of Section 4.6 as extracted (4.0 pF, 13 and 5 nulling
+fingers) in every stage, a signoff sim run of the response testbench at
+ss_cold missed f3db: the tuning search chose code 5, and f3db was
+1.0264 MHz at minimum gain and 0.9478 MHz at maximum gain, 8.3 % apart.
+The window is 10 % wide and one code moves f3db by about 2.5 %, so a
+spread above about 7.5 % leaves some corner with no code that serves both
+gains.
+
+Part of the spread was the servo. Its narrow loop gain grows with the
+chain's gain, and at 8 kHz (its corner at 46 dB) the residual loop gain at
+100 kHz, turned by the filters' phase lag, lifted the gain at 100 kHz at
+maximum gain, which is the reference of the -3 dB point. The narrow corner
+is now 2 kHz at 46 dB: the integrator's resistor is 16 Mohm per side
+(20 bars of 794 kohm) in place of 4 Mohm, and the wide-mode bar is
+142.4 kohm so that the wide corner stays at 225 kHz. The injection
+resistors, and with them the correction range, are unchanged. Signoff sim
+runs with it on 2026-12-25:
+
+- response at ss_cold: code 5, f3db 1.0270 and 0.9777 MHz (5.0 % apart);
+  at tt, ss_hot, ff_cold and ff_hot f3db lay in 0.9735 to 1.0141 MHz
+  (0.9735 MHz at ss_hot) and ripple was 0.5062 dB at most (ss_hot)
+- servo_range at ss_hot: 34.51 mV
+- gain at ff_hot: gain error -0.603 dB at worst, where it was -0.428 dB
+  with the servo's lift, and steps of 1.947 to 1.997 dB
+
+The rest of the spread is the PGAs' closed-loop bandwidth at 20 dB, which
+this change leaves as it was.
 
 5. Open misses
 ==============

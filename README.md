@@ -73,23 +73,21 @@ function and power-down testbenches use a 2 ns pulse through 1 kohm. Both are on
 
 The op-amp with its CMFB is drawn by layout/opamp.tcl from the kit's Magic device generators. The input pair
 is a two-dimensional common centroid with dummies, and the loads, mirrors, CMFB halves and Miller capacitors are
-mirrored about the centre line. A `make signoff-opamp` run of this layout outside CI (2026-12-24) ended
-SIGNOFF PASS: no DRC violation in the kit's KLayout deck, the layout and schematic matched uniquely in netgen, 67602 um2
-of area and 2246 fF of wiring, and the planted fault (an input-pair finger wired to the wrong side) caught by
-LVS. Its own row, the unity-gain frequency on the extracted cell with PGA2's load at 10 uA, was 65.44 MHz at
-worst (ss_hot) against at least 60 MHz.
+mirrored about the centre line. Its Miller capacitors are 4.0 pF, with nulling devices of 13 (PMOS) and 5 (NMOS)
+fingers, which keep the servo's loops above 45 deg on the extracted cell (design notes, Sections 4.6 and 4.7).
 
-In CI the chain's testbenches still simulate the op-amp's schematic, which carries the drawn cell's extracted
-wire loads. `make pex` extracts the drawn cell for them (layout/pex.tcl, then layout/pex.py: Magic's devices and
-wiring capacitors, the rppd bodies' substrate capacitance left to the kit's model, each CMFB sense string of ten
-bars merged as LVS merges it; 67 devices and 2108 fF of Magic's 2246 fF), and signoff/sunlath_extracted.toml
-simulates it (`make extracted-BENCH CORNER=...`, outside CI). signoff sim runs of it on 2026-12-24 gave
-28.85 nV/rtHz of noise at tt, IIP3 of 37.01, 37.29, 38.00, 40.31 and 41.95 dBV at ff_hot, ss_cold, ss_hot, tt and
-ff_cold (floor at least 12.6 dB above), 0.300 dB of gain error and 3.671 mW in the function testbench at tt, and
-0.98 mV of wake-up offset (mean + 3 sigma) over the eleven wake-up runs at ff_cold. Stability met at tt, ss_cold
-and ss_hot, but the servo's loops miss at two corners: 42.91 deg differential at ff_hot and 43.91 deg common-mode
-at ff_cold, against at least 45. CI therefore stays on the schematic until the op-amp is mended (pending row
-extracted_benches; design notes, Section 4.6).
+CI runs signoff/opamp.toml on the drawn cell: DRC in the kit's KLayout deck, LVS in netgen, Magic's own DRC
+(`make magic-drc`, which fails on any error), two own rows on the extracted cell with PGA2's load at 10 uA
+(unity-gain frequency, ugf_pga2, and phase margin at unity feedback, pm_pga2) and two planted faults: an
+input-pair finger wired to the wrong side, which LVS catches, and the Miller capacitors taken from the
+second-stage gates in place of the nulling nodes, which pm_pga2 catches.
+
+Every testbench of signoff/sunlath.toml simulates the drawn op-amp as extracted. `make pex` extracts it
+(layout/pex.tcl, then layout/pex.py): Magic's devices and wiring capacitors, the rppd bodies' substrate
+capacitance left to the kit's model, and each CMFB sense string of ten bars merged as LVS merges it, which leaves
+68 devices and 2164 fF of Magic's 2303 fF. signoff matches that netlist against the schematic before it uses
+it. The schematic carries no estimated wire loads. `make sim-BENCH CORNER=NAME` runs one testbench at one
+corner, outside CI.
 
 ![Op-amp layout](doc/opamp_layout.png)
 
@@ -154,8 +152,8 @@ up to date. `.ci/run` runs `make test`, then prints the time of each testbench r
 `make layout` draws the op-amp with its CMFB (build/layout/opamp.gds), `make magic-drc` runs Magic's own rules
 on it and fails on any error, `make pex` extracts it for the chain's testbenches (build/layout/opamp_pex.spice),
 `make signoff-opamp` runs its configuration alone, and `make layout-png` writes doc/opamp_layout.png, which is
-generated and committed. `make extracted-BENCH CORNER=NAME` runs one testbench with the extracted op-amp
-(signoff/sunlath_extracted.toml), outside CI.
+generated and committed. `make sim-BENCH CORNER=NAME` runs one testbench of signoff/sunlath.toml at one
+corner, outside CI.
 
 Four more targets make figures quoted here and in doc/, outside CI: `make allocate` (Section 3),
 `make crossings` (each block's shortest testbench at four crossed corners, written to doc/crossings.rst),
