@@ -866,6 +866,12 @@ runs with it on 2026-12-25:
 - servo_range at ss_hot: 34.51 mV
 - gain at ff_hot: gain error -0.603 dB at worst, where it was -0.428 dB
   with the servo's lift, and steps of 1.947 to 1.997 dB
+- stability at ff_hot: 50.84 deg differential, 54.91 deg common mode and
+  53.19 deg in the servo's loop at worst (the same run at ss_cold reached
+  the bench's 30-minute limit on a loaded machine with one loop left, so
+  the bench now has 60 minutes)
+- wake-up at ff_cold, ten mismatch samples: offset 1.379 mV (mean + 3 sigma),
+  integrator excursion 76.83 mV, servo switch at 9.131 us
 
 The rest of the spread is the PGAs' closed-loop bandwidth at 20 dB, which
 this change leaves as it was.
