@@ -9,6 +9,9 @@
 *
 * The window opens after 5 us, because the filters' ringing from the tones'
 * start (0.27 us time constant) still leaked into the product's bin at 3 us.
+* The servo's integrator still settles from the tones' start, so the output's
+* DC drifts through the window; iip3_post.py takes out the mean over one
+* window length around each point, which needs the record to 8 us.
 * trtol = 1e6 turns off the truncation-error step control, so every step is
 * the 1 ns limit: steps that follow the signal fold their error into the
 * product's bin at a level proportional to the tones.
@@ -44,7 +47,7 @@ destroy
 
 * two tones, tight relative tolerance, uniform steps
 option reltol = 1e-6 trtol = 1e6
-let t_stop = 7e-6
+let t_stop = 8e-6
 tran 0.5n $&t_stop 0 1n
 
 * a stopped run writes no record

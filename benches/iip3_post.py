@@ -14,7 +14,7 @@ WINDOW = (5e-6, 7e-6)
 
 def iip3(record, into, out, gain):
     low, high, _, _ = measure.two_tone(record["time"], record[into], *TONES, *WINDOW)
-    _, _, im3, _ = measure.two_tone(record["time"], record[out], *TONES, *WINDOW)
+    _, _, im3, _ = measure.two_tone(record["time"], record[out], *TONES, *WINDOW, drift=True)
     return measure.iip3_dbv(low, high, im3, gain), low, high, im3
 
 

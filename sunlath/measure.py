@@ -97,11 +97,21 @@ def tone(t, v, freq, t_start, t_stop, points=8192):
     return _bin(samples, cycles)
 
 
-def two_tone(t, v, f_a, f_b, t_start, t_stop, points=16384):
+def _moving_mean(t, v, times, span):
+    """Mean of the record over span centred on each of times (trapezoidal)."""
+    area = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
+    return (np.interp(times + span / 2, t, area) - np.interp(times - span / 2, t, area)) / span
+
+
+def two_tone(t, v, f_a, f_b, t_start, t_stop, points=16384, drift=False):
     """Peak amplitudes of both tones and of the low third-order product.
 
     The product read is 2*f_low - f_high, whichever order the tones are given in.
-    Returns (amp_low, amp_high, amp_im3, f_im3).
+    With drift, the mean over one window length centred on each point is taken
+    out first. That mean holds none of the window's harmonics, so the tones and
+    the product keep their levels, while a settling DC, which would leak into
+    the first bins as 1/k, is removed. The record must then reach half a window
+    beyond each end. Returns (amp_low, amp_high, amp_im3, f_im3).
     """
     f_low, f_high = sorted((float(f_a), float(f_b)))
     if f_low <= 0 or f_low == f_high:
@@ -114,9 +124,14 @@ def two_tone(t, v, f_a, f_b, t_start, t_stop, points=16384):
     if any(abs(b - round(b)) > 1e-6 for b in bins):
         raise MeasureError("window does not hold whole periods of both tones and the product")
     base = 1 / span
-    _, samples = _window(t, v, t_start, t_stop, base, points)
+    grid, samples = _window(t, v, t_start, t_stop, base, points)
     if max(bins) >= points // 2:
         raise MeasureError("too few points for these tones")
+    if drift:
+        t = np.asarray(t, dtype=float)
+        if t_start - span / 2 < t[0] or t_stop + span / 2 > t[-1]:
+            raise MeasureError("drift removal needs the record half a window beyond each end")
+        samples = samples - _moving_mean(t, np.asarray(v, dtype=float), grid, span)
     return (_bin(samples, int(round(bins[0]))), _bin(samples, int(round(bins[1]))),
             _bin(samples, int(round(bins[2]))), f_im3)
 

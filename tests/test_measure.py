@@ -49,6 +49,41 @@ def test_two_tone_known_levels():
     assert low == pytest.approx(4 * 0.02, rel=1e-2)
 
 
+def drifting_record(ramp):
+    """The cubic stage's output on a DC that ramps by ramp volts a microsecond."""
+    t = ragged_time(8e-6, 260000)
+    x = 0.02 * np.cos(2 * np.pi * 3e6 * t) + 0.02 * np.cos(2 * np.pi * 5.5e6 * t + 0.3)
+    return t, 4.0 * x - 0.8 * x ** 3 + 0.6 + ramp * 1e6 * t
+
+
+def test_two_tone_drift_removed():
+    t, y = drifting_record(20e-6)
+    low, high, im3, _ = measure.two_tone(t, y, 3e6, 5.5e6, 5e-6, 7e-6, drift=True)
+    assert im3 == pytest.approx(0.75 * 0.8 * 0.02 ** 3, rel=2e-3)
+    assert low == pytest.approx(4 * 0.02, rel=1e-2)
+    assert high == pytest.approx(4 * 0.02, rel=1e-2)
+
+
+def test_two_tone_drift_leaks_without_removal():
+    # a ramp of 40 uV over the window puts 40/pi uV into the product's bin
+    t, y = drifting_record(20e-6)
+    _, _, im3, _ = measure.two_tone(t, y, 3e6, 5.5e6, 5e-6, 7e-6)
+    assert im3 > 2 * 0.75 * 0.8 * 0.02 ** 3
+
+
+def test_two_tone_drift_removal_keeps_a_steady_record():
+    t, y = drifting_record(0.0)
+    plain = measure.two_tone(t, y, 3e6, 5.5e6, 5e-6, 7e-6)
+    removed = measure.two_tone(t, y, 3e6, 5.5e6, 5e-6, 7e-6, drift=True)
+    assert removed[:3] == pytest.approx(plain[:3], rel=1e-3)
+
+
+def test_two_tone_drift_needs_record_beyond_window():
+    t, y = drifting_record(20e-6)
+    with pytest.raises(MeasureError):
+        measure.two_tone(t, y, 3e6, 5.5e6, 6e-6, 8e-6, drift=True)
+
+
 @pytest.mark.parametrize("tones", [(3e6, 5.5e6), (5.5e6, 3e6)])
 def test_two_tone_unequal_levels(tones):
     t, y = two_tone_record(0.03, 0.01, a3=0.0)
