@@ -675,6 +675,35 @@ Fix
    (floor_margin_db) instead, and a margin under 10 dB marks a
    floor-limited reading.
 
+3.10 IIP3 read through the servo's settling
+------------------------------------------
+
+Seen
+   With the servo's narrow corner at 2 kHz (Section 4.7), the CI run of
+   commit 2fd7abb read IIP3 of 28.10 to 28.73 dBV at the five corners,
+   where a signoff sim run of the same op-amp with the 8 kHz servo had read
+   43.44 dBV at typical. The product's bin (0.5 MHz, the window's first)
+   and the next bin stood in a ratio of 2 to 1, as a ramp gives.
+
+Cause
+   The output's DC drifts through the window. A copy of the typical deck
+   that wrote the servo's nodes showed its integrator output moving from
+   6.2 to 18.2 uV between 2 and 7 us, with its input at about 10 nV. The
+   tones' start puts a pulse of about 5 mV for a microsecond on the output,
+   and the integrator's 16 Mohm input, 20 bars of 1.55 mm with about
+   1.8 pF of body capacitance per side, delivers that charge over some
+   15 us. With 4 Mohm of shorter bars the same charge arrived before the
+   window opened.
+
+Fix
+   iip3_post.py takes out the mean over one window length (2 us) around
+   each point before the spectrum. That mean holds none of the window's
+   harmonics, so the tones and the product keep their levels, and the
+   record now runs to 8 us. A signoff sim run at typical then read
+   40.84 dBV on a floor of 72.88 dBV, and the same record read without the
+   drift removal gave 28.10 dBV again. The drift is the circuit's own
+   response to a tone burst starting from rest, not distortion.
+
 4. Layout
 =========
 
