@@ -689,11 +689,12 @@ Cause
    The output's DC drifts through the window. A copy of the typical deck
    that wrote the servo's nodes showed its integrator output moving from
    6.2 to 18.2 uV between 2 and 7 us, with its input at about 10 nV. The
-   tones' start puts a pulse of about 5 mV for a microsecond on the output,
-   and the integrator's 16 Mohm input, 20 bars of 1.55 mm with about
-   1.8 pF of body capacitance per side, delivers that charge over some
-   15 us. With 4 Mohm of shorter bars the same charge arrived before the
-   window opened.
+   tones' start puts a pulse of about 5 mV for a microsecond on the output.
+   The integrator's 16 Mohm input is 20 bars of 1.55 mm, and scaled from
+   the model's 14.1 fF for a 60 by 2 um bar (Section 4.6) their body
+   capacitance is about 1.8 pF per side, so the line delivers that charge
+   over some 15 us (its RC/2, an estimate that was not simulated apart).
+   The 4 Mohm of shorter bars had a sixteenth of that delay.
 
 Fix
    iip3_post.py takes out the mean over one window length (2 us) around
