@@ -92,7 +92,25 @@ def run(folder, name, text):
         raise measure.MeasureError(f"ngspice exited with {result.returncode}, see {name}.log")
     if re.search(r"^Error", log_text, re.MULTILINE):
         raise measure.MeasureError(f"ngspice reported an error, see {name}.log")
+    if "mismatched XSPICE/co-simulator" in log_text:
+        raise measure.MeasureError(f"d_cosim did not load the sequencer, see {name}.log")
     return log_text
+
+
+def link_sequencer(folder):
+    """Icarus's sequencer in the run folder, under a name that has no capitals.
+
+    ngspice lowercases a path given in a control line or a model parameter, so
+    a project folder with capitals in its name hid build/sequencer.vvp from the
+    deck, and d_cosim then ran with no sequencer at all.
+    """
+    source = os.path.join(ROOT, "build", "sequencer.vvp")
+    if not os.path.isfile(source):
+        raise measure.MeasureError(f"{source} is missing, run make cosim")
+    target = os.path.join(folder, "sequencer.vvp")
+    if os.path.lexists(target):
+        os.remove(target)
+    os.symlink(source, target)
 
 
 def figures(log_text):
@@ -137,6 +155,7 @@ def main(argv):
     print(f"tune_code = {code}")
 
     # transient of the macro
+    link_sequencer(folder)
     deck = inline(os.path.join(ROOT, bench["deck"]))
     body = re.sub(r"^\.end\s*$", "", deck, flags=re.MULTILINE)
     transient = "\n".join([

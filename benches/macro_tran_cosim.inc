@@ -15,13 +15,14 @@ cln  outn 0 1p
 * Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole
 * circuit. The default is kept, so the core is stepped as in the benches with
 * no code model. ivlng waits for ever on a missing library, so the run stops
-* before its analysis instead.
+* before its analysis instead. macro_bench.py links the sequencer into the run
+* folder.
 .control
 set xtrtol = 7
 set silent_fileio
-fopen handle $ROOT/build/sequencer.vvp
+fopen handle sequencer.vvp
 if $handle < 0
-  echo "error: $ROOT/build/sequencer.vvp is missing, run make cosim"
+  echo "error: sequencer.vvp is missing from the run folder"
   quit 1
 end
 fclose $handle

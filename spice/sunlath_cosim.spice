@@ -23,7 +23,9 @@ xbufpd pd_b  pd  vdd vss sg13g2_buf_1
 +                  rise_delay=20p fall_delay=20p
 .model to_analog   dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2}
 +                  t_rise=100p t_fall=100p
-.model seq_verilog d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
+* ngspice lowercases the path in sim_args, so the testbench links
+* build/sequencer.vvp into its run folder and the model takes it from there.
+.model seq_verilog d_cosim simulation="ivlng" sim_args=["sequencer.vvp"]
 +                  delay=100p
 
 ain     [%vd(clk vss) %vd(pd_b vss)] [clk_d pd_d] to_logic
