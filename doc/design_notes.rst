@@ -705,6 +705,27 @@ Fix
    drift removal gave 28.10 dBV again. The drift is the circuit's own
    response to a tone burst starting from rest, not distortion.
 
+3.11 Sequencer hidden by a folder name with capitals
+---------------------------------------------------
+
+Seen
+   The CI run of commit 2fd7abb, in a clone at /tmp/ci1.i6Kj/p, stopped
+   every function and wake-up run before its transient: "build/sequencer.vvp
+   is missing, run make cosim", with the file in place. Earlier runs, in
+   folders whose names had no capitals, had passed.
+
+Cause
+   ngspice lowercases the path in fopen and in d_cosim's sim_args. A short
+   deck showed the second case to be worse than a stop: given a path with
+   capitals, d_cosim loaded no sequencer, warned of mismatched port counts
+   and ran on with en held low.
+
+Fix
+   macro_bench.py links build/sequencer.vvp into each run folder, and the
+   decks name it there as sequencer.vvp. A run whose log shows the warning
+   of mismatched port counts fails. The CI run that followed was made in a
+   clone at a path with capitals on purpose.
+
 4. Layout
 =========
 
