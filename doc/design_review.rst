@@ -265,12 +265,16 @@ that covers it. Findings not yet mended are on the pending list under
        With the reworked op-amp and the drawn cell's wire loads, signoff sim
        runs gave 46.46 deg (differential, ff_hot), 52.09 deg (common mode,
        ff_cold) and 51.83 deg (servo, ff_cold) at worst over ff_hot and
-       ff_cold, short of the 50 deg aim in the differential loop. With the
-       drawn cell as extracted (signoff/sunlath_extracted.toml, signoff sim
-       runs of 2026-12-24 outside CI) the servo's loops miss: 42.91 deg
-       differential at ff_hot and 43.91 deg common mode at ff_cold (design
-       notes, Section 4.6; pending row extracted_benches).
-     - stability testbench at every corner; on the extracted cell, open
+       ff_cold, short of the 50 deg aim in the differential loop. On the
+       drawn cell as extracted the servo's loops first missed (42.91 deg
+       differential at ff_hot, 43.91 deg common mode at ff_cold), so the
+       Miller capacitors became 4.0 pF with 13 and 5 nulling fingers
+       (design notes, Section 4.6). Every testbench now simulates the
+       extracted cell, and the CI run of commit 3de64a7 gave 48.18 deg
+       (differential, ss_cold), 50.47 deg (common mode, ff_cold) and
+       50.87 deg (servo, ss_hot) at worst, short of the 50 deg aim in the
+       differential loop.
+     - stability testbench at every corner, on the extracted op-amp
    * - C10
      - Equation (11) preferred G1 = 0 dB, but the build used 6 dB because
        LPF2's capacitor set admitted only unity gain.
@@ -296,12 +300,16 @@ that covers it. Findings not yet mended are on the pending list under
        The window moved to 5 to 7 us with the steps held at 1 ns. A second
        tone level 6 dB up showed a slope of 3.16 at typical, and the floor
        then lay 11.4 dB over the reading; every run prints that margin.
+       With the servo's slower narrow loop, the output's settling DC is
+       taken out before the spectrum (design notes, Section 3.10).
      - iip3 testbench (iip3_floor_dbv, floor_margin_db)
    * - C13
      - Figures without their run.
      - low
-     - Not mended yet.
-     - open
+     - The README's table and the notes' figures name the run that made
+       each (the CI run of a commit, a signoff sim run with its date, or a
+       make target). The datasheet is not written yet.
+     - README, design notes; the datasheet is open
 
 4. Review of the reworked op-amp
 ================================
