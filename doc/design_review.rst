@@ -306,10 +306,11 @@ that covers it. Findings not yet mended are on the pending list under
    * - C13
      - Figures without their run.
      - low
-     - The README's table and the notes' figures name the run that made
-       each (the CI run of a commit, a signoff sim run with its date, or a
-       make target). The datasheet is not written yet.
-     - README, design notes; the datasheet is open
+     - Each figure in the README names the run that made it (the CI run of
+       a commit, a signoff sim run with its date, or a make target). The
+       design notes were not read through for this, and the datasheet is
+       not written yet.
+     - README; the design notes and the datasheet are open
 
 4. Review of the reworked op-amp
 ================================
