@@ -23,43 +23,50 @@ filter ahead of it.
 ## 1. Results
 
 Every figure below comes from one `signoff run signoff/sunlath.toml` of `.ci/run` on a clean clone of commit
-746b9fd (2026-12-24, make test 5426 s), on the schematic netlists. The op-amp is drawn, but in CI the chain
-simulates its schematic with the drawn cell's wire loads (Section 2); no figure comes from a model. Worst is the
-value furthest toward the limit over the corners named, with the corner where it falls. Rows marked open are on
-the pending list with their reason.
+3de64a7 (2026-12-25, make test 4937 s on 8 cores). Every op-amp in the chain is the drawn cell as extracted
+(Section 2); the other leaf cells and the levels above them are schematics, and no figure comes from a model.
+Worst is the value furthest toward the limit over the corners named, with the corner where it falls. Rows
+marked open are on the pending list with their reason.
 
 That run ended SIGNOFF OPEN: every row that is built was met, and the six open rows are the ones not built yet.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| gain_step | 1.5 to 2.5 dB | 2.094 dB | ff_cold | schematic | met |
-| gain_error | -1.5 to 1.5 dB | -0.429 dB | ff_hot | schematic | met |
-| f3db | 0.95 to 1.05 MHz | 0.9504 MHz | ss_cold | schematic | met |
-| ripple | at most 1 dB | 0.479 dB | ss_hot | schematic | met |
-| noise | at most 35 nV/rtHz | 28.85 nV/rtHz | tt | schematic | met |
-| iip3 | at least -6 dBV | 36.53 dBV | ff_hot | schematic | met |
-| iip3_stretch | at least 3 dBV | 36.53 dBV | ff_hot | schematic | met (stretch) |
-| wakeup_offset | at most 30 mV, mean + 3 sigma | 2.398 mV | ss_hot | schematic, sequencer in d_cosim | met |
-| active_power | at most 4.7 mW | 3.671 mW | tt | schematic, sequencer in d_cosim | met |
-| pd_current | at most 10 uA | 8.825 uA | ff_hot | schematic, sequencer as transistors | met |
-| function_tt | -1.5 to 1.5 dB | 0.299 dB | tt | schematic, sequencer in d_cosim | met |
-| function | -1.5 to 1.5 dB | 0.387 dB | ss_cold | schematic, sequencer in d_cosim | met |
-| stability_dm | at least 45 deg | 46.46 deg | ff_hot | schematic | met |
-| stability_cm | at least 45 deg | 52.46 deg | ff_cold | schematic | met |
-| stability_servo | at least 45 deg | 50.10 deg | ss_hot | schematic | met |
+| gain_step | 1.5 to 2.5 dB | 1.923 dB | ss_hot | schematic, op-amp extracted | met |
+| gain_error | -1.5 to 1.5 dB | -0.603 dB | ff_hot | schematic, op-amp extracted | met |
+| f3db | 0.95 to 1.05 MHz | 1.0270 MHz | ss_cold | schematic, op-amp extracted | met |
+| ripple | at most 1 dB | 0.506 dB | ss_hot | schematic, op-amp extracted | met |
+| noise | at most 35 nV/rtHz | 28.85 nV/rtHz | tt | schematic, op-amp extracted | met |
+| iip3 | at least -6 dBV | 37.43 dBV | ss_cold | schematic, op-amp extracted | met |
+| iip3_stretch | at least 3 dBV | 37.43 dBV | ss_cold | schematic, op-amp extracted | met (stretch) |
+| wakeup_offset | at most 30 mV, mean + 3 sigma | 3.534 mV | ss_hot | schematic, op-amp extracted, sequencer in d_cosim | met |
+| active_power | at most 4.7 mW | 3.671 mW | tt | schematic, op-amp extracted, sequencer in d_cosim | met |
+| pd_current | at most 10 uA | 8.824 uA | ff_hot | schematic, op-amp extracted, sequencer as transistors | met |
+| function_tt | -1.5 to 1.5 dB | -0.072 dB | tt | schematic, op-amp extracted, sequencer in d_cosim | met |
+| function | -1.5 to 1.5 dB | -0.568 dB | ff_hot | schematic, op-amp extracted, sequencer in d_cosim | met |
+| stability_dm | at least 45 deg | 48.18 deg | ss_cold | schematic, op-amp extracted | met |
+| stability_cm | at least 45 deg | 50.47 deg | ff_cold | schematic, op-amp extracted | met |
+| stability_servo | at least 45 deg | 50.87 deg | ss_hot | schematic, op-amp extracted | met |
 | model_agreement | at most 0.5 dB | not built | | model | open |
 | sequencer_bench, sequencer_reset | 0 | not built | | | open |
 | flow_routing, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built | | | open |
-| servo_switch_time (own) | 8.5 to 9.6 us | 9.132 us | ss_cold | schematic, sequencer in d_cosim | met |
-| servo_swing (own) | at most 300 mV, mean + 3 sigma | 79.18 mV | ff_cold | schematic, sequencer in d_cosim | met |
-| servo_range (own) | at least 20 mV | 34.52 mV | ss_hot | schematic | met |
+| servo_switch_time (own) | 8.5 to 9.6 us | 9.133 us | ss_hot | schematic, op-amp extracted, sequencer in d_cosim | met |
+| servo_swing (own) | at most 300 mV, mean + 3 sigma | 76.83 mV | ff_cold | schematic, op-amp extracted, sequencer in d_cosim | met |
+| servo_range (own) | at least 20 mV | 34.51 mV | ss_hot | schematic, op-amp extracted | met |
 
-The function testbench gives 0.299, 0.387, 0.034, 0.244 and -0.215 dB of gain error at tt, ss_cold, ss_hot,
-ff_cold and ff_hot, and 3.671, 3.036, 3.286, 4.116 and 4.426 mW of supply power. The 3.0 mW target of the
+The same CI run's signoff/opamp.toml ended SIGNOFF PASS, with its own rows on the extracted op-amp:
+
+| Row | Limit | Worst | Corner | Source | Status |
+|---|---|---|---|---|---|
+| ugf_pga2 (own) | at least 60 MHz | 73.48 MHz | ss_hot | extracted | met |
+| pm_pga2 (own) | at least 20 deg | 32.77 deg | ss_cold | extracted | met |
+
+The function testbench gives -0.072, -0.001, -0.344, -0.116 and -0.568 dB of gain error at tt, ss_cold, ss_hot,
+ff_cold and ff_hot, and 3.671, 3.035, 3.285, 4.117 and 4.426 mW of supply power. The 3.0 mW target of the
 first-cut review is missed at tt (pending row first_cut_review).
 
-Each IIP3 run also prints the testbench's own numerical floor; in that run it lay 12.4 dB (ff_cold) to 18.0 dB
-(ff_hot) above the reading.
+Each IIP3 run also prints the testbench's own numerical floor; in that run it lay 28.3 dB (ff_cold) to 35.5 dB
+(ss_cold) above the reading. The reading takes out the output's settling DC first (design notes, Section 3.10).
 
 The function and wake-up testbenches run the sequencer's synthesised gate netlist in Icarus through d_cosim,
 with kit buffers as transistors on pd, en and servo_wide. The sequencer's own supply current is therefore not
@@ -84,8 +91,8 @@ second-stage gates in place of the nulling nodes, which pm_pga2 catches.
 
 Every testbench of signoff/sunlath.toml simulates the drawn op-amp as extracted. `make pex` extracts it
 (layout/pex.tcl, then layout/pex.py): Magic's devices and wiring capacitors, the rppd bodies' substrate
-capacitance left to the kit's model, and each CMFB sense string of ten bars merged as LVS merges it, which leaves
-68 devices and 2164 fF of Magic's 2303 fF. signoff matches that netlist against the schematic before it uses
+capacitance left to the kit's model, and each CMFB sense string of ten bars merged as LVS merges it, which left
+68 devices and 2164 fF of Magic's 2303 fF in the CI run of commit 3de64a7 (67826 um2 of area). signoff matches that netlist against the schematic before it uses
 it. The schematic carries no estimated wire loads. `make sim-BENCH CORNER=NAME` runs one testbench at one
 corner, outside CI.
 
@@ -101,34 +108,35 @@ stage's resistors referred through that stage's transfer and each op-amp's noise
 bias. G1 is the least-current point whose prediction is at most 28 nV/rtHz, the noise row's 35 nV/rtHz less
 20 %. The prediction leaves out flicker noise, the bias and CMFB circuits, the capbank switches and the servo
 apart from its injection resistors. The target writes spice/values.spice and LPF2's capacitor units in
-spice/lpf2.spice, and the committed files are what it wrote. Its output was:
+spice/lpf2.spice, and the committed files are what it wrote. Its output on 2026-12-25, with the op-amp of the
+CI run of commit 3de64a7, was:
 
 ```
-Op-amp fit over 6 bias points: K = 3.115 uV, gamma = 2.713, A0 = 67.10 dB
+Op-amp fit over 6 bias points: K = 2.715 uV, gamma = 2.699, A0 = 67.66 dB
 Equation (11) at 46 dB, E_f = 32.0 dB; input noise at 500 kHz against 28.0 nV/rtHz (35 less 20 %)
   G1 dB cell 1 uA cell 2 uA  total uA noise nV  LPF2 C1, C2
-    0.0    3.2164    0.0158    3.2322    40.06  3, 1
-    0.5    3.8121    0.0133    3.8254    37.94  3, 1
-    1.0    4.5184    0.0112    4.5296    35.93  3, 1
-    1.5    5.3559    0.0095    5.3653    34.04  3, 1
-    2.0    6.3488    0.0080    6.3568    32.24  3, 1
-    2.5    7.5262    0.0067    7.5330    30.55  3, 1
-    3.0    8.9222    0.0057    8.9279    28.94  3, 1
-    3.5   10.5773    0.0048   10.5821    27.42  3, 1
-    4.0   12.5396    0.0041   12.5436    25.98  3, 1
-    4.5   14.8660    0.0034   14.8694    24.61  3, 1
-    5.0   17.6240    0.0029   17.6269    23.31  3, 1
-    5.5   20.8934    0.0024   20.8958    22.06  3, 1
-    6.0   24.7689    0.0021   24.7709    20.71  4, 2
+    0.0    3.0279    0.0149    3.0428    39.96  3, 1
+    0.5    3.5888    0.0126    3.6014    37.84  3, 1
+    1.0    4.2540    0.0106    4.2646    35.84  3, 1
+    1.5    5.0427    0.0089    5.0516    33.95  3, 1
+    2.0    5.9779    0.0075    5.9854    32.17  3, 1
+    2.5    7.0869    0.0064    7.0932    30.47  3, 1
+    3.0    8.4018    0.0054    8.4072    28.87  3, 1
+    3.5    9.9610    0.0045    9.9655    27.36  3, 1
+    4.0   11.8098    0.0038   11.8136    25.92  3, 1
+    4.5   14.0018    0.0032   14.0050    24.56  3, 1
+    5.0   16.6007    0.0027   16.6034    23.26  3, 1
+    5.5   19.6818    0.0023   19.6841    22.01  3, 1
+    6.0   23.3346    0.0019   23.3365    20.67  4, 2
 Chosen G1 = 3.5 dB, the least current with noise at most 28.0 nV/rtHz
-Predicted noise 27.42 nV/rtHz: LPF1 25.70, PGA1 8.94, LPF2 3.33, PGA2 0.74
+Predicted noise 27.36 nV/rtHz: LPF1 25.64, PGA1 8.93, LPF2 3.32, PGA2 0.74
 Wrote spice/values.spice and LPF2's capacitor units in spice/lpf2.spice
 ```
 
-Equation (11) alone prefers G1 = 0 dB, where the predicted noise is 40 nV/rtHz. The margin was checked
-against the noise testbench at typical (`signoff sim signoff/sunlath.toml noise --corner tt`): 28.78 nV/rtHz at
-G1 = 3.5 dB against the predicted 27.42, and 35.74 nV/rtHz at G1 = 1.5 dB, which the prediction with no margin
-would have chosen. The absolute currents of equation (11) are a few microamps, because the DC loop gain cubed
+Equation (11) alone prefers G1 = 0 dB, where the predicted noise is 40 nV/rtHz. The noise testbench of the CI
+run of commit 3de64a7 gave 28.85 nV/rtHz at G1 = 3.5 dB against the predicted 27.36. Earlier signoff sim runs
+of the noise testbench at typical, on 2026-12-23 with the op-amp schematic of that date, gave 28.78 nV/rtHz at
+G1 = 3.5 dB and 35.74 nV/rtHz at G1 = 1.5 dB, which the prediction with no margin would have chosen. The absolute currents of equation (11) are a few microamps, because the DC loop gain cubed
 in equation (3) is far larger than the loop gain at the tone frequencies, so the equation ranks the choices of
 G1 but does not set the current budget.
 
