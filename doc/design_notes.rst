@@ -933,6 +933,7 @@ this change leaves as it was.
 Active power is 3.671 mW at typical against the 3.0 mW target, because the
 servo's op-amp runs at 10 uA (Section 1.9). LPF1's output common mode is
 +51 mV at ss_hot and -30 mV at ff_cold (Section 1.8). The op-amp keeps its
-restart guard, and the chain's rows are judged on the schematic in CI
-because two stability loops miss on the extracted op-amp (Section 4.6). Each is
-on the pending list.
+restart guard. Its phase margin at unity feedback with PGA2's load is
+32.77 deg at ss_cold, under the plan's 55 deg for the cell, although every
+stage's own loop keeps 48.18 deg or more on the extracted cell (CI run of
+commit 3de64a7). Each is on the pending list.
