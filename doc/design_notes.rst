@@ -676,7 +676,7 @@ Fix
    floor-limited reading.
 
 3.10 IIP3 read through the servo's settling
-------------------------------------------
+-------------------------------------------
 
 Seen
    With the servo's narrow corner at 2 kHz (Section 4.7), the CI run of
@@ -706,7 +706,7 @@ Fix
    response to a tone burst starting from rest, not distortion.
 
 3.11 Sequencer hidden by a folder name with capitals
----------------------------------------------------
+----------------------------------------------------
 
 Seen
    The CI run of commit 2fd7abb, in a clone at /tmp/ci1.i6Kj/p, stopped
