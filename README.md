@@ -83,18 +83,18 @@ is a two-dimensional common centroid with dummies, and the loads, mirrors, CMFB 
 mirrored about the centre line. Its Miller capacitors are 4.0 pF, with nulling devices of 13 (PMOS) and 5 (NMOS)
 fingers, which keep the servo's loops above 45 deg on the extracted cell (design notes, Sections 4.6 and 4.7).
 
-CI runs signoff/opamp.toml on the drawn cell: DRC in the kit's KLayout deck, LVS in netgen, Magic's own DRC
-(`make magic-drc`, which fails on any error), two own rows on the extracted cell with PGA2's load at 10 uA
-(unity-gain frequency, ugf_pga2, and phase margin at unity feedback, pm_pga2) and two planted faults: an
-input-pair finger wired to the wrong side, which LVS catches, and the Miller capacitors taken from the
-second-stage gates in place of the nulling nodes, which pm_pga2 catches.
+CI runs Magic's own DRC on the drawn cell (`make magic-drc`, which fails on any error) and then
+signoff/opamp.toml: DRC in the kit's KLayout deck, LVS in netgen, two own rows on the extracted cell with
+PGA2's load at 10 uA (unity-gain frequency, ugf_pga2, and phase margin at unity feedback, pm_pga2) and two
+planted faults. One is an input-pair finger wired to the wrong side, which LVS catches, and the other the
+Miller capacitors taken from the second-stage gates in place of the nulling nodes, which pm_pga2 catches.
 
 Every testbench of signoff/sunlath.toml simulates the drawn op-amp as extracted. `make pex` extracts it
 (layout/pex.tcl, then layout/pex.py): Magic's devices and wiring capacitors, the rppd bodies' substrate
 capacitance left to the kit's model, and each CMFB sense string of ten bars merged as LVS merges it, which left
-68 devices and 2164 fF of Magic's 2303 fF in the CI run of commit 3de64a7 (67826 um2 of area). signoff matches that netlist against the schematic before it uses
-it. The schematic carries no estimated wire loads. `make sim-BENCH CORNER=NAME` runs one testbench at one
-corner, outside CI.
+68 devices and 2164 fF of Magic's 2303 fF in the CI run of commit 3de64a7 (67826 um2 of area). signoff
+matches that netlist against the schematic before it uses it. The schematic carries no estimated wire loads.
+`make sim-BENCH CORNER=NAME` runs one testbench at one corner, outside CI.
 
 ![Op-amp layout](doc/opamp_layout.png)
 
