@@ -90,17 +90,16 @@ allocate: venv build/opamp.spice
 # ---------------------------------------------------------------- op-amp layout
 MAGICRC       = $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC         = magic -dnull -noconsole -rcfile $(MAGICRC)
-KLAYOUT_PY    = $(or $(PYTHON_EXE),python3)
 
 layout: build/layout/opamp.gds
 
-build/layout/opamp.gds: layout/opamp.tcl layout/finish.py
+build/layout/opamp.gds: layout/opamp.tcl layout/finish.py $(VENV)/installed
 	@rm -rf build/layout/cells && mkdir -p build/layout/cells
 	cd build/layout/cells && $(MAGIC) $(abspath layout/opamp.tcl) > ../opamp.log 2>&1 \
 	  || { tail -n 20 ../opamp.log; exit 1; }
 	@! grep -E '^Error|no column' build/layout/opamp.log
 	mv build/layout/cells/opamp.gds $@
-	$(KLAYOUT_PY) layout/finish.py $@
+	$(PYTHON) layout/finish.py $@
 
 # The drawn op-amp as extracted, for every testbench of signoff/sunlath.toml:
 # Magic's devices and wiring capacitors in the schematic's ports (layout/pex.py)
@@ -111,7 +110,7 @@ build/layout/opamp_pex.spice: build/layout/opamp.gds layout/pex.tcl layout/pex.p
 	cp $< build/layout/pex/opamp.gds
 	cd build/layout/pex && $(MAGIC) $(abspath layout/pex.tcl) > pex.log 2>&1 \
 	  || { tail -n 20 pex.log; exit 1; }
-	python3 layout/pex.py build/layout/pex/opamp_magic.spice build/layout/pex/opamp_flat.ext $@
+	$(PYTHON) layout/pex.py build/layout/pex/opamp_magic.spice build/layout/pex/opamp_flat.ext $@
 
 # Magic's own rules on the drawn cell; any error fails
 magic-drc: build/layout/opamp.gds
@@ -126,7 +125,7 @@ signoff-opamp: netlist layout
 
 # doc/opamp_layout.png is generated: make layout-png
 layout-png: build/layout/opamp.gds
-	PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) $(KLAYOUT_PY) layout/finish.py $< --png doc/opamp_layout.png --width 640
+	$(PYTHON) layout/finish.py $< --png doc/opamp_layout.png --width 640
 
 # ---------------------------------------------------------------- tests
 pytest: venv

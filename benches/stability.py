@@ -10,13 +10,12 @@ front end of the other AC testbenches with the best tuning code.
 """
 
 import os
-import subprocess
 import sys
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, ROOT)
 
-from sunlath import cells, measure  # noqa: E402
+from sunlath import cells, measure, ngspice  # noqa: E402
 
 STAGES = ("lpf1", "pga1", "lpf2", "pga2", "servo")
 # The op-amp loops start above the servo's narrow corner, where the servo's own
@@ -240,43 +239,29 @@ def deck(folder):
     return "\n".join(parts), runs
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder or "SIGNOFF_HEADER" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
-        print("stability: run by signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST",
-              file=sys.stderr)
-        return 2
+def bench(folder):
     text, runs = deck(folder)
-    path = os.path.join(folder, "stability.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    with open(os.path.join(folder, "stability.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        print(f"stability: ngspice exited with {result.returncode}, see stability.log", file=sys.stderr)
-        return 1
-    with open(os.path.join(folder, "stability.log")) as handle:
-        log = handle.readlines()
-    errors = measure.ngspice_errors(log)
-    if errors:
-        for number, line in errors:
-            print(f"stability: stability.log:{number}: {line}", file=sys.stderr)
-        return 1
-    for line in log:
+    text, first_fell_back = ngspice.seeded(folder, text)
+    print(f"first operating point: {'gmin stepping' if first_fell_back else 'plain Newton'}")
+    log = ngspice.run(folder, "stability", text)
+    for line in log.splitlines():
         if line.startswith("tune_code"):
             print(line.strip())
+    print(f"op_fallbacks = {ngspice.fallbacks(log)}")
     for tag, name, figure in runs:
         data = measure.read_wrdata(os.path.join(folder, f"{tag}.txt"), ["frequency", "t_re", "t_im"])
         margin = measure.phase_margin(data["frequency"], data["t_re"] + 1j * data["t_im"])
         print(f"loop: {name}")
         print(f"{figure} = {margin:.2f}")
-    return 0
+
+
+def main():
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if name not in os.environ:
+            print(f"stability: run by signoff, which sets {name}", file=sys.stderr)
+            return 2
+    return ngspice.bench_main("stability", bench)
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except measure.MeasureError as error:
-        print(f"stability: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(main())

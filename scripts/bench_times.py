@@ -1,14 +1,21 @@
 # ----------------------------------------------------------------------------
-# bench_times.py : wall time of each testbench run of a signoff run
+# bench_times.py : CPU time of every testbench run, and its budget
 # ----------------------------------------------------------------------------
-"""Print the time of every run folder under OUT/spec, from its files' times.
+"""Print the CPU time of every run folder under OUT/spec, each bench's sum and the total.
 
-A run starts when its deck (run.sp) or command log is written and ends with
-the last file it writes, so the figure includes any post-processing.
+Each run's command writes cpu_seconds.txt (sunlath/ngspice.py) with the CPU
+time of its own process and every child it waited for. A run without one, or
+with one that does not parse, fails the script, as does a total over the
+budget, so that CI stays within 120 minutes on two cores.
 """
 
 import os
+import re
 import sys
+
+BUDGET_MINUTES = 200
+RECORD = "cpu_seconds.txt"
+LINE = re.compile(r"^cpu_seconds (\d+(?:\.\d*)?)$")
 
 
 def runs(spec):
@@ -22,13 +29,14 @@ def runs(spec):
                 yield bench, run, path
 
 
-def elapsed(path):
-    times = [os.path.getmtime(os.path.join(path, name)) for name in os.listdir(path)]
-    starts = [os.path.getmtime(os.path.join(path, name))
-              for name in ("run.sp", "header.spice", "cells.spice") if os.path.exists(os.path.join(path, name))]
-    if not times or not starts:
+def cpu_seconds(path):
+    """The run's CPU seconds, or None where its record is missing or garbled."""
+    try:
+        with open(os.path.join(path, RECORD)) as handle:
+            match = LINE.match(handle.read().strip())
+    except OSError:
         return None
-    return max(times) - min(starts)
+    return float(match.group(1)) if match else None
 
 
 def main(argv):
@@ -39,18 +47,33 @@ def main(argv):
     if not os.path.isdir(spec):
         print(f"bench_times: no {spec}; signoff did not run", file=sys.stderr)
         return 1
+
+    status = 0
     total = {}
-    print(f"{'bench':<14} {'run':<22} {'seconds':>8}")
+    print(f"{'bench':<14} {'run':<22} {'CPU s':>8}")
     for bench, run, path in runs(spec):
-        seconds = elapsed(path)
+        seconds = cpu_seconds(path)
         if seconds is None:
             print(f"{bench:<14} {run:<22} {'no record':>8}")
+            status = 1
             continue
         total[bench] = total.get(bench, 0.0) + seconds
         print(f"{bench:<14} {run:<22} {seconds:8.1f}")
-    for bench, seconds in total.items():
-        print(f"{bench:<14} {'all runs':<22} {seconds:8.1f}")
-    return 0
+    if not total:
+        print(f"bench_times: no run under {spec} has a CPU record", file=sys.stderr)
+        return 1
+
+    print(f"\n{'bench':<14} {'CPU minutes':>12}")
+    for bench, seconds in sorted(total.items(), key=lambda item: -item[1]):
+        print(f"{bench:<14} {seconds / 60:12.1f}")
+    minutes = sum(total.values()) / 60
+    print(f"{'sum':<14} {minutes:12.1f}   (budget {BUDGET_MINUTES})")
+    if status:
+        print("bench_times: a run has no CPU record, so the sum is incomplete", file=sys.stderr)
+    if minutes > BUDGET_MINUTES:
+        print(f"bench_times: {minutes:.1f} CPU minutes is over the budget of {BUDGET_MINUTES}", file=sys.stderr)
+        status = 1
+    return status
 
 
 if __name__ == "__main__":

@@ -1,0 +1,236 @@
+# ----------------------------------------------------------------------------
+# ngspice.py : decks, runs and seeds of the command testbenches
+# ----------------------------------------------------------------------------
+"""ngspice runs of the command testbenches under signoff.
+
+Every operating point of the chain falls back to gmin stepping when it starts
+from nothing, and costs about ten times a Newton solve that starts near its
+answer. A bench therefore solves its circuit's first operating point as
+before, writes every circuit node of it as a nodeset, and starts its own
+later operating points (codes, the tuning search, loops) from those. The
+seeds are the run's own and are never kept for another run.
+"""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+
+from sunlath import cells
+from sunlath.measure import MeasureError, ngspice_errors
+
+ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+STDCELLS = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+VALUE = re.compile(r"^(\S+) = (\S+)$")
+ANALYSIS = re.compile(r"^\s*(op|ac|dc|tran|noise|pz|tf|sens)\b", re.IGNORECASE)
+INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
+CPU_RECORD = "cpu_seconds.txt"
+
+# the first note of every operating point that plain Newton did not reach;
+# the OSDI models' warnings can share its line
+FALLBACK = "Starting dynamic gmin stepping"
+
+
+# ---------------------------------------------------------------- deck text
+def inline(path, seen=()):
+    """Text of a project file with its $ROOT includes expanded in place."""
+    if path in seen:
+        raise MeasureError(f"{path} includes itself")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+    out = []
+    for line in text.splitlines():
+        match = INCLUDE.match(line)
+        if match:
+            out.append(inline(os.path.join(ROOT, match.group(1)), seen + (path,)))
+        else:
+            out.append(line.replace("$ROOT", ROOT))
+    return "\n".join(out)
+
+
+def signoff_cells(stdcells=False):
+    """Sign-off's header and netlist, and the leaf cells that the netlist lacks."""
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if name not in os.environ:
+            raise MeasureError(f"{name} is not set; the bench is run by signoff")
+    parts = []
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        try:
+            with open(os.environ[name]) as handle:
+                parts.append(handle.read())
+        except OSError as error:
+            raise MeasureError(f"can't read {name}: {error}") from None
+    defined = "\n".join(parts)
+    parts += cells.missing_leaves(defined)
+    if stdcells and not re.search(r"^\.subckt\s+sg13g2_buf_4\s", defined, re.MULTILINE | re.IGNORECASE):
+        kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", STDCELLS)
+        if not os.path.isfile(kit):
+            raise MeasureError(f"{kit} is missing")
+        parts.append(f".include {kit}")
+    return "\n".join(parts)
+
+
+def without_end(text):
+    return re.sub(r"^\.end\s*$", "", text, flags=re.MULTILINE | re.IGNORECASE)
+
+
+def circuit_of(deck):
+    """The deck without its analyses: control blocks that run one are left out.
+
+    Blocks that only set the simulator up (optran, xtrtol) stay, so the first
+    operating point is solved exactly as the bench would solve it.
+    """
+    out = []
+    block = None
+    for line in without_end(deck).splitlines():
+        keyword = line.strip().lower()
+        if block is None:
+            if keyword == ".control":
+                block = [line]
+            else:
+                out.append(line)
+        else:
+            block.append(line)
+            if keyword == ".endc":
+                if not any(ANALYSIS.match(entry) for entry in block[1:-1]):
+                    out += block
+                block = None
+    if block is not None:
+        raise MeasureError("a .control block has no .endc")
+    return "\n".join(out)
+
+
+# ---------------------------------------------------------------- runs
+def run(folder, name, text):
+    """Write name.sp, run it, and return its log; any error of ngspice raises."""
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    log_path = os.path.join(folder, f"{name}.log")
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    with open(log_path) as handle:
+        log_text = handle.read()
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice exited with {result.returncode}, see {name}.log")
+    errors = ngspice_errors(log_text.splitlines())
+    if errors:
+        number, line = errors[0]
+        raise MeasureError(f"{name}.log:{number}: {line.strip()}")
+    if "mismatched XSPICE/co-simulator" in log_text:
+        raise MeasureError(f"d_cosim did not load the sequencer, see {name}.log")
+    return log_text
+
+
+def run_post(script):
+    """Run a post-processor from the project's root and pass its output on."""
+    done = subprocess.run([sys.executable, os.path.join(ROOT, script)], cwd=ROOT,
+                          capture_output=True, text=True)
+    sys.stdout.write(done.stdout)
+    sys.stderr.write(done.stderr)
+    if done.returncode != 0:
+        raise MeasureError(f"{script} exited with {done.returncode}")
+
+
+def figures(log_text):
+    """The "name = value" lines of a log; a value that is not a number raises."""
+    found = []
+    for line in log_text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"unparsed figure line: {line.strip()}") from None
+            found.append((match.group(1), match.group(2)))
+    return found
+
+
+def fallbacks(log_text):
+    """Operating points in a log that plain Newton did not reach."""
+    return log_text.count(FALLBACK)
+
+
+# ---------------------------------------------------------------- seeds
+def node_values(path):
+    """Circuit nodes of an operating point that `print all > FILE` wrote.
+
+    Names holding '#' are branch currents and device-internal nodes, which
+    take no nodeset.
+    """
+    values = {}
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        match = VALUE.match(line.strip())
+        if not match:
+            raise MeasureError(f"{path}:{number}: unparsed line: {line.strip()}")
+        node, value = match.groups()
+        try:
+            level = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: {value} is not a number") from None
+        if level != level or abs(level) > 1e3:
+            raise MeasureError(f"{path}:{number}: {node} at {value} V")
+        if "#" not in node:
+            values[node] = value
+    if not values:
+        raise MeasureError(f"{path} holds no node voltage")
+    return values
+
+
+def nodesets(values):
+    return "\n".join(f".nodeset v({node})={value}" for node, value in values.items())
+
+
+def seeded(folder, deck, name="first_op"):
+    """The deck with every node seeded from its circuit's first operating point.
+
+    Returns the seeded deck and whether that first operating point fell back.
+    """
+    first = "\n".join([f"* {name}: the circuit's first operating point, for its nodesets",
+                       circuit_of(deck), ".control", "op", f"print all > {name}.txt", ".endc",
+                       ".end", ""])
+    log = run(folder, name, first)
+    seeds = nodesets(node_values(os.path.join(folder, f"{name}.txt")))
+    body = without_end(deck).rstrip()
+    text = "\n".join([body, f"* nodesets from {name}.sp", seeds, ".end", ""])
+    return text, fallbacks(log)
+
+
+# ---------------------------------------------------------------- cpu
+def record_cpu(folder):
+    """Write the CPU seconds of this process and every child it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    with open(os.path.join(folder, CPU_RECORD), "w") as handle:
+        handle.write(f"cpu_seconds {seconds:.1f}\n")
+    return seconds
+
+
+def bench_main(program, work):
+    """Run work(folder) in signoff's run folder; exit status 1 on a failed measure."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{program}: run by signoff, which sets SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        work(folder)
+    except MeasureError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    finally:
+        record_cpu(folder)
+    return 0

@@ -1,0 +1,118 @@
+# ----------------------------------------------------------------------------
+# test_ngspice.py : known-answer tests of the benches' deck handling
+# ----------------------------------------------------------------------------
+# first_op_good.txt holds lines of `print all` after the gain bench's first
+# operating point at tt, node voltages and device-internal vectors.
+import os
+import subprocess
+import sys
+
+import pytest
+
+from sunlath import ngspice
+from sunlath.measure import MeasureError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+DECK = """* bench
+vdd vdd 0 1.2
+.option klu
+.control
+optran 1 1 1 100n 10u 10u
+.endc
+.control
+let vsup = @vdd[dc]
+alter vdd dc = 1.1
+ac lin 1 100k 100k
+echo "gain_db = 1"
+.endc
+.end
+"""
+
+
+# ---------------------------------------------------------------- circuit
+def test_circuit_keeps_setup_and_drops_analyses():
+    circuit = ngspice.circuit_of(DECK)
+    assert "optran 1 1 1 100n 10u 10u" in circuit
+    assert ".option klu" in circuit
+    assert "ac lin" not in circuit
+    assert "alter vdd" not in circuit
+    assert ".end" not in circuit.split()
+
+
+def test_circuit_needs_closed_control():
+    with pytest.raises(MeasureError):
+        ngspice.circuit_of(DECK.replace(".endc\n.end", ".end"))
+
+
+def test_analysis_names_are_whole_words():
+    deck = "* bench\n.control\noption reltol=1e-4\nopen_door = 1\n.endc\n"
+    assert "option reltol" in ngspice.circuit_of(deck)
+
+
+# ---------------------------------------------------------------- seeds
+def test_node_values_skip_internal_vectors():
+    values = ngspice.node_values(os.path.join(CASES, "first_op_good.txt"))
+    assert len(values) == 8
+    assert values["xdut.xlpf1.ap"] == "5.996648e-01"
+    assert values["sub!"] == "0.000000e+00"
+    assert not any("#" in node for node in values)
+
+
+def test_nodesets_format():
+    text = ngspice.nodesets({"outp": "5.764852e-01", "xdut.xservo.op": "5.757091e-01"})
+    assert text.splitlines() == [".nodeset v(outp)=5.764852e-01", ".nodeset v(xdut.xservo.op)=5.757091e-01"]
+
+
+@pytest.mark.parametrize("case", ["first_op_garbled.txt", "first_op_nan.txt", "no_such_file.txt"])
+def test_node_values_refuse_bad_records(case):
+    with pytest.raises(MeasureError):
+        ngspice.node_values(os.path.join(CASES, case))
+
+
+def test_node_values_refuse_empty_record(tmp_path):
+    path = tmp_path / "first_op.txt"
+    path.write_text("vdd#branch = -1.0e-03\n")
+    with pytest.raises(MeasureError):
+        ngspice.node_values(str(path))
+
+
+# ---------------------------------------------------------------- logs
+def test_fallbacks_count_lines_shared_with_model_warnings():
+    log = ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+           "OSDI(debug) n.xdut.xpga2Note: Starting dynamic gmin stepping\n")
+    assert ngspice.fallbacks(log) == 2
+    assert ngspice.fallbacks("Doing analysis at TEMP = 27\n") == 0
+
+
+def test_figures_refuse_unparsed_value():
+    assert ngspice.figures("gain_db = 1.5\nnote: x\n") == [("gain_db", "1.5")]
+    with pytest.raises(MeasureError):
+        ngspice.figures("gain_db = 1.5dB\n")
+
+
+# ---------------------------------------------------------------- cpu records
+def bench_times(tmp_path, records):
+    for (bench, run), text in records.items():
+        folder = tmp_path / "spec" / bench / run
+        folder.mkdir(parents=True)
+        if text is not None:
+            (folder / "cpu_seconds.txt").write_text(text)
+    return subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "bench_times.py"), str(tmp_path)],
+                          capture_output=True, text=True)
+
+
+def test_bench_times_sums_runs(tmp_path):
+    done = bench_times(tmp_path, {("gain", "tt"): "cpu_seconds 120.0\n", ("gain", "ss_cold"): "cpu_seconds 60.0\n"})
+    assert done.returncode == 0
+    assert "gain                    3.0" in done.stdout
+
+
+@pytest.mark.parametrize("text", [None, "cpu_seconds twelve\n", "12.0\n"])
+def test_bench_times_fails_without_record(tmp_path, text):
+    assert bench_times(tmp_path, {("gain", "tt"): "cpu_seconds 1.0\n", ("noise", "tt"): text}).returncode == 1
+
+
+def test_bench_times_fails_over_budget(tmp_path):
+    assert bench_times(tmp_path, {("wakeup", "tt"): "cpu_seconds 12001.0\n"}).returncode == 1
