@@ -12,20 +12,38 @@
 .param tone_peak = 0.5m
 
 * 16 MHz clock, 2 ns edges through the source resistance
-vclk  clks 0    pulse(0 {vdd} 0 2n 2n 29.25n 62.5n)
-rclk  clks clk  1k
-cclk  clk  0    20f
+* The d_cosim view takes a digital clock, so the deck places the macro's kit
+* buffer on clk, as in spice/sunlath.spice, and a bridge ahead of it. The
+* pulses end at 11 us, 176 periods, because the sequencer gates its own clock
+* after the count and every edge forces short steps on the whole core.
+vclk   clks  0   pulse(0 {vdd} 0 2n 2n 29.25n 62.5n 176)
+rclk   clks  clk 1k
+cclk   clk   0   20f
+xbufck clk_b clk vdd 0 sg13g2_buf_1
+aclk   [%vd(clk_b 0)] [clk_d] clock_in
+.model clock_in adc_bridge in_low={vdd / 2} in_high={vdd / 2}
++               rise_delay=20p fall_delay=20p
 
 .control
 set wr_singlescale
 set wr_vecnames
 let t_stop = 35.5e-6
-tran 2n $&t_stop 0 10n
+* 100 ns steps give the tone 67 points a period, which function_post.py reads
+* through linear interpolation.
+tran 10n $&t_stop 0 100n
 
 * a stopped run prints no figure
 let t_last = time[length(time) - 1]
 if t_last < t_stop - 1e-12
   echo "error: the transient stopped at $&t_last s"
+  quit 1
+end
+
+* a sequencer still in wide mode when the clock stops gives no figure
+let wide_end = 1
+meas tran wide_end find v(xdut.servo_wide) at=15.5u
+if wide_end > v(vdd)[0] / 2
+  echo "error: servo_wide is still high at 15.5 us"
   quit 1
 end
 

@@ -2,10 +2,11 @@
 * macro_common.inc : whole-macro testbench sources
 * ----------------------------------------------------------------------------
 * pd falls at 0.5 us and the reference current starts with the release. The
-* run starts from power-down, as the chip does. clk and pd come through 1 kohm
-* onto 20 fF of pin load, so the edges at the macro's pins are real. The
-* front end places the macro as xdut and then its load, because the order of
-* the cards sets the node numbering and with it the rounding of every result.
+* run starts from power-down, as the chip does. pd comes through 1 kohm onto
+* 20 fF of pin load, so its edge at the macro's pin is real, and each deck
+* adds its own clock. The front end places the macro as xdut and then its
+* load, because the order of the cards sets the node numbering and with it
+* the rounding of every result.
 
 .include $ROOT/spice/values.spice
 .include $ROOT/spice/lpf1.spice

@@ -7,7 +7,7 @@
 
 * macro and its load
 xdut inp inn outp outn g1_0 g1_1 g1_2 g2_0 g2_1 g2_2 g2_3
-+ t0 t1 t2 t3 t4 iref pd clk vdd 0 sunlath_cosim
++ t0 t1 t2 t3 t4 iref pd clk_d vdd 0 sunlath_cosim
 clp  outp 0 1p
 cln  outn 0 1p
 

@@ -6,23 +6,29 @@
 * from 0.6 V on either side over the same window.
 * benches/macro_bench.py runs this deck at the corner's best tuning code and
 * maximum gain, found beforehand on the core alone.
-* The sequencer is its gate netlist in d_cosim, which cuts a run from 22 CPU
-* minutes with it as transistors to about 5.
+* The sequencer is its gate netlist in d_cosim, because as transistors it took
+* 22 CPU minutes a run.
 
 .include $ROOT/benches/macro_tran_cosim.inc
 
-* 16 MHz clock as a full-swing sine through the source resistance
-* A pulse source forces four time points a period on the whole core, which
-* the 55 mismatch runs can't afford until the operating points of their
-* tuning search are made cheaper. The bridge samples the sine's crossings at
-* every time point, so tmax stays well under the half period.
-vclk  clks 0    sin({vdd / 2} {vdd / 2} 16meg)
-rclk  clks clk  1k
-cclk  clk  0    20f
+* 16 MHz clock, digital, straight into the sequencer
+* Analog clock edges force short steps on the whole core, and the 55 mismatch
+* runs of this bench can't afford them. This clock never reaches the analog
+* solver, so the bench does not exercise the clk pin or its kit buffer. The
+* power-down bench drives that buffer with 2 ns edges for its whole run and
+* the function bench up to 11 us, past the count. The sequencer's block
+* benches drive its clock input with 100 ps edges and no buffer. Phase 180
+* starts the clock high, so it rises at every multiple of 62.5 ns.
+aclk  0 clk_d clock_16m
+.model clock_16m d_osc cntl_array=[0 1] freq_array=[16meg 16meg]
++                init_phase=180 rise_delay=1p fall_delay=1p
 
 .control
 let t_stop = 30.5e-6
-tran 2n $&t_stop 0 10n
+* The servo integrator keeps the wide loop's settling (about 1 us) as charge,
+* so the steps must follow that settling. A 1 us limit moved the offset by
+* 77 uV. Limits from 1 to 100 ns spread it over 20 uV with no trend.
+tran 10n $&t_stop 0 50n
 
 * a stopped run prints no figure
 let t_last = time[length(time) - 1]
@@ -38,7 +44,12 @@ meas tran vos_max max vout from=10.5u to=30.5u
 meas tran vos_min min vout from=10.5u to=30.5u
 meas tran vint_p_max max vint_p from=10.5u to=30.5u
 meas tran vint_n_max max vint_n from=10.5u to=30.5u
+let t_fall = -1
 meas tran t_fall when v(xdut.servo_wide)=0.6 fall=1
+if t_fall < 0
+  echo "error: servo_wide did not fall"
+  quit 1
+end
 let vos_peak = 1e3 * max(abs(vos_max), abs(vos_min))
 let vint_peak = 1e3 * max(vint_p_max, vint_n_max)
 let t_narrow = (t_fall - 0.5e-6) * 1e6

@@ -3,19 +3,18 @@
 * ----------------------------------------------------------------------------
 * The sequencer's synthesised gate netlist runs in Icarus (build/sequencer.vvp)
 * with the kit's cell models. The kit buffer on pd and the drivers of en and
-* servo_wide stay transistors, as in the gate-level macro. ngspice
-* restarts its code models for every analysis and Icarus can start only once
-* in a process, so a deck with this macro must hold a single analysis.
-* d_cosim's outputs are low at the operating point, so servo_wide starts low in
-* power-down until the sequencer's reset reaches it early in the transient.
+* servo_wide stay transistors, as in the gate-level macro. clk is a digital
+* node that goes straight into d_cosim, and each testbench drives it as it
+* needs. ngspice restarts its code models for every analysis and Icarus can
+* start only once in a process, so a deck with this macro must hold a single
+* analysis. d_cosim's outputs are low at the operating point, so servo_wide
+* starts low in power-down until the sequencer's reset reaches it early in the
+* transient.
 
 .subckt sunlath_cosim inp inn outp outn g1_0 g1_1 g1_2 g2_0 g2_1 g2_2 g2_3
 + tune0 tune1 tune2 tune3 tune4 iref pd clk vdd vss
 
 * input buffer
-* clk goes straight to its bridge. Its kit buffer's edges forced short steps on
-* the whole core and made each wake-up run up to twice as long, so it is left
-* out of this view.
 xbufpd pd_b  pd  vdd vss sg13g2_buf_1
 
 * bridges and sequencer
@@ -28,8 +27,8 @@ xbufpd pd_b  pd  vdd vss sg13g2_buf_1
 .model seq_verilog d_cosim simulation="ivlng" sim_args=["sequencer.vvp"]
 +                  delay=100p
 
-ain     [%vd(clk vss) %vd(pd_b vss)] [clk_d pd_d] to_logic
-aseq    [clk_d pd_d] [en_d wide_d] seq_verilog
+ain     [%vd(pd_b vss)] [pd_d] to_logic
+aseq    [clk pd_d] [en_d wide_d] seq_verilog
 aout    [en_d wide_d] [%vd(en_q vss) %vd(wide_q vss)] to_analog
 
 * drivers
