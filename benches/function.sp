@@ -4,7 +4,8 @@
 * from 15 to 35 us (three periods) goes to function_post.py for the gain;
 * the active power is the supply's mean over the same window. The sequencer
 * is its gate netlist in d_cosim, so its own supply current is not in the
-* power figure.
+* power figure. Nor is the clk buffer's switching (0.4 uW at typical),
+* because its pulses end at 11 us.
 * benches/macro_bench.py runs this deck at the corner's best tuning code and
 * maximum gain, found beforehand on the core alone.
 

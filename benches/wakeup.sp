@@ -27,7 +27,8 @@ aclk  0 clk_d clock_16m
 let t_stop = 30.5e-6
 * The servo integrator keeps the wide loop's settling (about 1 us) as charge,
 * so the steps must follow that settling. A 1 us limit moved the offset by
-* 77 uV. Limits from 1 to 100 ns spread it over 20 uV with no trend.
+* 79 uV against 10 ns. Limits from 1 to 100 ns spread it over 20 uV with no
+* trend.
 tran 10n $&t_stop 0 50n
 
 * a stopped run prints no figure
