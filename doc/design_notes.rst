@@ -426,6 +426,8 @@ now leaves the clk buffer out, so clk goes straight to its bridge. The pd
 buffer, which switches once, stays. In the CI run of commit 0e8cef7 the same
 samples then ran 1.2 to 2.0 times faster, 5.7 minutes a run on average (314
 CPU minutes for 55 runs), and the whole of make test took 70 minutes.
+Section 3.12 gives the clocks that have since replaced the sine and the
+pulse at the bridge.
 
 3.6 Transistor sequencer miscounts with coarse time steps
 ---------------------------------------------------------
@@ -725,6 +727,83 @@ Fix
    decks name it there as sequencer.vvp. A run whose log shows the warning
    of mismatched port counts fails. The CI run that followed was made in a
    clone at a path with capitals on purpose.
+
+3.12 Clock of the whole-macro transients
+----------------------------------------
+
+The d_cosim view of the macro takes clk as a digital node that goes straight
+into the sequencer, and each whole-macro testbench drives that node its own
+way. The wake-up testbench uses an XSPICE d_osc at 16 MHz, whose events never
+reach the analog solver, so the core is stepped only as the analog circuit
+needs. The function testbench drives the macro's kit buffer on clk with a
+2 ns pulse through 1 kohm onto 20 fF, and a bridge passes the buffer's output
+to the sequencer. Its pulses end at 11 us, after 176 periods, because the
+sequencer gates its own clock after the count and every edge forces short
+steps on the whole core. The deck fails the run if servo_wide is still high
+at 15.5 us. The clock that each testbench gives the sequencer is listed in
+the table below.
+
+=============================  ===============================  ==========  ===============
+Testbench                      Clock                            clk buffer  Sequencer
+=============================  ===============================  ==========  ===============
+wakeup                         d_osc, whole run                 no          gate netlist
+function                       2 ns pulse, up to 11 us          yes         gate netlist
+pd                             2 ns pulse, whole run (4 us)     yes         kit transistors
+blocks/sequencer_wake and _pd  100 ps pulse, whole run          no          kit transistors
+=============================  ===============================  ==========  ===============
+
+The wake-up testbench limits its steps to 50 ns. The servo integrator keeps
+the wide loop's settling, about 1 us long, as charge, and the offset follows
+the time points that traced it. On the deck of tt sample 1 with the d_osc
+clock, a 1 us limit read 0.301 mV against 0.379 mV with 10 ns. Limits of 1,
+2, 5, 10, 50 and 100 ns read 0.380, 0.375, 0.366, 0.379, 0.375 and 0.386 mV,
+a spread of 20 uV with no trend. The spread comes from the time points, not
+from the tolerance. At 10 ns a digital clock gave 0.3795, 0.3800 and
+0.3805 mV with reltol 1e-3, 1e-4 and 1e-5, while the old deck with its sine
+clock gave 0.3696 and 0.3694 mV with 1e-3 and 1e-4. The old deck with the
+sine left on a node that drives nothing and the sequencer clocked from d_osc
+gave 0.3712 mV, so the clock's own timing does not move the offset, and the
+offset is known to about 20 uV against its limit of 30 mV. The function
+testbench limits its steps to 100 ns, which gives the 150 kHz tone 67 points
+a period for the linear interpolation in function_post.py. The tone at the
+pins then reads 0.9993 mV in place of 1.0000 mV, and the gain, a ratio of
+two such readings, moves by 0.0006 dB.
+
+The times and figures below are from the typical decks of the CI run of
+commit 321dc54 in /tmp/ci3.nb16/p (the wake-up deck of mismatch sample 1),
+run again by hand on 2026-12-25 with ngspice and /usr/bin/time in
+/work/runs/wake/base and /work/runs/wake/fbase, and from copies of the same
+decks whose testbench part was taken from commit f2542fb, in
+/work/runs/wake/after_wakeup and /work/runs/wake/after_function. Each is the
+user CPU time of one ngspice thread on a shared 8-core machine. The wake-up
+runs are compared in the table below.
+
+=============================  =======  =============  ==============  =============
+Wake-up deck                   CPU (s)  vos_peak (mV)  vint_peak (mV)  t_narrow (us)
+=============================  =======  =============  ==============  =============
+sine through 1 kohm, 10 ns     266.4    0.3696         40.756          9.1320
+d_osc, 50 ns                   27.1     0.3752         40.738          9.1252
+=============================  =======  =============  ==============  =============
+
+t_narrow is 6.8 ns earlier with d_osc because the old deck's bridge saw each
+crossing of the sine at the first time point after it. The old deck with its
+sequencer clocked from d_osc gave 9.1252 us as well. The function runs are
+compared in the table below.
+
+=============================  =======  =============  =============  ================
+Function deck                  CPU (s)  gain_err (dB)  p_active (mW)  servo_cm_pp (mV)
+=============================  =======  =============  =============  ================
+pulse at the bridge, 10 ns     459.8    -0.0724        3.6708         0.0107
+kit buffer to 11 us, 100 ns    204.8    -0.0730        3.6708         0.0108
+=============================  =======  =============  =============  ================
+
+With the kit buffer and pulses over the whole run at 10 ns, the function deck
+took 763.2 s and gave the same gain and 3.6712 mW, the buffer's switching
+adding 0.4 uW. With a digital clock and 100 ns steps it took 29.9 s, but no
+testbench in CI would then switch the kit buffer on clk with the sequencer in
+d_cosim. A wake-up deck whose digital clock stopped at 11.05 us made 608 time
+points against 595 and took no less time, because digital events do not set
+analog time points, so the wake-up clock runs to the end.
 
 4. Layout
 =========

@@ -185,8 +185,9 @@ that covers it. Findings not yet mended are on the pending list under
      - high
      - The function and wake-up benches run yosys's mapped gate netlist,
        written as Verilog, in d_cosim with the kit's cell models, behind kit
-       buffers as transistors on pd, en and servo_wide. The clk buffer is
-       left out of the d_cosim view for run time. The power-down
+       buffers as transistors on pd, en and servo_wide. The d_cosim view
+       takes clk as a digital node, and the function bench places the kit
+       buffer on clk ahead of it. The power-down
        bench keeps the sequencer in transistors. The block bench
        benches/blocks/sequencer_wake.sp runs the transistor netlist with
        reltol 1e-4 and a 0.5 ns step limit and fails unless servo_wide falls
@@ -197,12 +198,12 @@ that covers it. Findings not yet mended are on the pending list under
      - Ideal clock, pd and bench gating inside the macro.
      - medium
      - clk and pd come through 1 kohm onto 20 fF, the function and
-       power-down benches with a 2 ns pulse clock, and the macro's
-       subcircuit holds no testbench part. The wake-up bench still uses a
-       sine clock (through 1 kohm) for its CI time, and the d_cosim view has
-       no clk buffer.
-     - function and pd testbenches; the wake-up clock and the clk buffer
-       of the d_cosim view are open
+       power-down benches with a 2 ns pulse clock into the kit buffer on
+       clk, and the macro's subcircuit holds no testbench part. The
+       wake-up bench clocks the sequencer from a digital d_osc for its CI
+       time and has no clk pin (design notes, Section 3.12).
+     - function and pd testbenches; the wake-up bench's clock is on the
+       pending list as wakeup_clock
    * - C4
      - Gain, f3db, the tuning search and the function gain were divided by
        the voltage at the pins, 0.7 to 0.8 dB below the source.

@@ -72,9 +72,12 @@ The function and wake-up testbenches run the sequencer's synthesised gate netlis
 with kit buffers as transistors on pd, en and servo_wide. The sequencer's own supply current is therefore not
 in the active power figure. Its block testbench (`make block-sequencer_wake`, the gate netlist as kit
 transistors at typical, outside CI) gives 0.199 uA awake once its clock is gated, which is the state over the
-power window, and counts 144.002 clock cycles from the synchroniser to servo_wide falling. The d_cosim view leaves out the macro's kit buffer on clk, whose edges made each wake-up run 1.2 to 2.0
-times as long, and the wake-up testbench drives clk from a sine through 1 kohm for the same reason; the
-function and power-down testbenches use a 2 ns pulse through 1 kohm. Both are on the pending list.
+power window, and counts 144.002 clock cycles from the synchroniser to servo_wide falling. The d_cosim view takes clk as a digital node. The wake-up testbench clocks it from a digital d_osc, whose
+events set no analog time points, and the function testbench drives the macro's kit buffer on clk with a 2 ns
+pulse through 1 kohm up to 11 us, past the count. The power-down testbench drives the buffer for its whole run.
+At typical this took the wake-up transient of mismatch sample 1 from 266 to 27 CPU seconds and the function
+transient from 460 to 205 (design notes, Section 3.12). What each testbench covers of the clock pin is on the
+pending list.
 
 ## 2. Op-amp layout
 
