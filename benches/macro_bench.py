@@ -67,9 +67,7 @@ def bench(name, folder):
         ngspice.inline(os.path.join(ROOT, "benches", "op_solver.inc")),
         ngspice.inline(os.path.join(ROOT, "benches", "tune_search.ctl")),
         ".end", ""])
-    search, first_fell_back = ngspice.seeded(folder, search)
-    print(f"first operating point: {'gmin stepping' if first_fell_back else 'plain Newton'}")
-    log = ngspice.run(folder, "search", search)
+    log = ngspice.run_seeded(folder, "search", search)
     codes = [value for figure, value in ngspice.figures(log) if figure == "tune_code"]
     if len(codes) != 1:
         raise measure.MeasureError("the search printed no single tune_code, see search.log")
@@ -77,7 +75,6 @@ def bench(name, folder):
     if not 0 <= code <= 31:
         raise measure.MeasureError(f"tune_code {code} is outside 0 to 31")
     print(f"tune_code = {code}")
-    print(f"op_fallbacks = {ngspice.fallbacks(log)}")
 
     # transient of the macro
     link_sequencer(folder)

@@ -26,17 +26,12 @@ def bench(args, folder):
     deck = "\n".join([f"* {name}, written by benches/run_deck.py",
                       ngspice.signoff_cells(args.stdcells),
                       ngspice.inline(os.path.join(ROOT, args.deck)), ""])
-    if args.seed:
-        deck, first_fell_back = ngspice.seeded(folder, deck)
-        print(f"first operating point: {'gmin stepping' if first_fell_back else 'plain Newton'}")
-    log = ngspice.run(folder, name, deck)
+    log = ngspice.run_seeded(folder, name, deck) if args.seed else ngspice.run(folder, name, deck)
     results = ngspice.figures(log)
     if not results:
         raise MeasureError(f"{name}.log holds no figure")
     for figure, value in results:
         print(f"{figure} = {value}")
-    if args.seed:
-        print(f"op_fallbacks = {ngspice.fallbacks(log)}")
 
     if args.post:
         ngspice.run_post(args.post)

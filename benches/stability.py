@@ -241,13 +241,10 @@ def deck(folder):
 
 def bench(folder):
     text, runs = deck(folder)
-    text, first_fell_back = ngspice.seeded(folder, text)
-    print(f"first operating point: {'gmin stepping' if first_fell_back else 'plain Newton'}")
-    log = ngspice.run(folder, "stability", text)
+    log = ngspice.run_seeded(folder, "stability", text)
     for line in log.splitlines():
         if line.startswith("tune_code"):
             print(line.strip())
-    print(f"op_fallbacks = {ngspice.fallbacks(log)}")
     for tag, name, figure in runs:
         data = measure.read_wrdata(os.path.join(folder, f"{tag}.txt"), ["frequency", "t_re", "t_im"])
         margin = measure.phase_margin(data["frequency"], data["t_re"] + 1j * data["t_im"])

@@ -31,6 +31,7 @@ CPU_RECORD = "cpu_seconds.txt"
 # the first note of every operating point that plain Newton did not reach;
 # the OSDI models' warnings can share its line
 FALLBACK = "Starting dynamic gmin stepping"
+SEED_LIMIT = 2
 
 
 # ---------------------------------------------------------------- deck text
@@ -106,19 +107,32 @@ def circuit_of(deck):
 
 
 # ---------------------------------------------------------------- runs
-def run(folder, name, text):
-    """Write name.sp, run it, and return its log; any error of ngspice raises."""
+def run(folder, name, text, give_up=None):
+    """Write name.sp, run it, and return its log; any error of ngspice raises.
+
+    With give_up, a run that has fallen back to gmin stepping that many times
+    is stopped, and None is returned.
+    """
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)
     log_path = os.path.join(folder, f"{name}.log")
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True, errors="replace")
+        count = 0
+        for line in process.stdout:
+            log.write(line)
+            count += line.count(FALLBACK)
+            if give_up is not None and count >= give_up:
+                process.kill()
+                process.wait()
+                return None
+        returncode = process.wait()
     with open(log_path) as handle:
         log_text = handle.read()
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice exited with {result.returncode}, see {name}.log")
+    if returncode != 0:
+        raise MeasureError(f"ngspice exited with {returncode}, see {name}.log")
     errors = ngspice_errors(log_text.splitlines())
     if errors:
         number, line = errors[0]
@@ -207,6 +221,26 @@ def seeded(folder, deck, name="first_op"):
     body = without_end(deck).rstrip()
     text = "\n".join([body, f"* nodesets from {name}.sp", seeds, ".end", ""])
     return text, fallbacks(log)
+
+
+def run_seeded(folder, name, deck):
+    """Run the deck from its own seeds, or without them where they fail.
+
+    At ff_hot a change of tuning code moves the capacitor banks' floating
+    plates by half a volt, Newton fails from the seeds, and each operating
+    point then cost two to three times its unseeded fallback. A run whose
+    seeded operating points fall back SEED_LIMIT times is therefore stopped and
+    run again as written; its seeded log is kept beside it.
+    """
+    text, first_fell_back = seeded(folder, deck)
+    print(f"first operating point: {'gmin stepping' if first_fell_back else 'plain Newton'}")
+    log = run(folder, name, text, give_up=SEED_LIMIT)
+    if log is None:
+        print(f"seeds dropped: {SEED_LIMIT} seeded operating points fell back, see {name}_seeded.log")
+        os.replace(os.path.join(folder, f"{name}.log"), os.path.join(folder, f"{name}_seeded.log"))
+        log = run(folder, name, deck)
+    print(f"op_fallbacks = {fallbacks(log)}")
+    return log
 
 
 # ---------------------------------------------------------------- cpu

@@ -92,6 +92,31 @@ def test_figures_refuse_unparsed_value():
         ngspice.figures("gain_db = 1.5dB\n")
 
 
+ECHO_DECK = """* two fallbacks, as ngspice notes them
+r1 a 0 1k
+v1 a 0 1
+.control
+op
+echo "Note: Starting dynamic gmin stepping"
+echo "Note: Starting dynamic gmin stepping"
+echo "level = 1"
+.endc
+.end
+"""
+
+
+def test_run_gives_up_after_fallbacks(tmp_path):
+    assert ngspice.run(str(tmp_path), "echo", ECHO_DECK, give_up=2) is None
+    log = ngspice.run(str(tmp_path), "echo", ECHO_DECK, give_up=3)
+    assert ngspice.figures(log) == [("level", "1")]
+    assert ngspice.fallbacks(log) == 2
+
+
+def test_run_refuses_error_lines(tmp_path):
+    with pytest.raises(MeasureError):
+        ngspice.run(str(tmp_path), "bad", ECHO_DECK.replace('echo "level = 1"', "alter r9 resistance = 2k"))
+
+
 # ---------------------------------------------------------------- cpu records
 def bench_times(tmp_path, records):
     for (bench, run), text in records.items():
