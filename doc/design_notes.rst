@@ -733,9 +733,9 @@ Fix
 
 The d_cosim view of the macro takes clk as a digital node that goes straight
 into the sequencer, and each whole-macro testbench drives that node its own
-way. The wake-up testbench uses an XSPICE d_osc at 16 MHz, whose events never
-reach the analog solver, so the core is stepped only as the analog circuit
-needs. The function testbench drives the macro's kit buffer on clk with a
+way. The wake-up testbench was moved to an XSPICE d_osc at 16 MHz, whose
+events never reach the analog solver, and went back to its sine for the
+reason given at the end of this section. The function testbench drives the macro's kit buffer on clk with a
 2 ns pulse through 1 kohm onto 20 fF, and a bridge passes the buffer's output
 to the sequencer. Its pulses end at 11 us, after 176 periods, because the
 sequencer gates its own clock after the count and every edge forces short
@@ -746,7 +746,7 @@ the table below.
 =============================  ===============================  ==========  ===============
 Testbench                      Clock                            clk buffer  Sequencer
 =============================  ===============================  ==========  ===============
-wakeup                         d_osc, whole run                 no          gate netlist
+wakeup                         sine into a bridge, whole run    no          gate netlist
 function                       2 ns pulse, up to 11 us          yes         gate netlist
 pd                             2 ns pulse, whole run (4 us)     yes         kit transistors
 blocks/sequencer_wake and _pd  100 ps pulse, whole run          no          kit transistors
@@ -804,6 +804,79 @@ testbench in CI would then switch the kit buffer on clk with the sequencer in
 d_cosim. A wake-up deck whose digital clock stopped at 11.05 us made 608 time
 points against 595 and took no less time, because digital events do not set
 analog time points, so the wake-up clock runs to the end.
+
+In the CI run of commit 2633e67 the d_osc wake-up deck stopped with
+"timestep too small" at node nref, the reference mirror's input, 1.3 us into
+the nominal run and sample 5 at ss_cold. The cause was not found in the time
+left, so the wake-up testbench went back to the sine through 1 kohm with
+10 ns steps, now through a bridge in the deck, and its clock stays on the
+pending list.
+
+3.13 Operating points seeded from the first
+-------------------------------------------
+
+Every operating point of the chain fell back to gmin stepping, about 10 s of
+a 12 s solve at typical, and the benches need several hundred of them. Each
+bench run now solves its circuit's first operating point as before, writes
+every circuit node of it as a nodeset (2386 nodes in the AC testbenches) and
+runs its deck with them (sunlath/ngspice.py). Device-internal nodes take no
+nodeset, because ngspice ignores one on such a node. Every bench of
+signoff/sunlath.toml is therefore a command, and benches/run_deck.py runs the
+plain decks. The seeds are the run's own and are written to its run folder
+only.
+
+The gain testbench was run with and without the seeds at two corners. The
+runs without them are those of the CI run of commit 321dc54
+(/tmp/ci3.nb16/p, wall time on 8 busy cores), and the runs with them are
+signoff sim runs of commit f6cd1bc on 2026-12-25 (/work/runs/seed/gain_tt and
+gain_ss_cold, CPU time). The results are compared in the table below.
+
+=========  ======  ==============  =========  ==================================
+Corner     Seeds   Fell back       Time (s)   Tuning code, 88 gains
+=========  ======  ==============  =========  ==================================
+tt         no      102 of 102      904        14
+tt         yes     0 of 102        125.3      14, every gain equal to 6 digits
+ss_cold    no      102 of 102      1060       5
+ss_cold    yes     0 of 102        144.9      5, every gain within 1e-4 dB
+=========  ======  ==============  =========  ==================================
+
+With the seeds, the gain testbench fell back on none of 102 operating points
+at ss_hot and on one at ff_cold, and took 102.3 and 119.3 CPU seconds. At
+ff_hot a change of tuning code fails Newton from the seeds. The capacitor
+banks' plates float when their bit is off, and at ff_hot their leakage holds
+them 0.504 V higher than with the bit on (first operating point against one
+at code 31 and maximum gain). In the response deck at ff_hot, 14 of 16
+operating points fell back from the seeds. Seeds without the plates and
+without the nodes at a supply rail left one fallback, but the run took as
+long as one with no seeds (117 against 110.6 CPU seconds), and the same
+seeds at typical took 104.4 s against 22.3 s with every node seeded. A larger
+Newton iteration limit (400 and 1000) and starting every operating point in
+gmin stepping did not help. The gain testbench at ff_hot with every node
+seeded took about 25 s an operating point against 12 s without seeds, both
+run by hand side by side. Every seeded deck runs the tuning search first,
+and the search visits both ends of the tuning and gain codes. A run whose
+seeded search falls back twice is therefore stopped and run again without
+its seeds, with the seeded log kept beside it. One fallback is let pass,
+because in a signoff sim run of the servo-range testbench at typical one
+operating point of the seeded search fell back on a singular matrix at a
+device's internal node. Later fallbacks are only counted,
+because the servo-range testbench's sweep falls back past the servo's limits
+at every corner (16 to 21 operating points in the CI run of commit 2633e67),
+and each run prints op_fallbacks. In that CI run no wake-up run outside
+ff_hot fell back in its search (44 runs), and every run at ff_hot did.
+
+At typical every figure of the gain, response, noise, stability, function
+and wake-up testbenches was the same with the seeds, in signoff sim runs of
+2026-12-25 against the CI run of commit 321dc54. Two differ. servo_range
+reads 47.647 mV against 47.672 mV, 0.05 %. IIP3 reads 43.109 dBV against
+40.839 dBV, with the output's third-order product at -163.8 dBV against
+-159.2 dBV. The IIP3 deck run through benches/run_deck.py without its seeds
+gave 40.839 dBV again, so the change comes from the seeded operating point.
+The transient starts there, and the differential output at its first point
+is -8.7 nV with the seeds against +10.8 nV without, both well inside the
+solver's 1 uV tolerance. A product of 10 nV at the output is at the scale of
+that starting point, so IIP3 is known to a few dB at 43 dBV, against its
+limit of -6 dBV.
 
 4. Layout
 =========

@@ -429,3 +429,43 @@ biquad loops (61 deg at least); the input offset (0.31 to 0.36 mV sigma); the
 state of every node in power-down. Slew rate, distortion, supply rejection,
 the project's own networks, the crossed corners and extracted layout were not
 looked at.
+
+5. Review of the repairs
+========================
+
+The repaired chain was reviewed again from its CI logs and from copies of its
+decks. Finding D4 of that review is mended and D3 in part, and each is listed
+below with the run that covers it. D1, D2 (withdrawn), D5, D6 and D7 are on the
+pending list under ``repairs_review``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D3
+     - Every operating point of the chain fell back to gmin stepping, and
+       CI took 633 CPU minutes on 8 cores, over five hours on two.
+     - high
+     - Each bench run seeds its later operating points from its first one
+       and drops the seeds where two seeded operating points fall back
+       (design notes, Section 3.13). The function testbench stops its
+       clock pulses at 11 us and takes 100 ns steps (design notes, Section
+       3.12). A digital wake-up clock failed at ss_cold, so the wake-up
+       testbench keeps its sine, and the budget is not met yet.
+     - .ci/run prints each run's CPU time and their sum (201.3 CPU minutes
+       in the CI run of commit 2633e67, with the digital wake-up clock);
+       the budget is on the pending list as ci_cpu_budget
+   * - D4
+     - make layout ran on $PYTHON_EXE or the project's Python, which had no
+       klayout, so a clean clone with only PATH, PDK_ROOT and an empty HOME
+       stopped there.
+     - medium
+     - klayout from PyPI in requirements.txt, and every script on the
+       project's Python.
+     - The CI run of commit 2633e67, made with only PATH, PDK_ROOT and an
+       empty HOME, which built and extracted the layout

@@ -32,6 +32,7 @@ CPU_RECORD = "cpu_seconds.txt"
 # the OSDI models' warnings can share its line
 FALLBACK = "Starting dynamic gmin stepping"
 SEED_LIMIT = 2
+SEARCH_END = "tune_code = "
 
 
 # ---------------------------------------------------------------- deck text
@@ -110,24 +111,30 @@ def circuit_of(deck):
 def run(folder, name, text, give_up=None):
     """Write name.sp, run it, and return its log; any error of ngspice raises.
 
-    With give_up, a run that has fallen back to gmin stepping that many times
-    is stopped, and None is returned.
+    With give_up, a run that falls back to gmin stepping that many times
+    before it prints its tuning code is stopped, and None is returned.
     """
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)
     log_path = os.path.join(folder, f"{name}.log")
     with open(log_path, "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, text=True, errors="replace")
+        # ngspice's notes go to stderr unbuffered, so stdout is line-buffered
+        # to keep the search's end in order with them
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", path], cwd=folder,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                   errors="replace")
         count = 0
+        searching = give_up is not None
         for line in process.stdout:
             log.write(line)
-            count += line.count(FALLBACK)
-            if give_up is not None and count >= give_up:
-                process.kill()
-                process.wait()
-                return None
+            if searching:
+                count += line.count(FALLBACK)
+                searching = SEARCH_END not in line
+                if count >= give_up:
+                    process.kill()
+                    process.wait()
+                    return None
         returncode = process.wait()
     with open(log_path) as handle:
         log_text = handle.read()
@@ -228,15 +235,19 @@ def run_seeded(folder, name, deck):
 
     At ff_hot a change of tuning code moves the capacitor banks' floating
     plates by half a volt, Newton fails from the seeds, and each operating
-    point then cost two to three times its unseeded fallback. A run whose
-    seeded operating points fall back SEED_LIMIT times is therefore stopped and
-    run again as written; its seeded log is kept beside it.
+    point then cost two to three times its unseeded fallback. The tuning
+    search, which every seeded deck runs first, visits both ends of the tuning
+    and gain codes, so a run that falls back twice there is stopped and run
+    again as written; its seeded log is kept beside it. A single fallback is
+    let pass, because one operating point of the search at typical fell back on
+    a singular matrix at a device's internal node. Later fallbacks, such as
+    the servo's range sweep past its limits, are only counted.
     """
     text, first_fell_back = seeded(folder, deck)
     print(f"first operating point: {'gmin stepping' if first_fell_back else 'plain Newton'}")
     log = run(folder, name, text, give_up=SEED_LIMIT)
     if log is None:
-        print(f"seeds dropped: {SEED_LIMIT} seeded operating points fell back, see {name}_seeded.log")
+        print(f"seeds dropped: the seeded tuning search fell back twice, see {name}_seeded.log")
         os.replace(os.path.join(folder, f"{name}.log"), os.path.join(folder, f"{name}_seeded.log"))
         log = run(folder, name, deck)
     print(f"op_fallbacks = {fallbacks(log)}")

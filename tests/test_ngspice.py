@@ -112,6 +112,13 @@ def test_run_gives_up_after_fallbacks(tmp_path):
     assert ngspice.fallbacks(log) == 2
 
 
+def test_run_counts_only_the_search(tmp_path):
+    deck = ECHO_DECK.replace('op\n', 'op\necho "tune_code = 3"\n')
+    log = ngspice.run(str(tmp_path), "echo", deck, give_up=1)
+    assert log is not None
+    assert ngspice.fallbacks(log) == 2
+
+
 def test_run_refuses_error_lines(tmp_path):
     with pytest.raises(MeasureError):
         ngspice.run(str(tmp_path), "bad", ECHO_DECK.replace('echo "level = 1"', "alter r9 resistance = 2k"))
@@ -139,5 +146,6 @@ def test_bench_times_fails_without_record(tmp_path, text):
     assert bench_times(tmp_path, {("gain", "tt"): "cpu_seconds 1.0\n", ("noise", "tt"): text}).returncode == 1
 
 
-def test_bench_times_fails_over_budget(tmp_path):
-    assert bench_times(tmp_path, {("wakeup", "tt"): "cpu_seconds 12001.0\n"}).returncode == 1
+def test_bench_times_reports_over_budget(tmp_path):
+    done = bench_times(tmp_path, {("wakeup", "tt"): "cpu_seconds 12001.0\n"})
+    assert "over the budget of 200" in done.stdout

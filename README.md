@@ -72,12 +72,13 @@ The function and wake-up testbenches run the sequencer's synthesised gate netlis
 with kit buffers as transistors on pd, en and servo_wide. The sequencer's own supply current is therefore not
 in the active power figure. Its block testbench (`make block-sequencer_wake`, the gate netlist as kit
 transistors at typical, outside CI) gives 0.199 uA awake once its clock is gated, which is the state over the
-power window, and counts 144.002 clock cycles from the synchroniser to servo_wide falling. The d_cosim view takes clk as a digital node. The wake-up testbench clocks it from a digital d_osc, whose
-events set no analog time points, and the function testbench drives the macro's kit buffer on clk with a 2 ns
-pulse through 1 kohm up to 11 us, past the count. The power-down testbench drives the buffer for its whole run.
-At typical this took the wake-up transient of mismatch sample 1 from 266 to 27 CPU seconds and the function
-transient from 460 to 205 (design notes, Section 3.12). What each testbench covers of the clock pin is on the
-pending list.
+power window, and counts 144.002 clock cycles from the synchroniser to servo_wide falling. The d_cosim view
+takes clk as a digital node. The wake-up testbench drives it from a sine through 1 kohm and a bridge, and the
+function testbench drives the macro's kit buffer on clk with a 2 ns pulse through 1 kohm up to 11 us, past the
+count. The power-down testbench drives the buffer for its whole run. At typical this took the function
+transient from 460 to 205 CPU seconds (design notes, Section 3.12). A digital wake-up clock took that
+transient from 266 to 27 CPU seconds but failed at ss_cold. What each testbench covers of the clock pin is on
+the pending list.
 
 ## 2. Op-amp layout
 
@@ -148,7 +149,8 @@ G1 but does not set the current budget.
 The project needs the `signoff` command, which judges every row of the specification at every corner. Its last
 line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
 the pending list, signoff/pending, which CI prints. The kit (IHP SG13G2 under $PDK_ROOT), xschem, ngspice,
-yosys and Icarus Verilog must be on PATH, with Python 3 for the measurement code.
+yosys and Icarus Verilog must be on PATH, with Python 3. The Python packages, klayout among them for the layout
+scripts, come from requirements.txt into .venv, and every script runs on that Python.
 
 Two commands are used:
 
@@ -158,7 +160,14 @@ Two commands are used:
 | `make test` | What CI runs: the same build, the Python tests, the op-amp's layout with Magic's DRC, `signoff run signoff/opamp.toml` and the whole `signoff run signoff/sunlath.toml` at every corner |
 
 Both commands first make a Python virtual environment in .venv from requirements.txt, unless it is already
-up to date. `.ci/run` runs `make test`, then prints the time of each testbench run and the pending list.
+up to date. `.ci/run` runs `make test`, then prints the CPU time that it used, the CPU time of each testbench
+run with their sum against a budget of 200 CPU minutes, which would keep CI within 120 minutes on a two-core
+machine, and the pending list. The budget is not met yet and is on the pending list. Each testbench run starts
+its later operating points from its own first one (design notes, Section 3.13), and prints how many still fell
+back as op_fallbacks. The CI run of commit 2633e67, on a clean clone with only PATH, PDK_ROOT and an empty HOME,
+took 35 minutes for make test on 8 cores, and its testbenches 201.3 CPU minutes; its wake-up testbench used a
+digital clock and stopped in two runs at ss_cold, so that run failed. Everything that .ci/run started used
+203 CPU minutes (user and system) in that run.
 
 `make layout` draws the op-amp with its CMFB (build/layout/opamp.gds), `make magic-drc` runs Magic's own rules
 on it and fails on any error, `make pex` extracts it for the chain's testbenches (build/layout/opamp_pex.spice),
