@@ -11,23 +11,21 @@
 
 .include $ROOT/benches/macro_tran_cosim.inc
 
-* 16 MHz clock as a full-swing sine through the source resistance
-* A pulse source forces four time points a period on the whole core, which
-* the 55 mismatch runs can't afford. The bridge samples the sine's crossings
-* at every time point, so tmax stays well under the half period. A digital
-* clock from d_osc with 50 ns steps took a run at typical from 266 to 27 CPU
-* seconds (design notes, Section 3.12), but stopped with "timestep too small"
-* at node nref 1.3 us into two of the eleven runs at ss_cold in the CI run of
-* commit 2633e67, so this bench keeps the sine until that is understood.
-vclk  clks 0    sin({vdd / 2} {vdd / 2} 16meg)
-rclk  clks clk  1k
-cclk  clk  0    20f
-aclk  [%vd(clk 0)] [clk_d] clock_in
-.model clock_in adc_bridge in_low={vdd / 2} in_high={vdd / 2}
-+               rise_delay=20p fall_delay=20p
+* 16 MHz clock, digital, straight into the sequencer
+* Analog clock edges force short steps on the whole core, and the 55 mismatch
+* runs of this bench can't afford them. This clock never reaches the analog
+* solver, so the bench does not exercise the clk pin or its kit buffer. The
+* power-down bench drives that buffer with 2 ns edges for its whole run and
+* the function bench up to 11 us, past the count. Phase 180 starts the clock
+* high, so it rises at every multiple of 62.5 ns.
+aclk  0 clk_d clock_16m
+.model clock_16m d_osc cntl_array=[0 1] freq_array=[16meg 16meg]
++                init_phase=180 rise_delay=1p fall_delay=1p
 
 .control
 let t_stop = 30.5e-6
+* With 50 ns steps two ss_cold runs stopped with "timestep too small" at node
+* nref, 1.0 to 1.4 us into the run; with 10 ns both ran to the end.
 tran 2n $&t_stop 0 10n
 
 * a stopped run prints no figure

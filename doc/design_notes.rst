@@ -733,9 +733,9 @@ Fix
 
 The d_cosim view of the macro takes clk as a digital node that goes straight
 into the sequencer, and each whole-macro testbench drives that node its own
-way. The wake-up testbench was moved to an XSPICE d_osc at 16 MHz, whose
-events never reach the analog solver, and went back to its sine for the
-reason given at the end of this section. The function testbench drives the macro's kit buffer on clk with a
+way. The wake-up testbench uses an XSPICE d_osc at 16 MHz, whose events never
+reach the analog solver, so the core is stepped only as the analog circuit
+needs, within the 10 ns limit given at the end of this section. The function testbench drives the macro's kit buffer on clk with a
 2 ns pulse through 1 kohm onto 20 fF, and a bridge passes the buffer's output
 to the sequencer. Its pulses end at 11 us, after 176 periods, because the
 sequencer gates its own clock after the count and every edge forces short
@@ -746,7 +746,7 @@ the table below.
 =============================  ===============================  ==========  ===============
 Testbench                      Clock                            clk buffer  Sequencer
 =============================  ===============================  ==========  ===============
-wakeup                         sine into a bridge, whole run    no          gate netlist
+wakeup                         d_osc, whole run                 no          gate netlist
 function                       2 ns pulse, up to 11 us          yes         gate netlist
 pd                             2 ns pulse, whole run (4 us)     yes         kit transistors
 blocks/sequencer_wake and _pd  100 ps pulse, whole run          no          kit transistors
@@ -805,12 +805,18 @@ d_cosim. A wake-up deck whose digital clock stopped at 11.05 us made 608 time
 points against 595 and took no less time, because digital events do not set
 analog time points, so the wake-up clock runs to the end.
 
-In the CI run of commit 2633e67 the d_osc wake-up deck stopped with
-"timestep too small" at node nref, the reference mirror's input, 1.3 us into
-the nominal run and sample 5 at ss_cold. The cause was not found in the time
-left, so the wake-up testbench went back to the sine through 1 kohm with
-10 ns steps, now through a bridge in the deck, and its clock stays on the
-pending list.
+In the CI run of commit 2633e67 the d_osc wake-up deck, with 50 ns steps,
+stopped with "timestep too small" at node nref, the reference mirror's input,
+1.32 us into the nominal run and 1.31 us into sample 5 at ss_cold. The same
+two decks run again by hand stopped at the same node and times, and with 1 pF
+added from nref to its supply they stopped at 1.37 and 0.98 us. With the step
+limit at 10 ns (tran 2n, as with the sine) both ran to the end, in 86.1 and
+64.8 CPU seconds, with offsets of 0.0017 and 0.4905 mV against 0.0037 and
+0.4932 mV from the sine deck (signoff sim of 2026-12-25) and t_narrow
+9.1253 us. Why the 50 ns limit stops the run at nref was not found. The
+wake-up testbench therefore keeps d_osc with a 10 ns limit. At typical its
+runs then took 96 to 124 CPU seconds each, search included (signoff sim of
+commit 63cbf4e with this deck, 2026-12-25, nominal and two samples).
 
 3.13 Operating points seeded from the first
 -------------------------------------------

@@ -455,10 +455,10 @@ pending list under ``repairs_review``.
        and drops the seeds where two seeded operating points fall back
        (design notes, Section 3.13). The function testbench stops its
        clock pulses at 11 us and takes 100 ns steps (design notes, Section
-       3.12). A digital wake-up clock failed at ss_cold, so the wake-up
-       testbench keeps its sine, and the budget is not met yet.
+       3.12). The wake-up testbench clocks the sequencer from a digital
+       d_osc with 10 ns steps. The budget is not met yet.
      - .ci/run prints each run's CPU time and their sum (201.3 CPU minutes
-       in the CI run of commit 2633e67, with the digital wake-up clock);
+       in the CI run of commit 2633e67, with 50 ns wake-up steps);
        the budget is on the pending list as ci_cpu_budget
    * - D4
      - make layout ran on $PYTHON_EXE or the project's Python, which had no

@@ -238,7 +238,7 @@ def run_seeded(folder, name, deck):
     point then cost two to three times its unseeded fallback. The tuning
     search, which every seeded deck runs first, visits both ends of the tuning
     and gain codes, so a run that falls back twice there is stopped and run
-    again as written; its seeded log is kept beside it. A single fallback is
+    again as written; its seeded deck and log are kept beside it. A single fallback is
     let pass, because one operating point of the search at typical fell back on
     a singular matrix at a device's internal node. Later fallbacks, such as
     the servo's range sweep past its limits, are only counted.
@@ -248,7 +248,8 @@ def run_seeded(folder, name, deck):
     log = run(folder, name, text, give_up=SEED_LIMIT)
     if log is None:
         print(f"seeds dropped: the seeded tuning search fell back twice, see {name}_seeded.log")
-        os.replace(os.path.join(folder, f"{name}.log"), os.path.join(folder, f"{name}_seeded.log"))
+        for kind in ("sp", "log"):
+            os.replace(os.path.join(folder, f"{name}.{kind}"), os.path.join(folder, f"{name}_seeded.{kind}"))
         log = run(folder, name, deck)
     print(f"op_fallbacks = {fallbacks(log)}")
     return log

@@ -73,12 +73,11 @@ with kit buffers as transistors on pd, en and servo_wide. The sequencer's own su
 in the active power figure. Its block testbench (`make block-sequencer_wake`, the gate netlist as kit
 transistors at typical, outside CI) gives 0.199 uA awake once its clock is gated, which is the state over the
 power window, and counts 144.002 clock cycles from the synchroniser to servo_wide falling. The d_cosim view
-takes clk as a digital node. The wake-up testbench drives it from a sine through 1 kohm and a bridge, and the
-function testbench drives the macro's kit buffer on clk with a 2 ns pulse through 1 kohm up to 11 us, past the
-count. The power-down testbench drives the buffer for its whole run. At typical this took the function
-transient from 460 to 205 CPU seconds (design notes, Section 3.12). A digital wake-up clock took that
-transient from 266 to 27 CPU seconds but failed at ss_cold. What each testbench covers of the clock pin is on
-the pending list.
+takes clk as a digital node. The wake-up testbench clocks it from a digital d_osc, whose events set no analog
+time points, and the function testbench drives the macro's kit buffer on clk with a 2 ns pulse through 1 kohm
+up to 11 us, past the count. The power-down testbench drives the buffer for its whole run. At typical this took
+the function transient from 460 to 205 CPU seconds and a wake-up run to about 100 CPU seconds, search included
+(design notes, Section 3.12). What each testbench covers of the clock pin is on the pending list.
 
 ## 2. Op-amp layout
 
@@ -166,7 +165,8 @@ machine, and the pending list. The budget is not met yet and is on the pending l
 its later operating points from its own first one (design notes, Section 3.13), and prints how many still fell
 back as op_fallbacks. The CI run of commit 2633e67, on a clean clone with only PATH, PDK_ROOT and an empty HOME,
 took 35 minutes for make test on 8 cores, and its testbenches 201.3 CPU minutes; its wake-up testbench used a
-digital clock and stopped in two runs at ss_cold, so that run failed. Everything that .ci/run started used
+digital clock with 50 ns steps and stopped in two runs at ss_cold, so that run failed; it now takes 10 ns
+steps. Everything that .ci/run started used
 203 CPU minutes (user and system) in that run.
 
 `make layout` draws the op-amp with its CMFB (build/layout/opamp.gds), `make magic-drc` runs Magic's own rules
