@@ -23,7 +23,7 @@ filter ahead of it.
 ## 1. Results
 
 Every figure below comes from one `signoff run signoff/sunlath.toml` of `.ci/run` on a clean clone of commit
-3de64a7 (2026-12-25, make test 4937 s on 8 cores). Every op-amp in the chain is the drawn cell as extracted
+4910727 (2026-12-25, make test 2176 s on 8 cores). Every op-amp in the chain is the drawn cell as extracted
 (Section 2); the other leaf cells and the levels above them are schematics, and no figure comes from a model.
 Worst is the value furthest toward the limit over the corners named, with the corner where it falls. Rows
 marked open are on the pending list with their reason.
@@ -37,20 +37,20 @@ That run ended SIGNOFF OPEN: every row that is built was met, and the six open r
 | f3db | 0.95 to 1.05 MHz | 1.0270 MHz | ss_cold | schematic, op-amp extracted | met |
 | ripple | at most 1 dB | 0.506 dB | ss_hot | schematic, op-amp extracted | met |
 | noise | at most 35 nV/rtHz | 28.85 nV/rtHz | tt | schematic, op-amp extracted | met |
-| iip3 | at least -6 dBV | 37.43 dBV | ss_cold | schematic, op-amp extracted | met |
-| iip3_stretch | at least 3 dBV | 37.43 dBV | ss_cold | schematic, op-amp extracted | met (stretch) |
-| wakeup_offset | at most 30 mV, mean + 3 sigma | 3.534 mV | ss_hot | schematic, op-amp extracted, sequencer in d_cosim | met |
+| iip3 | at least -6 dBV | 36.77 dBV | ss_cold | schematic, op-amp extracted | met |
+| iip3_stretch | at least 3 dBV | 36.77 dBV | ss_cold | schematic, op-amp extracted | met (stretch) |
+| wakeup_offset | at most 30 mV, mean + 3 sigma | 3.520 mV | ss_hot | schematic, op-amp extracted, sequencer in d_cosim | met |
 | active_power | at most 4.7 mW | 3.671 mW | tt | schematic, op-amp extracted, sequencer in d_cosim | met |
 | pd_current | at most 10 uA | 8.824 uA | ff_hot | schematic, op-amp extracted, sequencer as transistors | met |
-| function_tt | -1.5 to 1.5 dB | -0.072 dB | tt | schematic, op-amp extracted, sequencer in d_cosim | met |
-| function | -1.5 to 1.5 dB | -0.568 dB | ff_hot | schematic, op-amp extracted, sequencer in d_cosim | met |
+| function_tt | -1.5 to 1.5 dB | -0.073 dB | tt | schematic, op-amp extracted, sequencer in d_cosim | met |
+| function | -1.5 to 1.5 dB | -0.569 dB | ff_hot | schematic, op-amp extracted, sequencer in d_cosim | met |
 | stability_dm | at least 45 deg | 48.18 deg | ss_cold | schematic, op-amp extracted | met |
 | stability_cm | at least 45 deg | 50.47 deg | ff_cold | schematic, op-amp extracted | met |
 | stability_servo | at least 45 deg | 50.87 deg | ss_hot | schematic, op-amp extracted | met |
 | model_agreement | at most 0.5 dB | not built | | model | open |
 | sequencer_bench, sequencer_reset | 0 | not built | | | open |
 | flow_routing, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built | | | open |
-| servo_switch_time (own) | 8.5 to 9.6 us | 9.133 us | ss_hot | schematic, op-amp extracted, sequencer in d_cosim | met |
+| servo_switch_time (own) | 8.5 to 9.6 us | 9.125 us | ss_cold | schematic, op-amp extracted, sequencer in d_cosim | met |
 | servo_swing (own) | at most 300 mV, mean + 3 sigma | 76.83 mV | ff_cold | schematic, op-amp extracted, sequencer in d_cosim | met |
 | servo_range (own) | at least 20 mV | 34.51 mV | ss_hot | schematic, op-amp extracted | met |
 
@@ -61,11 +61,11 @@ The same CI run's signoff/opamp.toml ended SIGNOFF PASS, with its own rows on th
 | ugf_pga2 (own) | at least 60 MHz | 73.48 MHz | ss_hot | extracted | met |
 | pm_pga2 (own) | at least 20 deg | 32.77 deg | ss_cold | extracted | met |
 
-The function testbench gives -0.072, -0.001, -0.344, -0.116 and -0.568 dB of gain error at tt, ss_cold, ss_hot,
+The function testbench gives -0.073, -0.002, -0.344, -0.117 and -0.569 dB of gain error at tt, ss_cold, ss_hot,
 ff_cold and ff_hot, and 3.671, 3.035, 3.285, 4.117 and 4.426 mW of supply power. The 3.0 mW target of the
 first-cut review is missed at tt (pending row first_cut_review).
 
-Each IIP3 run also prints the testbench's own numerical floor; in that run it lay 28.3 dB (ff_cold) to 35.5 dB
+Each IIP3 run also prints the testbench's own numerical floor; in that run it lay 28.0 dB (ff_cold) to 36.1 dB
 (ss_cold) above the reading. The reading takes out the output's settling DC first (design notes, Section 3.10).
 
 The function and wake-up testbenches run the sequencer's synthesised gate netlist in Icarus through d_cosim,
