@@ -163,11 +163,9 @@ up to date. `.ci/run` runs `make test`, then prints the CPU time that it used, t
 run with their sum against a budget of 200 CPU minutes, which would keep CI within 120 minutes on a two-core
 machine, and the pending list. The budget is not met yet and is on the pending list. Each testbench run starts
 its later operating points from its own first one (design notes, Section 3.13), and prints how many still fell
-back as op_fallbacks. The CI run of commit 2633e67, on a clean clone with only PATH, PDK_ROOT and an empty HOME,
-took 35 minutes for make test on 8 cores, and its testbenches 201.3 CPU minutes; its wake-up testbench used a
-digital clock with 50 ns steps and stopped in two runs at ss_cold, so that run failed; it now takes 10 ns
-steps. Everything that .ci/run started used
-203 CPU minutes (user and system) in that run.
+back as op_fallbacks. The CI run of commit 4910727, on a clean clone with an empty HOME, took 36 minutes for make test on 8 cores
+and passed; its testbenches used 207.4 CPU minutes, over the budget (wake-up 105.8 of them), and everything
+that .ci/run started used 209 CPU minutes (user and system).
 
 `make layout` draws the op-amp with its CMFB (build/layout/opamp.gds), `make magic-drc` runs Magic's own rules
 on it and fails on any error, `make pex` extracts it for the chain's testbenches (build/layout/opamp_pex.spice),
