@@ -752,7 +752,9 @@ pd                             2 ns pulse, whole run (4 us)     yes         kit 
 blocks/sequencer_wake and _pd  100 ps pulse, whole run          no          kit transistors
 =============================  ===============================  ==========  ===============
 
-The wake-up testbench limits its steps to 50 ns. The servo integrator keeps
+The wake-up testbench's step limit was first set at 50 ns, from the study
+that follows, and is now 10 ns for the reason given at the end of this
+section. The servo integrator keeps
 the wide loop's settling, about 1 us long, as charge, and the offset follows
 the time points that traced it. On the deck of tt sample 1 with the d_osc
 clock, a 1 us limit read 0.301 mV against 0.379 mV with 10 ns. Limits of 1,
@@ -813,8 +815,19 @@ added from nref to its supply they stopped at 1.37 and 0.98 us. With the step
 limit at 10 ns (tran 2n, as with the sine) both ran to the end, in 86.1 and
 64.8 CPU seconds, with offsets of 0.0017 and 0.4905 mV against 0.0037 and
 0.4932 mV from the sine deck (signoff sim of 2026-12-25) and t_narrow
-9.1253 us. Why the 50 ns limit stops the run at nref was not found. The
-wake-up testbench therefore keeps d_osc with a 10 ns limit. At typical its
+9.1253 us. The ss_cold deck was then run to 2.5 us with 10 ns steps and its
+op-amps' restart-guard sense nodes (lowcm) written out (/work/runs/nref2/b10,
+2026-12-25). LPF1's guard fires at 1.0 us, its sense node at 0.77 V, and
+those of LPF2, PGA2 and the servo rise from 3 mV at 1.20 us to 0.65 to
+0.66 V at 1.35 us and are back at 0 V by 1.6 us. The 50 ns deck run again
+with its waveforms written (/work/runs/nref2/a) stopped at 1.319 us with the
+same three sense nodes rising from 3 mV to 0.37 to 0.39 V over its last five
+time points. nref is only the node that ngspice named with the largest
+error; the step is held by the guards' firing after release, the release
+through the op-amps' dead state of finding D5 of the review of the repairs,
+which the issue on margins mends. The wake-up testbench therefore keeps
+d_osc with a 10 ns limit, to be looked at again once release starts in the
+operating state. At typical its
 runs then took 96 to 124 CPU seconds each, search included (signoff sim of
 commit 63cbf4e with this deck, 2026-12-25, nominal and two samples).
 
@@ -848,7 +861,8 @@ ss_cold    yes     0 of 102        144.9      5, every gain within 1e-4 dB
 
 With the seeds, the gain testbench fell back on none of 102 operating points
 at ss_hot and on one at ff_cold, and took 102.3 and 119.3 CPU seconds. At
-ff_hot a change of tuning code fails Newton from the seeds. The capacitor
+ff_hot a change of tuning code failed Newton from the seeds, until the
+capacitor banks' plates were seeded at their driven level (Section 3.14). The capacitor
 banks' plates float when their bit is off, and at ff_hot their leakage holds
 them 0.504 V higher than with the bit on (first operating point against one
 at code 31 and maximum gain). In the response deck at ff_hot, 14 of 16
@@ -883,6 +897,74 @@ is -8.7 nV with the seeds against +10.8 nV without, both well inside the
 solver's 1 uV tolerance. A product of 10 nV at the output is at the scale of
 that starting point, so IIP3 is known to a few dB at 43 dBV, against its
 limit of -6 dBV.
+
+3.14 Bank plates seeded at their driven level
+---------------------------------------------
+
+In the CI run of commit 4910727 every seeded run at ff_hot fell back twice in
+its tuning search and was run again without its seeds. Each ff_hot run's CPU
+time less the mean of the same testbench at the other four corners comes to
+47.8 of that run's 207.4 testbench CPU minutes: wake-up 1024.8 s over its 11
+runs, stability 760.3 s, gain 674.6 s, response 123.3 s, IIP3 112.3 s,
+function 105.5 s and servo range 65.1 s.
+
+The first operating point, whose nodes are the seeds, is solved at code 0,
+every bit off. An off bit's plate floats, and at ff_hot leakage holds it at
+1.073 to 1.093 V, while the bank's bot node, to which the switch joins the
+plate when the bit is on, is at 0.607 V (wake-up search of sample 1 at
+ff_hot). Copies of that seeded search deck, cut to codes 0 and 31, were run
+by hand with ngspice on 2026-12-25 (/work/runs/ffhot); they are compared in
+the table below.
+
+=========================  ==================  ===========  =======
+Plate seeds                Gate seeds (t, tb)  Fell back    CPU (s)
+=========================  ==================  ===========  =======
+first operating point      code 0              2 of 4       29.9
+none                       code 0              0 of 4       28.3
+0.6 V                      code 0              0 of 4       10.6
+=========================  ==================  ===========  =======
+
+The whole search with the plates at 0.6 V fell back on none of its 14
+operating points, took 20.2 CPU seconds against about 105 s of wall time
+for the unseeded search of the CI run, and gave every code's f3db error of that run
+to 6 digits. On the nominal ff_hot deck the same seeds left one fallback, at
+code 31 and minimum gain, and so did plates seeded from an operating point
+with every bit on, where that fallback went on to source stepping. Leaving
+the gate nodes t and tb unseeded, whose level the code sets, left one
+fallback on the nominal deck as well, but made the gain testbench at typical
+about three times slower: 38 of its 102 operating points in 150 s against
+all of them in 104.5 s with the gates seeded (/work/runs/tt3). The gates
+therefore keep their seeds.
+
+sunlath/ngspice.py now walks the deck's subcircuit hierarchy, includes
+followed, to every capbank instance and seeds each of its plates at the
+first operating point's level of the node on its bot port. At the other
+corners an off plate already sits within a few millivolts of that level
+(1.5 mV at typical). The ff_hot runs before and after are compared in the
+table below: before from the CI run of commit 4910727, after from signoff
+sim runs of this change on 2026-12-25 (/work/runs/s12), eight runs side by
+side on eight cores, each with one ngspice thread.
+
+================  ===========  ==========  ===========  ==========================
+ff_hot run        Before (s)   After (s)   Fell back    Figures
+================  ===========  ==========  ===========  ==========================
+gain              792.0        142.3       3            within 1e-5 dB
+stability         892.0        133.5       0            the same
+response          156.6        40.2        1            the same
+iip3              319.5        190.3       0            38.746 against 38.722 dBV
+function          313.3        249.0       1            the same
+servo_range       176.4        108.0       5            52.2401 against 52.2408 mV
+wakeup sample 1   179.6        96.2        0            the same
+wakeup sample 2   202.1        114.7       1            the same
+================  ===========  ==========  ===========  ==========================
+
+The gain testbench at typical took 126.8 s against 118.8 s, with every gain
+within 3e-6 relative. IIP3 at ff_hot moves by 0.024 dB for the reason given
+in Section 3.13 for typical: its third-order product is at the scale of the
+seeded starting point. The servo range's fallbacks are those of its sweep
+past the servo's limits. The one fallback of the response and function
+runs, and the first of the gain run's three, is the search's first operating
+point at code 31; that of wake-up sample 2 is its first at code 15.
 
 4. Layout
 =========

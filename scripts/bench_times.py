@@ -5,9 +5,8 @@
 
 Each run's command writes cpu_seconds.txt (sunlath/ngspice.py) with the CPU
 time of its own process and every child it waited for. A run without one, or
-with one that does not parse, fails the script. The total is printed against
-the budget that keeps CI within 120 minutes on two cores; until it is met,
-the budget is on the pending list and a total over it is reported, not failed.
+with one that does not parse, fails the script, and so does a total over the
+budget that keeps CI within 120 minutes on two cores.
 """
 
 import os
@@ -72,8 +71,9 @@ def main(argv):
     if status:
         print("bench_times: a run has no CPU record, so the sum is incomplete", file=sys.stderr)
     if minutes > BUDGET_MINUTES:
-        print(f"bench_times: {minutes:.1f} CPU minutes is over the budget of {BUDGET_MINUTES} "
-              "(pending row ci_cpu_budget)")
+        print(f"bench_times: {minutes:.1f} CPU minutes is over the budget of {BUDGET_MINUTES}",
+              file=sys.stderr)
+        status = 1
     return status
 
 

@@ -215,6 +215,101 @@ def nodesets(values):
     return "\n".join(f".nodeset v({node})={value}" for node, value in values.items())
 
 
+def logical_lines(text, folder, seen=()):
+    """Netlist lines in lower case with their '+' continuations joined.
+
+    .include lines are followed (a relative path from folder, as ngspice
+    reads it from the run folder); .lib lines, the kit's models, are not.
+    """
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0].lower() in (".include", ".inc"):
+            if len(words) != 2:
+                raise MeasureError(f"unparsed include line: {line}")
+            path = os.path.join(folder, words[1].strip("'\""))
+            if path in seen:
+                raise MeasureError(f"{path} includes itself")
+            try:
+                with open(path) as handle:
+                    included = handle.read()
+            except OSError as error:
+                raise MeasureError(f"can't read {path}: {error}") from None
+            lines += logical_lines(included, os.path.dirname(path), seen + (path,))
+            continue
+        line = line.lower()
+        if line.startswith("+"):
+            if not lines:
+                raise MeasureError("a netlist starts with a continuation line")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def bank_plates(circuit, folder):
+    """Each capacitor-bank plate and the node its switch joins it to when on.
+
+    The plates are the capbank subcircuit's nodes plate0 to plate4, and each
+    bit's switch joins its plate to the bank's second port, bot. Names are
+    ngspice's flattened ones (instance path, then the local net).
+    """
+    subckts = {}
+    top = []
+    scope = top
+    for line in logical_lines(circuit, folder):
+        words = line.split()
+        if words[0] == ".subckt":
+            ports = [word for word in words[2:] if "=" not in word]
+            scope = []
+            subckts[words[1]] = (ports, scope)
+        elif words[0] == ".ends":
+            scope = top
+        elif words[0].startswith("x"):
+            connections = [word for word in words[1:] if "=" not in word]
+            if len(connections) >= 2:
+                scope.append((words[0], connections[:-1], connections[-1]))
+
+    plates = {}
+
+    def walk(prefix, instances, flat):
+        for name, nodes, model in instances:
+            if model not in subckts:
+                continue
+            ports, body = subckts[model]
+            if len(ports) != len(nodes):
+                raise MeasureError(f"{prefix}{name} has {len(nodes)} nodes, {model} has {len(ports)} ports")
+            outer = dict(zip(ports, (flat(node) for node in nodes)))
+            path = f"{prefix}{name}."
+            if model == "capbank":
+                for bit in range(5):
+                    plates[f"{path}plate{bit}"] = outer["bot"]
+            walk(path, body, lambda node, outer=outer, path=path: outer.get(node, path + node))
+
+    walk("", top, lambda node: node)
+    return plates
+
+
+def driven_plates(values, circuit, folder):
+    """The seeds with each bank plate at the level its switch drives it to.
+
+    With its bit off a plate floats at a level that leakage sets, about half
+    a volt higher at ff_hot, and from there Newton failed when a later
+    operating point turned the bit on (design notes, Section 3.13).
+    """
+    seeds = dict(values)
+    for plate, bot in bank_plates(circuit, folder).items():
+        if plate not in values:
+            continue
+        if bot not in values:
+            raise MeasureError(f"plate {plate} is driven to {bot}, which has no operating point")
+        seeds[plate] = values[bot]
+    return seeds
+
+
 def seeded(folder, deck, name="first_op"):
     """The deck with every node seeded from its circuit's first operating point.
 
@@ -224,7 +319,8 @@ def seeded(folder, deck, name="first_op"):
                        circuit_of(deck), ".control", "op", f"print all > {name}.txt", ".endc",
                        ".end", ""])
     log = run(folder, name, first)
-    seeds = nodesets(node_values(os.path.join(folder, f"{name}.txt")))
+    values = node_values(os.path.join(folder, f"{name}.txt"))
+    seeds = nodesets(driven_plates(values, circuit_of(deck), folder))
     body = without_end(deck).rstrip()
     text = "\n".join([body, f"* nodesets from {name}.sp", seeds, ".end", ""])
     return text, fallbacks(log)
@@ -233,15 +329,16 @@ def seeded(folder, deck, name="first_op"):
 def run_seeded(folder, name, deck):
     """Run the deck from its own seeds, or without them where they fail.
 
-    At ff_hot a change of tuning code moves the capacitor banks' floating
-    plates by half a volt, Newton fails from the seeds, and each operating
-    point then cost two to three times its unseeded fallback. The tuning
-    search, which every seeded deck runs first, visits both ends of the tuning
-    and gain codes, so a run that falls back twice there is stopped and run
-    again as written; its seeded deck and log are kept beside it. A single fallback is
-    let pass, because one operating point of the search at typical fell back on
-    a singular matrix at a device's internal node. Later fallbacks, such as
-    the servo's range sweep past its limits, are only counted.
+    Where Newton fails from the seeds, each operating point costs two to
+    three times its unseeded fallback (at ff_hot, before the plates were
+    seeded at their driven level). The tuning search, which every seeded deck
+    runs first, visits both ends of the tuning and gain codes, so a run that
+    falls back twice there is stopped and run again as written; its seeded
+    deck and log are kept beside it. A single fallback is let pass, because
+    one operating point of the search at typical fell back on a singular
+    matrix at a device's internal node, and the first operating point at
+    code 31 falls back at ff_hot in some runs. Later fallbacks, such as the
+    servo's range sweep past its limits, are only counted.
     """
     text, first_fell_back = seeded(folder, deck)
     print(f"first operating point: {'gmin stepping' if first_fell_back else 'plain Newton'}")

@@ -78,6 +78,53 @@ def test_node_values_refuse_empty_record(tmp_path):
         ngspice.node_values(str(path))
 
 
+BANKS = """* two banks, one inside a stage and one whose bot is a port of the stage
+.subckt capbank top bot t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss
+r1 top bot 1k
+.ends capbank
+.subckt stage inp out
++ t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss w=1u
+XC1_0 out inp t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
+xc2_0 out
++ mid t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss capbank
+.ends stage
+xdut a b t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd 0 stage w=2u
+"""
+
+
+def test_bank_plates_follow_ports_to_the_top():
+    plates = ngspice.bank_plates(BANKS, CASES)
+    assert len(plates) == 10
+    assert plates["xdut.xc1_0.plate0"] == "a"
+    assert plates["xdut.xc1_0.plate4"] == "a"
+    assert plates["xdut.xc2_0.plate2"] == "xdut.mid"
+
+
+def test_bank_plates_refuse_wrong_node_count():
+    with pytest.raises(MeasureError):
+        ngspice.bank_plates(BANKS.replace("vdd 0 stage", "stage"), CASES)
+
+
+def test_bank_plates_follow_includes(tmp_path):
+    (tmp_path / "stage.spice").write_text(BANKS.split("xdut ")[0])
+    plates = ngspice.bank_plates(".include stage.spice\nxdut " + BANKS.split("xdut ")[1], str(tmp_path))
+    assert plates["xdut.xc2_0.plate2"] == "xdut.mid"
+    with pytest.raises(MeasureError):
+        ngspice.bank_plates(".include missing.spice\n" + BANKS, str(tmp_path))
+
+
+def test_driven_plates_take_the_driven_level():
+    values = {"a": "6.0e-01", "xdut.mid": "5.9e-01", "xdut.xc1_0.plate1": "1.08e+00",
+              "xdut.xc2_0.plate1": "1.07e+00", "vdd": "1.2e+00", "tb0": "1.2e+00"}
+    seeds = ngspice.driven_plates(values, BANKS, CASES)
+    assert seeds["xdut.xc1_0.plate1"] == "6.0e-01"
+    assert seeds["xdut.xc2_0.plate1"] == "5.9e-01"
+    assert seeds["vdd"] == "1.2e+00" and seeds["tb0"] == "1.2e+00"
+    del values["xdut.mid"]
+    with pytest.raises(MeasureError):
+        ngspice.driven_plates(values, BANKS, CASES)
+
+
 # ---------------------------------------------------------------- logs
 def test_fallbacks_count_lines_shared_with_model_warnings():
     log = ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
@@ -146,6 +193,8 @@ def test_bench_times_fails_without_record(tmp_path, text):
     assert bench_times(tmp_path, {("gain", "tt"): "cpu_seconds 1.0\n", ("noise", "tt"): text}).returncode == 1
 
 
-def test_bench_times_reports_over_budget(tmp_path):
+def test_bench_times_fails_over_budget(tmp_path):
     done = bench_times(tmp_path, {("wakeup", "tt"): "cpu_seconds 12001.0\n"})
-    assert "over the budget of 200" in done.stdout
+    assert done.returncode == 1
+    assert "over the budget of 200" in done.stderr
+    assert bench_times(tmp_path / "within", {("wakeup", "tt"): "cpu_seconds 12000.0\n"}).returncode == 0
