@@ -954,6 +954,7 @@ response          156.6        40.2        1            the same
 iip3              319.5        190.3       0            38.746 against 38.722 dBV
 function          313.3        249.0       1            the same
 servo_range       176.4        108.0       5            52.2401 against 52.2408 mV
+wakeup nominal    218.7        111.9       1            the same
 wakeup sample 1   179.6        96.2        0            the same
 wakeup sample 2   202.1        114.7       1            the same
 ================  ===========  ==========  ===========  ==========================
@@ -964,7 +965,8 @@ in Section 3.13 for typical: its third-order product is at the scale of the
 seeded starting point. The servo range's fallbacks are those of its sweep
 past the servo's limits. The one fallback of the response and function
 runs, and the first of the gain run's three, is the search's first operating
-point at code 31; that of wake-up sample 2 is its first at code 15.
+point at code 31, as is the nominal wake-up run's; that of wake-up sample 2
+is its first at code 15.
 
 4. Layout
 =========
