@@ -202,8 +202,10 @@ that covers it. Findings not yet mended are on the pending list under
        clk, and the macro's subcircuit holds no testbench part. The
        wake-up bench clocks the sequencer from a digital d_osc for its CI
        time and has no clk pin (design notes, Section 3.12).
-     - function and pd testbenches; the wake-up bench's clock is on the
-       pending list as wakeup_clock
+     - function and pd testbenches; what each testbench covers of the
+       clock pin is tabled in the design notes, Section 3.12, where the
+       wake-up bench's 10 ns steps are traced to the restart guards'
+       firing after release (D5)
    * - C4
      - Gain, f3db, the tuning search and the function gain were divided by
        the voltage at the pins, 0.7 to 0.8 dB below the source.

@@ -77,7 +77,7 @@ takes clk as a digital node. The wake-up testbench clocks it from a digital d_os
 time points, and the function testbench drives the macro's kit buffer on clk with a 2 ns pulse through 1 kohm
 up to 11 us, past the count. The power-down testbench drives the buffer for its whole run. At typical this took
 the function transient from 460 to 205 CPU seconds and a wake-up run to about 100 CPU seconds, search included
-(design notes, Section 3.12). What each testbench covers of the clock pin is on the pending list.
+(design notes, Section 3.12, which tables what each testbench covers of the clock pin).
 
 ## 2. Op-amp layout
 
