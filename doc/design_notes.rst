@@ -787,6 +787,18 @@ sine through 1 kohm, 10 ns     266.4    0.3696         40.756          9.1320
 d_osc, 50 ns                   27.1     0.3752         40.738          9.1252
 =============================  =======  =============  ==============  =============
 
+The same sine deck and the tt sample-1 deck of the CI run of commit 4910727
+(d_osc, 10 ns, the testbench as it stands) were run again side by side on
+2026-12-25 with ngspice and /usr/bin/time (/work/runs/wake12), while a CI run
+loaded the other cores. They are compared in the table below.
+
+=============================  =======  =============  ==============  =============
+Wake-up deck                   CPU (s)  vos_peak (mV)  vint_peak (mV)  t_narrow (us)
+=============================  =======  =============  ==============  =============
+sine through 1 kohm, 10 ns     234.9    0.3696         40.756          9.1320
+d_osc, 10 ns                   72.2     0.3794         40.753          9.1252
+=============================  =======  =============  ==============  =============
+
 t_narrow is 6.8 ns earlier with d_osc because the old deck's bridge saw each
 crossing of the sine at the first time point after it. The old deck with its
 sequencer clocked from d_osc gave 9.1252 us as well. The function runs are
