@@ -36,15 +36,20 @@ SEARCH_END = "tune_code = "
 
 
 # ---------------------------------------------------------------- deck text
-def inline(path, seen=()):
-    """Text of a project file with its $ROOT includes expanded in place."""
+def read_included(path, seen):
+    """Text of a file that a deck includes; an include loop or a missing file raises."""
     if path in seen:
         raise MeasureError(f"{path} includes itself")
     try:
         with open(path) as handle:
-            text = handle.read()
+            return handle.read()
     except OSError as error:
         raise MeasureError(f"can't read {path}: {error}") from None
+
+
+def inline(path, seen=()):
+    """Text of a project file with its $ROOT includes expanded in place."""
+    text = read_included(path, seen)
     out = []
     for line in text.splitlines():
         match = INCLUDE.match(line)
@@ -231,13 +236,7 @@ def logical_lines(text, folder, seen=()):
             if len(words) != 2:
                 raise MeasureError(f"unparsed include line: {line}")
             path = os.path.join(folder, words[1].strip("'\""))
-            if path in seen:
-                raise MeasureError(f"{path} includes itself")
-            try:
-                with open(path) as handle:
-                    included = handle.read()
-            except OSError as error:
-                raise MeasureError(f"can't read {path}: {error}") from None
+            included = read_included(path, seen)
             lines += logical_lines(included, os.path.dirname(path), seen + (path,))
             continue
         line = line.lower()
