@@ -974,7 +974,26 @@ wakeup sample 2   202.1        114.7       1            the same
 The gain testbench at typical took 126.8 s against 118.8 s, with every gain
 within 3e-6 relative. IIP3 at ff_hot moves by 0.024 dB for the reason given
 in Section 3.13 for typical: its third-order product is at the scale of the
-seeded starting point. The servo range's fallbacks are those of its sweep
+seeded starting point.
+
+The CI run of commit 366d96f (/tmp/ci15.NLpD/p, a clean clone with only
+PATH, PDK_ROOT and an empty HOME) was compared with that of commit 4910727
+on all 1774 figures that the testbenches print. Every figure but IIP3 agreed
+within 1e-4 relative, but for the gain errors at ss_cold, which are near
+zero and moved by at most 4e-6 dB, and one phase margin at ss_cold, 70.91
+against 70.92 deg. IIP3 moved at every corner, because the plates' seeds
+moved the transient's starting point, as tabled below; its limit is -6 dBV.
+
+========  ===========  ===========
+Corner    4910727      366d96f
+========  ===========  ===========
+tt        43.109 dBV   41.064 dBV
+ss_cold   36.774 dBV   37.233 dBV
+ss_hot    39.293 dBV   38.273 dBV
+ff_cold   44.900 dBV   42.034 dBV
+ff_hot    38.722 dBV   38.746 dBV
+========  ===========  ===========
+ The servo range's fallbacks are those of its sweep
 past the servo's limits. The one fallback of the response and function
 runs, and the first of the gain run's three, is the search's first operating
 point at code 31, as is the nominal wake-up run's; that of wake-up sample 2
