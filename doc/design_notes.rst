@@ -839,7 +839,21 @@ error; the step is held by the guards' firing after release, the release
 through the op-amps' dead state of finding D5 of the review of the repairs,
 which the issue on margins mends. The wake-up testbench therefore keeps
 d_osc with a 10 ns limit, to be looked at again once release starts in the
-operating state. At typical its
+operating state.
+
+Two attempts to spend fewer steps on the wake-up transient failed. A source
+driving nothing, with a corner every 10 ns from release to 3 us, and a 50 ns
+limit after it cut the time points of three decks (ss_cold nominal and
+sample 5, tt sample 1) from 3238 to about 1880 and their time by about a
+quarter, and all three ran to the end. In a signoff sim run of the whole
+testbench with it (/work/runs/wk, 2026-12-25), 5 of 55 runs stopped with
+"timestep too small", ss_cold sample 1 at 0.93 us, inside the window. ngspice
+restarts its integration at first order at each breakpoint and cuts the next
+step to a tenth of the spacing, so the guards' firing met other steps than
+the 10 ns grid on which every run had finished. With KLU the tt sample-1
+deck took 65.9 CPU seconds against 75.6 s, but the ss_cold deck's
+power-down operating point failed every method, with and without rshunt
+(/work/runs/prof and /work/runs/nref2). Both were dropped. At typical its
 runs then took 96 to 124 CPU seconds each, search included (signoff sim of
 commit 63cbf4e with this deck, 2026-12-25, nominal and two samples).
 
@@ -993,6 +1007,12 @@ ss_hot    39.293 dBV   38.273 dBV
 ff_cold   44.900 dBV   42.034 dBV
 ff_hot    38.722 dBV   38.746 dBV
 ========  ===========  ===========
+
+The IIP3 deck at typical with the chain's solver options (KLU and rshunt, as
+in the gain testbench) was still in its transient after 6.4 CPU minutes,
+against 243 s for the whole run without them in that CI run, and was
+stopped (/work/runs/iip3klu). The IIP3 and wake-up testbenches keep
+ngspice's default solver.
  The servo range's fallbacks are those of its sweep
 past the servo's limits. The one fallback of the response and function
 runs, and the first of the gain run's three, is the search's first operating
