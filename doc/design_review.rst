@@ -436,7 +436,7 @@ looked at.
 ========================
 
 The repaired chain was reviewed again from its CI logs and from copies of its
-decks. Finding D4 of that review is mended and D3 in part, and each is listed
+decks. Findings D3 and D4 of that review are mended, and each is listed
 below with the run that covers it. D1, D2 (withdrawn), D5, D6 and D7 are on the
 pending list under ``repairs_review``.
 
@@ -453,15 +453,18 @@ pending list under ``repairs_review``.
      - Every operating point of the chain fell back to gmin stepping, and
        CI took 633 CPU minutes on 8 cores, over five hours on two.
      - high
-     - Each bench run seeds its later operating points from its first one
-       and drops the seeds where two seeded operating points fall back
-       (design notes, Section 3.13). The function testbench stops its
-       clock pulses at 11 us and takes 100 ns steps (design notes, Section
-       3.12). The wake-up testbench clocks the sequencer from a digital
-       d_osc with 10 ns steps. The budget is not met yet.
-     - .ci/run prints each run's CPU time and their sum (201.3 CPU minutes
-       in the CI run of commit 2633e67, with 50 ns wake-up steps);
-       the budget is on the pending list as ci_cpu_budget
+     - Each bench run seeds its later operating points from its first one,
+       each capacitor-bank plate at the level its switch drives it to, and
+       drops the seeds where two seeded operating points of its tuning
+       search fall back (design notes, Sections 3.13 and 3.14). The
+       function testbench stops its clock pulses at 11 us and takes 100 ns
+       steps (design notes, Section 3.12). The wake-up testbench clocks the
+       sequencer from a digital d_osc with 10 ns steps, the limit that the
+       restart guards' firing after release needs (D5).
+     - .ci/run prints each run's CPU time and their sum, and fails over
+       200 CPU minutes: 164.3 in the CI run of commit 05245ae (make test
+       23.5 minutes on 8 cores, no run's seeds dropped), against 633 before
+       the repair
    * - D4
      - make layout ran on $PYTHON_EXE or the project's Python, which had no
        klayout, so a clean clone with only PATH, PDK_ROOT and an empty HOME

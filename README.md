@@ -23,7 +23,7 @@ filter ahead of it.
 ## 1. Results
 
 Every figure below comes from one `signoff run signoff/sunlath.toml` of `.ci/run` on a clean clone of commit
-4910727 (2026-12-25, make test 2176 s on 8 cores). Every op-amp in the chain is the drawn cell as extracted
+05245ae (2026-12-25, make test 1412 s on 8 cores). Every op-amp in the chain is the drawn cell as extracted
 (Section 2); the other leaf cells and the levels above them are schematics, and no figure comes from a model.
 Worst is the value furthest toward the limit over the corners named, with the corner where it falls. Rows
 marked open are on the pending list with their reason.
@@ -37,8 +37,8 @@ That run ended SIGNOFF OPEN: every row that is built was met, and the six open r
 | f3db | 0.95 to 1.05 MHz | 1.0270 MHz | ss_cold | schematic, op-amp extracted | met |
 | ripple | at most 1 dB | 0.506 dB | ss_hot | schematic, op-amp extracted | met |
 | noise | at most 35 nV/rtHz | 28.85 nV/rtHz | tt | schematic, op-amp extracted | met |
-| iip3 | at least -6 dBV | 36.77 dBV | ss_cold | schematic, op-amp extracted | met |
-| iip3_stretch | at least 3 dBV | 36.77 dBV | ss_cold | schematic, op-amp extracted | met (stretch) |
+| iip3 | at least -6 dBV | 37.23 dBV | ss_cold | schematic, op-amp extracted | met |
+| iip3_stretch | at least 3 dBV | 37.23 dBV | ss_cold | schematic, op-amp extracted | met (stretch) |
 | wakeup_offset | at most 30 mV, mean + 3 sigma | 3.520 mV | ss_hot | schematic, op-amp extracted, sequencer in d_cosim | met |
 | active_power | at most 4.7 mW | 3.671 mW | tt | schematic, op-amp extracted, sequencer in d_cosim | met |
 | pd_current | at most 10 uA | 8.824 uA | ff_hot | schematic, op-amp extracted, sequencer as transistors | met |
@@ -65,8 +65,9 @@ The function testbench gives -0.073, -0.002, -0.344, -0.117 and -0.569 dB of gai
 ff_cold and ff_hot, and 3.671, 3.035, 3.285, 4.117 and 4.426 mW of supply power. The 3.0 mW target of the
 first-cut review is missed at tt (pending row first_cut_review).
 
-Each IIP3 run also prints the testbench's own numerical floor; in that run it lay 28.0 dB (ff_cold) to 36.1 dB
-(ss_cold) above the reading. The reading takes out the output's settling DC first (design notes, Section 3.10).
+Each IIP3 run also prints the testbench's own numerical floor; in that run it lay 30.8 dB (ff_cold) to 35.7 dB
+(ss_cold) above the reading. The reading moves by up to 3 dB with the transient's seeded starting point, because
+the third-order product is at its scale (design notes, Sections 3.13 and 3.14). The reading takes out the output's settling DC first (design notes, Section 3.10).
 
 The function and wake-up testbenches run the sequencer's synthesised gate netlist in Icarus through d_cosim,
 with kit buffers as transistors on pd, en and servo_wide. The sequencer's own supply current is therefore not
@@ -161,11 +162,14 @@ Two commands are used:
 Both commands first make a Python virtual environment in .venv from requirements.txt, unless it is already
 up to date. `.ci/run` runs `make test`, then prints the CPU time that it used, the CPU time of each testbench
 run with their sum against a budget of 200 CPU minutes, which would keep CI within 120 minutes on a two-core
-machine, and the pending list. The budget is not met yet and is on the pending list. Each testbench run starts
-its later operating points from its own first one (design notes, Section 3.13), and prints how many still fell
-back as op_fallbacks. The CI run of commit 4910727, on a clean clone with an empty HOME, took 36 minutes for make test on 8 cores
-and passed; its testbenches used 207.4 CPU minutes, over the budget (wake-up 105.8 of them), and everything
-that .ci/run started used 209 CPU minutes (user and system).
+machine, and the pending list; a sum over the budget, or a run without its CPU record, fails CI. Each testbench
+run starts its later operating points from its own first one, with each capacitor-bank plate at the level its
+switch drives it to (design notes, Sections 3.13 and 3.14), and prints how many still fell back as op_fallbacks.
+The CI run of commit 05245ae, on a clean clone with only PATH, PDK_ROOT and an empty HOME and nothing else
+running, took 23.5 minutes for make test on 8 cores and passed; its testbenches used 164.3 CPU minutes (wake-up
+89.3 of them), and everything that .ci/run started used 166 CPU minutes (user and system). The CI run of commit
+366d96f, with the same testbenches while other simulations shared the machine for part of it, took 27.7 minutes
+and 191.3 testbench CPU minutes.
 
 `make layout` draws the op-amp with its CMFB (build/layout/opamp.gds), `make magic-drc` runs Magic's own rules
 on it and fails on any error, `make pex` extracts it for the chain's testbenches (build/layout/opamp_pex.spice),
