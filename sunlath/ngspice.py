@@ -297,7 +297,7 @@ def driven_plates(values, circuit, folder):
 
     With its bit off a plate floats at a level that leakage sets, about half
     a volt higher at ff_hot, and from there Newton failed when a later
-    operating point turned the bit on (design notes, Section 3.13).
+    operating point turned the bit on (design notes, Section 3.14).
     """
     seeds = dict(values)
     for plate, bot in bank_plates(circuit, folder).items():
