@@ -314,12 +314,12 @@ def seeded(folder, deck, name="first_op"):
 
     Returns the seeded deck and whether that first operating point fell back.
     """
+    circuit = circuit_of(deck)
     first = "\n".join([f"* {name}: the circuit's first operating point, for its nodesets",
-                       circuit_of(deck), ".control", "op", f"print all > {name}.txt", ".endc",
-                       ".end", ""])
+                       circuit, ".control", "op", f"print all > {name}.txt", ".endc", ".end", ""])
     log = run(folder, name, first)
     values = node_values(os.path.join(folder, f"{name}.txt"))
-    seeds = nodesets(driven_plates(values, circuit_of(deck), folder))
+    seeds = nodesets(driven_plates(values, circuit, folder))
     body = without_end(deck).rstrip()
     text = "\n".join([body, f"* nodesets from {name}.sp", seeds, ".end", ""])
     return text, fallbacks(log)
@@ -343,7 +343,7 @@ def run_seeded(folder, name, deck):
     print(f"first operating point: {'gmin stepping' if first_fell_back else 'plain Newton'}")
     log = run(folder, name, text, give_up=SEED_LIMIT)
     if log is None:
-        print(f"seeds dropped: the seeded tuning search fell back twice, see {name}_seeded.log")
+        print(f"seeds dropped: the seeded tuning search fell back {SEED_LIMIT} times, see {name}_seeded.log")
         for kind in ("sp", "log"):
             os.replace(os.path.join(folder, f"{name}.{kind}"), os.path.join(folder, f"{name}_seeded.{kind}"))
         log = run(folder, name, deck)
