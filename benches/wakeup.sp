@@ -24,9 +24,10 @@ aclk  0 clk_d clock_16m
 
 .control
 let t_stop = 30.5e-6
-* With 50 ns steps two ss_cold runs stopped with "timestep too small" 1.0 to
-* 1.4 us into the run, where the op-amps' restart guards fire after release
-* (design notes, Section 3.12); with 10 ns both ran to the end.
+* With 50 ns steps two ss_cold runs stopped with "timestep too small" at
+* node nref, 1.31 and 1.32 us into the run, while the op-amps' restart guards
+* were firing after release (design notes, Section 3.12); with 10 ns both ran
+* to the end.
 tran 2n $&t_stop 0 10n
 
 * a stopped run prints no figure

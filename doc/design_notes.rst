@@ -834,12 +834,14 @@ those of LPF2, PGA2 and the servo rise from 3 mV at 1.20 us to 0.65 to
 0.66 V at 1.35 us and are back at 0 V by 1.6 us. The 50 ns deck run again
 with its waveforms written (/work/runs/nref2/a) stopped at 1.319 us with the
 same three sense nodes rising from 3 mV to 0.37 to 0.39 V over its last five
-time points. nref is only the node that ngspice named with the largest
-error; the step is held by the guards' firing after release, the release
-through the op-amps' dead state of finding D5 of the review of the repairs,
-which the issue on margins mends. The wake-up testbench therefore keeps
-d_osc with a 10 ns limit, to be looked at again once release starts in the
-operating state.
+time points. nref is the node that ngspice named; the logs show the stop
+falling while the guards fire after release, the release through the
+op-amps' dead state of finding D5 of the review of the repairs, which the
+issue on margins mends, but do not show that the firing causes it. The
+wake-up testbench therefore keeps d_osc with a 10 ns limit, to be looked at
+again once release starts in the operating state. At typical its runs then
+took 96 to 124 CPU seconds each, search included (signoff sim of commit
+63cbf4e with this deck, 2026-12-25, nominal and two samples).
 
 Two attempts to spend fewer steps on the wake-up transient failed. A source
 driving nothing, with a corner every 10 ns from release to 3 us, and a 50 ns
@@ -847,15 +849,14 @@ limit after it cut the time points of three decks (ss_cold nominal and
 sample 5, tt sample 1) from 3238 to about 1880 and their time by about a
 quarter, and all three ran to the end. In a signoff sim run of the whole
 testbench with it (/work/runs/wk, 2026-12-25), 5 of 55 runs stopped with
-"timestep too small", ss_cold sample 1 at 0.93 us, inside the window. ngspice
-restarts its integration at first order at each breakpoint and cuts the next
-step to a tenth of the spacing, so the guards' firing met other steps than
-the 10 ns grid on which every run had finished. With KLU the tt sample-1
-deck took 65.9 CPU seconds against 75.6 s, but the ss_cold deck's
-power-down operating point failed every method, with and without rshunt
-(/work/runs/prof and /work/runs/nref2). Both were dropped. At typical its
-runs then took 96 to 124 CPU seconds each, search included (signoff sim of
-commit 63cbf4e with this deck, 2026-12-25, nominal and two samples).
+"timestep too small" at node nref, inside the window: ss_cold samples 1, 8
+and 6 at 0.933, 0.929 and 1.270 us, ff_cold sample 1 at 1.057 us and ff_hot
+sample 6 at 1.077 us. Every one of these runs had finished with the 10 ns
+limit in the CI runs; why steps held under 10 ns by breakpoints stop where
+the 10 ns limit does not was not found. With KLU the tt sample-1 deck took
+65.9 CPU seconds against 75.6 s, but the ss_cold deck's power-down
+operating point failed every method, with and without rshunt
+(/work/runs/prof and /work/runs/nref2). Both were dropped.
 
 3.13 Operating points seeded from the first
 -------------------------------------------

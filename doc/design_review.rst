@@ -203,9 +203,9 @@ that covers it. Findings not yet mended are on the pending list under
        wake-up bench clocks the sequencer from a digital d_osc for its CI
        time and has no clk pin (design notes, Section 3.12).
      - function and pd testbenches; what each testbench covers of the
-       clock pin is tabled in the design notes, Section 3.12, where the
-       wake-up bench's 10 ns steps are traced to the restart guards'
-       firing after release (D5)
+       clock pin is tabled in the design notes, Section 3.12, with the
+       wake-up bench's stops at node nref under 50 ns steps, which fell
+       while the restart guards fired after release (D5)
    * - C4
      - Gain, f3db, the tuning search and the function gain were divided by
        the voltage at the pins, 0.7 to 0.8 dB below the source.
@@ -459,8 +459,9 @@ pending list under ``repairs_review``.
        search fall back (design notes, Sections 3.13 and 3.14). The
        function testbench stops its clock pulses at 11 us and takes 100 ns
        steps (design notes, Section 3.12). The wake-up testbench clocks the
-       sequencer from a digital d_osc with 10 ns steps, the limit that the
-       restart guards' firing after release needs (D5).
+       sequencer from a digital d_osc with 10 ns steps; with 50 ns, two
+       ss_cold runs stopped at node nref while the restart guards fired
+       after release (D5, design notes, Section 3.12).
      - .ci/run prints each run's CPU time and their sum, and fails over
        200 CPU minutes: 164.3 in the CI run of commit 05245ae (make test
        23.5 minutes on 8 cores, no run's seeds dropped), against 633 before
