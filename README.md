@@ -66,8 +66,9 @@ ff_cold and ff_hot, and 3.671, 3.035, 3.285, 4.117 and 4.426 mW of supply power.
 first-cut review is missed at tt (pending row first_cut_review).
 
 Each IIP3 run also prints the testbench's own numerical floor; in that run it lay 30.8 dB (ff_cold) to 35.7 dB
-(ss_cold) above the reading. The reading moves by up to 3 dB with the transient's seeded starting point, because
-the third-order product is at its scale (design notes, Sections 3.13 and 3.14). The reading takes out the output's settling DC first (design notes, Section 3.10).
+(ss_cold) above the reading. The reading takes out the output's settling DC first (design notes, Section 3.10),
+and it moves by up to 3 dB with the transient's seeded starting point, because the third-order product is at
+that point's scale (design notes, Sections 3.13 and 3.14).
 
 The function and wake-up testbenches run the sequencer's synthesised gate netlist in Icarus through d_cosim,
 with kit buffers as transistors on pd, en and servo_wide. The sequencer's own supply current is therefore not
