@@ -463,9 +463,9 @@ pending list under ``repairs_review``.
        ss_cold runs stopped at node nref while the restart guards fired
        after release (D5, design notes, Section 3.12).
      - .ci/run prints each run's CPU time and their sum, and fails over
-       200 CPU minutes: 164.3 in the CI run of commit 05245ae (make test
-       23.5 minutes on 8 cores, no run's seeds dropped), against 633 before
-       the repair
+       200 CPU minutes: 155.7 in the CI run of commit 14c2cfa (make test
+       22.3 minutes on 8 cores, no run's seeds dropped) and 164.3 in that
+       of 05245ae, against 633 before the repair
    * - D4
      - make layout ran on $PYTHON_EXE or the project's Python, which had no
        klayout, so a clean clone with only PATH, PDK_ROOT and an empty HOME

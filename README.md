@@ -23,7 +23,7 @@ filter ahead of it.
 ## 1. Results
 
 Every figure below comes from one `signoff run signoff/sunlath.toml` of `.ci/run` on a clean clone of commit
-05245ae (2026-12-25, make test 1412 s on 8 cores). Every op-amp in the chain is the drawn cell as extracted
+14c2cfa (2026-12-25, make test 1337 s on 8 cores). Every op-amp in the chain is the drawn cell as extracted
 (Section 2); the other leaf cells and the levels above them are schematics, and no figure comes from a model.
 Worst is the value furthest toward the limit over the corners named, with the corner where it falls. Rows
 marked open are on the pending list with their reason.
@@ -166,11 +166,11 @@ run with their sum against a budget of 200 CPU minutes, which would keep CI with
 machine, and the pending list; a sum over the budget, or a run without its CPU record, fails CI. Each testbench
 run starts its later operating points from its own first one, with each capacitor-bank plate at the level its
 switch drives it to (design notes, Sections 3.13 and 3.14), and prints how many still fell back as op_fallbacks.
-The CI run of commit 05245ae, on a clean clone with only PATH, PDK_ROOT and an empty HOME and nothing else
-running, took 23.5 minutes for make test on 8 cores and passed; its testbenches used 164.3 CPU minutes (wake-up
-89.3 of them), and everything that .ci/run started used 166 CPU minutes (user and system). The CI run of commit
-366d96f, with the same testbenches while other simulations shared the machine for part of it, took 27.7 minutes
-and 191.3 testbench CPU minutes.
+The CI run of commit 14c2cfa, on a clean clone with an empty HOME and nothing else running, took 22.3 minutes
+for make test on 8 cores and passed; its testbenches used 155.7 CPU minutes (wake-up 87.9 of them), and
+everything that .ci/run started used 157 CPU minutes (user and system). That of commit 05245ae, with only PATH,
+PDK_ROOT and an empty HOME, gave the same figures with 164.3 testbench CPU minutes, and that of commit 366d96f,
+while other simulations shared the machine for part of it, 191.3.
 
 `make layout` draws the op-amp with its CMFB (build/layout/opamp.gds), `make magic-drc` runs Magic's own rules
 on it and fails on any error, `make pex` extracts it for the chain's testbenches (build/layout/opamp_pex.spice),
