@@ -93,7 +93,7 @@ module sequencer_tb;
     int  stopped_edges    = 0;
     int  short_pd_pulses  = 0;
     int  short_releases   = 0;
-    real last_pd_edge     = 0.0;
+    real last_pd_edge     = -1.0e6;
     logic last_wide       = 1'b1;
 
     always @(posedge clk)

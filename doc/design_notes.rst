@@ -1231,3 +1231,31 @@ restart guard. Its phase margin at unity feedback with PGA2's load is
 32.77 deg at ss_cold, under the plan's 55 deg for the cell, although every
 stage's own loop keeps 48.18 deg or more on the extracted cell (CI run of
 commit 3de64a7). Each is on the pending list.
+
+7. Sequencer testbench and flow
+===============================
+
+7.1 The RTL counted on a pd pulse of no width
+---------------------------------------------
+
+Seen
+   In the first run of the sequencer's testbench on the RTL, by hand with
+   iverilog and vvp before the testbench was committed, 7415 of 10085
+   checks failed. From 161.6 us on, servo_wide fell two gated-clock edges
+   before the reference model, and the gated clock stopped two edges early
+   with it. The gate netlist passed the same stimulus.
+
+Cause
+   Some random waits of the stimulus were zero, so pd rose and fell again
+   within one time step. The RTL's process on posedge of gated_clk or pd
+   woke on that edge, found pd low again and took its counting branch, so
+   each such pulse added a count in place of a reset. A pulse of no width
+   is an artefact of the simulator, not an input that a circuit can see.
+   The first fix timed each pulse from the time stamp of the testbench's
+   own pd monitor, which had not yet run in that time step, so pulses of no
+   width still got through.
+
+Fix
+   The testbench drives pd through one task that keeps its own time of the
+   last change and holds every level of pd for 0.1 ns or more. The RTL and
+   the gate netlist then both pass with no failure.
