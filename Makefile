@@ -24,7 +24,7 @@ BENCHES       = gain response noise iip3 wakeup pd function stability servo_rang
 BLOCKS        = $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
 .PHONY: all venv netlist sequencer allocate test pytest clean $(BENCHES:%=typical-%) $(BLOCKS:%=block-%) crossings startup \
-        layout pex magic-drc layout-png signoff-opamp $(BENCHES:%=sim-%)
+        layout pex magic-drc layout-png signoff-opamp $(BENCHES:%=sim-%) curves results-table
 
 # every testbench at the typical corner; make -j runs them side by side
 all: $(BENCHES:%=typical-%)
@@ -126,6 +126,19 @@ signoff-opamp: netlist layout
 # doc/opamp_layout.png is generated: make layout-png
 layout-png: build/layout/opamp.gds
 	$(PYTHON) layout/finish.py $< --png doc/opamp_layout.png --width 640
+
+# ---------------------------------------------------------------- datasheet
+# doc/curve_*.png are generated: make curves runs their testbenches at tt
+curves: venv netlist sequencer cosim layout pex
+	$(PYTHON) scripts/curves.py
+
+# doc/results.rst from a signoff run: make results-table COMMIT=abc1234 [RUN=build/signoff/sunlath]
+# COMMIT is the commit that the run was made at, which HEAD need not be.
+RUN    ?= build/signoff/sunlath
+results-table: venv
+	@test -n "$(COMMIT)" || { echo "error: give COMMIT, the commit of the run in $(RUN)"; exit 1; }
+	$(PYTHON) scripts/results_table.py $(RUN)/spec/values.csv --report $(RUN)/report.json \
+	  --command "signoff run signoff/sunlath.toml" --commit $(COMMIT)
 
 # ---------------------------------------------------------------- tests
 pytest: venv

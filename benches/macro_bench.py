@@ -15,13 +15,13 @@ import sys
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, ROOT)
 
-from sunlath import measure, ngspice  # noqa: E402
+from sunlath import curves, measure, ngspice  # noqa: E402
 
 MAX_GAIN_CODES = {"vg10": 1, "vg11": 1, "vg12": 1, "vg20": 0, "vg21": 1, "vg22": 0, "vg23": 1}
 
 BENCHES = {
-    "wakeup": {"deck": "benches/wakeup.sp", "post": None},
-    "function": {"deck": "benches/function.sp", "post": "benches/function_post.py"},
+    "wakeup": {"deck": "benches/wakeup.sp", "post": None, "wave": "wakeup_wave.txt"},
+    "function": {"deck": "benches/function.sp", "post": "benches/function_post.py", "wave": None},
 }
 
 
@@ -87,6 +87,11 @@ def bench(name, folder):
         raise measure.MeasureError(f"the transient printed no figure, see {name}.log")
     for figure, value in results:
         print(f"{figure} = {value}")
+
+    # the datasheet's waveform, thinned
+    if BENCHES[name]["wave"]:
+        rows = curves.thin_wakeup_wave(os.path.join(folder, BENCHES[name]["wave"]))
+        print(f"{BENCHES[name]['wave']}: {rows} rows on a 20 ns grid")
 
     if BENCHES[name]["post"]:
         ngspice.run_post(BENCHES[name]["post"])

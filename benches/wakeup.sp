@@ -3,7 +3,9 @@
 * No signal. Prints vos_peak_mv, the largest differential output from 10 to
 * 30 us after release, t_narrow_us, when servo_wide at the servo switch falls
 * through half supply, and vint_peak_mv, the integrator's largest excursion
-* from 0.6 V on either side over the same window.
+* from 0.6 V on either side over the same window. The differential output,
+* its common mode and servo_wide go to wakeup_wave.txt for the datasheet's
+* curve, which macro_bench.py thins to a 20 ns grid.
 * benches/macro_bench.py runs this deck at the corner's best tuning code and
 * maximum gain, found beforehand on the core alone.
 * The sequencer is its gate netlist in d_cosim, because as transistors it took
@@ -56,5 +58,13 @@ let t_narrow = (t_fall - 0.5e-6) * 1e6
 echo "vos_peak_mv = $&vos_peak"
 echo "vint_peak_mv = $&vint_peak"
 echo "t_narrow_us = $&t_narrow"
+
+* waveform for the datasheet
+set wr_singlescale
+set wr_vecnames
+let vout_d = vout
+let vout_cm = (v(outp) + v(outn)) / 2
+let servo_wide = v(xdut.servo_wide)
+wrdata wakeup_wave.txt vout_d vout_cm servo_wide
 .endc
 .end
