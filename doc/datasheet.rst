@@ -1,0 +1,319 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst : Sunlath receive baseband datasheet, draft
+.. ---------------------------------------------------------------------------
+
+==============================
+Sunlath receive baseband macro
+==============================
+
+1. Description
+==============
+
+Sunlath is one I or Q channel of the receive baseband of a 2.4 GHz low-power
+radio on IHP SG13G2. It takes the mixer's differential output, filters it
+with a fourth-order 1 MHz low-pass response, applies 12 to 46 dB of gain in
+2 dB steps and drives the ADC. It runs from one supply of 1.08 to 1.32 V over
+-40 to 125 C and wakes from power-down under its own sequencer, which holds
+the offset servo at wide bandwidth for a counted interval and then narrows
+it.
+
+The chain alternates filter and gain stages, as in "An Integrated Low Power
+CMOS Baseband Analog Design for Direct Conversion Receiver" (Section 2), so
+each gain stage sees blockers already attenuated by the filter ahead of it.
+Every stage uses the same fully differential two-stage Miller op-amp with a
+nulling resistor and a resistor-degenerated CMFB. The filters are
+multiple-feedback active-RC biquads whose 5-bit cap_cmim arrays share one
+static tuning code, and the gain stages are inverting amplifiers over tapped
+rppd strings. A global active-RC integrator feeds the output offset back to
+the chain's input.
+
+2. Block diagram
+================
+
+The macro contains the blocks below. LPF1 is a second-order Chebyshev biquad
+with 3.5 dB of gain, LPF2 a second-order Butterworth biquad with 2.5 dB, and
+the servo's current enters LPF1 at node X, the junction of its resistors R1,
+R2 and R3.
+
+.. code-block:: text
+
+    inp,inn     +--------+   +--------+   +--------+   +--------+      outp,outn
+    --500R----->|  LPF1  |-->|  PGA1  |-->|  LPF2  |-->|  PGA2  |--+---> ADC, 1 pF per side
+      0.6 V CM  | Cheb.  |   | 6-20 dB|   | Butter.|   | 0-20 dB|  |
+                +---^----+   +---^----+   +--------+   +---^----+  |
+                 node X        g1[2:0]      tune[4:0]    g2[3:0]   |
+                    +--------- SERVO integrator <------------------+
+                                 ^ servo_wide
+    pd, clk ---> SEQUENCER --> en, servo_wide          iref ---> BIAS ---> each op-amp
+
+3. Pins
+=======
+
+The macro has the following pins. In the SPICE view the code buses are
+single pins (g1_0 to g1_2, g2_0 to g2_3, tune0 to tune4, bit 0 first).
+
+============  =========  ==============================================================
+Pin           Direction  Function
+============  =========  ==============================================================
+vdd, vss      supply     Supply and ground
+inp, inn      input      Mixer output, 0.6 V common mode
+outp, outn    output     To the ADC, 0.6 V common mode
+g1[2:0]       input      PGA1 gain code
+g2[3:0]       input      PGA2 gain code
+tune[4:0]     input      Static tuning code shared by every capacitor array, the servo's included
+iref          input      10 uA reference current, off in power-down
+pd            input      Power-down, active high, asynchronous
+clk           input      16 MHz clock
+============  =========  ==============================================================
+
+3.1 Gain codes
+--------------
+
+The codes reach the tap switches with no decoder. The nominal gain is
+12 + 2 (g1 + g2) dB, as the following table gives.
+
+=====  ==========  =====================================================
+Code   Values      Gain
+=====  ==========  =====================================================
+g1     0 to 7      PGA1 at 6 + 2 g1 dB, so 6 to 20 dB
+g2     0 to 10     PGA2 at 2 g2 dB, so 0 to 20 dB
+g2     11 to 15    Hold 20 dB and are not gain steps
+=====  ==========  =====================================================
+
+Minimum gain (12 dB) is g1 = 0 and g2 = 0, and maximum gain (46 dB) is g1 = 7
+and g2 = 10. Every one of the 88 valid pairs is a gain step of the
+specification.
+
+3.2 Tuning code
+---------------
+
+tune[4:0] sets every capacitor array of LPF1, LPF2 and the servo. The arrays
+are designed to cover -30 to +30 % of RC in steps of at most 2.5 %. The code
+is static and is chosen once for a part. The testbenches take the code whose
+worse -3 dB error of minimum and maximum gain is least (code 14 at tt).
+
+4. Operating conditions
+=======================
+
+The macro is specified and simulated under the following conditions.
+
+=====================  =========================================================
+Condition              Value
+=====================  =========================================================
+Supply                 1.08 to 1.32 V, 1.2 V typical
+Temperature            -40 to 125 C
+Source                 500 ohm differential, 0.6 V common mode
+Load                   1 pF per side
+Reference current      10 uA into iref, off in power-down
+Clock                  16 MHz on clk
+=====================  =========================================================
+
+The rows of Section 6 are judged at the five corners below, or at those that
+a row names. The slow corners take the kit's worst-case resistance and
+capacitance and the fast ones its best case.
+
+=========  =======  ==========  ===========  ================
+Corner     MOS      Supply (V)  Temperature  rppd, cap_cmim
+=========  =======  ==========  ===========  ================
+tt         typical  1.2         27 C         typical
+ss_cold    slow     1.08        -40 C        worst case
+ss_hot     slow     1.08        125 C        worst case
+ff_cold    fast     1.32        -40 C        best case
+ff_hot     fast     1.32        125 C        best case
+=========  =======  ==========  ===========  ================
+
+5. Wake-up
+==========
+
+The sequencer is held in reset while pd is high, so the analog blocks are
+off and servo_wide is high. When pd falls the blocks are released, pd passes
+a two-stage synchroniser and a counter runs for 144 clock cycles, after which
+servo_wide falls, the servo narrows and the sequencer gates its own clock.
+The offset of the specification is read from 10 to 30 us after release.
+
+===========================  ===================================================
+Time after pd falls          Event
+===========================  ===================================================
+0                            Analog blocks released
+125 ns                       pd leaves the synchroniser and the counter starts
+9.125 us (tt, Section 7.4)    servo_wide falls at the servo switch
+10 to 30 us                  Output offset window
+===========================  ===================================================
+
+6. Electrical characteristics
+=============================
+
+6.1 Results of the CI run
+-------------------------
+
+The figures below come from one ``signoff run signoff/sunlath.toml`` of the
+CI run of commit 14c2cfa. Every op-amp in the chain is the drawn cell as
+extracted, the other leaf cells and the levels above them are schematics, and
+no figure comes from a model. A cell holds the worst value at its corner
+over every code, gain or loop that the row names. Where that run's summary
+gives only the worst corner, the other cells are left blank. The function row
+also gives its value at every corner, and supply power is listed at every
+corner, although only tt is judged. Rows marked (own) are the project's own.
+
+=====================  ============================  =======  =======  =======  =======  =======  ========  ==========================================  ================
+Row                    Limit                         tt       ss_cold  ss_hot   ff_cold  ff_hot   Unit      Source                                      Status
+=====================  ============================  =======  =======  =======  =======  =======  ========  ==========================================  ================
+gain_step              1.5 to 2.5                                      1.923                      dB        op-amp extracted                            met
+gain_error             -1.5 to 1.5                                                       -0.603   dB        op-amp extracted                            met
+f3db                   0.95 to 1.05                           1.0270                              MHz       op-amp extracted                            met
+ripple                 at most 1                                       0.506                      dB        op-amp extracted                            met
+noise                  at most 35                    28.85                                        nV/rtHz   op-amp extracted                            met
+iip3                   at least -6                            37.23                               dBV       op-amp extracted                            met
+iip3_stretch           at least 3                             37.23                               dBV       op-amp extracted                            met (stretch)
+wakeup_offset          at most 30, mean + 3 sigma                      3.520                      mV        op-amp extracted, sequencer d_cosim         met
+active_power           at most 4.7                   3.671                                        mW        op-amp extracted, sequencer d_cosim         met
+supply power           none                          3.671    3.035    3.285    4.117    4.426    mW        op-amp extracted, sequencer d_cosim         not judged
+pd_current             at most 10                                                        8.824    uA        op-amp extracted, sequencer as transistors    met
+function_tt            -1.5 to 1.5                   -0.073                                       dB        op-amp extracted, sequencer d_cosim         met
+function               -1.5 to 1.5                   -0.073   -0.002   -0.344   -0.117   -0.569   dB        op-amp extracted, sequencer d_cosim         met
+stability_dm           at least 45                            48.18                               deg       op-amp extracted                            met
+stability_cm           at least 45                                              50.47             deg       op-amp extracted                            met
+stability_servo        at least 45                                     50.87                      deg       op-amp extracted                            met
+servo_switch_time      8.5 to 9.6                             9.125                               us        op-amp extracted, sequencer d_cosim         met (own)
+servo_swing            at most 300, mean + 3 sigma                              76.83             mV        op-amp extracted, sequencer d_cosim         met (own)
+servo_range            at least 20                                     34.51                      mV        op-amp extracted                            met (own)
+model_agreement        at most 0.5                                                                          model                                       open
+sequencer_bench        at most 0                                                                            logic                                       open
+sequencer_reset        at most 0                                                                            logic                                       open
+flow_routing           at most 0                                                                            flow                                        open
+flow_setup             at least 0                                                                 ns        flow                                        open
+flow_hold              at least 0                                                                 ns        flow                                        open
+=====================  ============================  =======  =======  =======  =======  =======  ========  ==========================================  ================
+
+That run ended SIGNOFF OPEN, because the six rows of the Verilog-A model, the
+sequencer's testbench and its flow are not built. The same CI run's
+signoff/opamp.toml ended SIGNOFF PASS with its two own rows on the extracted
+op-amp, which the table below gives.
+
+=========  ===========  =======  =======  =======  =======  =======  ====  =========  ===========
+Row        Limit        tt       ss_cold  ss_hot   ff_cold  ff_hot   Unit  Source     Status
+=========  ===========  =======  =======  =======  =======  =======  ====  =========  ===========
+ugf_pga2   at least 60                    73.48                      MHz   extracted  met (own)
+pm_pga2    at least 20           32.77                               deg   extracted  met (own)
+=========  ===========  =======  =======  =======  =======  =======  ====  =========  ===========
+
+In the function and wake-up testbenches the sequencer is its synthesised gate
+netlist in Icarus through d_cosim, so its own supply current is not in the
+active power figure. The power-down testbench runs it as kit transistors.
+
+6.2 Generated results table
+---------------------------
+
+The table below is written by scripts/results_table.py from a signoff run's
+spec/values.csv (``make results-table COMMIT=...``), and its heading names the
+command and commit of the run. The table held at present comes from the
+signoff sim runs of ``make curves`` at tt alone, not from a CI run, so most
+rows show as not run.
+
+.. include:: results.rst
+
+7. Typical characteristics
+==========================
+
+Every curve of this section was drawn by ``make curves`` at commit f4ff08f
+from the signoff testbenches at tt (``signoff sim signoff/sunlath.toml BENCH
+--corner tt``), with the op-amp extracted. The wake-up curve is the nominal
+run with no mismatch (``--samples 0``). Each image names its own command and
+commit in its lower corner.
+
+7.1 Frequency response
+----------------------
+
+The response is drawn at minimum and maximum gain with tuning code 14. At
+that run the -3 dB corner lay at 0.9950 and 1.0141 MHz and the ripple was
+0.4323 and 0.4944 dB.
+
+.. figure:: curve_response.png
+
+   Gain from the source to the output at minimum and maximum gain, tt
+   (benches/response.sp, ``make curves`` at commit f4ff08f).
+
+7.2 Gain steps
+--------------
+
+Every one of the 88 code pairs is drawn, with its gain at 100 kHz and its
+error from 12 + 2 (g1 + g2) dB. At that run the error lay from -0.1209 to
+-0.0313 dB and the steps from 1.987 to 1.999 dB.
+
+.. figure:: curve_gain.png
+
+   Gain and gain error of every code pair at 100 kHz, tt (benches/gain.sp,
+   ``make curves`` at commit f4ff08f).
+
+7.3 Input noise
+---------------
+
+The input-referred noise density is drawn at maximum gain from 10 kHz to
+2 MHz. At that run it was 28.85 nV/rtHz at 500 kHz (the dashed line), and
+29.98 uV integrated from 100 kHz to 1 MHz.
+
+.. figure:: curve_noise.png
+
+   Input-referred differential noise density at maximum gain, tt
+   (benches/noise.sp, ``make curves`` at commit f4ff08f).
+
+7.4 Wake-up
+-----------
+
+The differential output, its common mode and servo_wide are drawn from pd
+release to 30 us at maximum gain with no input signal. The waveform is the
+wake-up testbench's own, written on a 20 ns grid. Note that the output common
+mode lies near ground from 0.2 to 0.6 us after release, so every release
+passes through the op-amps' dead state (finding D5, Section 8). The
+differential output then peaks at 42 mV at 0.74 us and the common mode
+settles at 0.577 V. At that run servo_wide fell 9.125 us after release and
+the largest output offset from 10 to 30 us was 0.0051 mV.
+
+.. figure:: curve_wakeup.png
+
+   Differential output, output common mode and servo_wide after pd release,
+   nominal, tt (benches/wakeup.sp, ``make curves`` at commit f4ff08f).
+
+7.5 Op-amp layout
+-----------------
+
+The op-amp with its CMFB is drawn by layout/opamp.tcl from the kit's Magic
+device generators, with a two-dimensional common-centroid input pair and
+dummies, and 67826 um2 of area in the CI run of commit 3de64a7. The image is
+written by ``make layout-png``.
+
+.. figure:: opamp_layout.png
+
+   Op-amp layout (``make layout-png``).
+
+8. Open items
+=============
+
+Every row and item below stands on the pending list of the sign-off. No row
+of the specification is recorded as out of reach. The table gives each
+item's state and, where one exists, its best figure.
+
+================  ====================================================================  ================================================
+Item              State                                                                 Best figure
+================  ====================================================================  ================================================
+model_agreement   The Verilog-A chain model and its comparison testbench are not built  none
+sequencer_bench   The sequencer's self-checking Icarus testbench is not built           none
+sequencer_reset   The sequencer's reset test in Icarus is not built                     none
+flow_routing      The sequencer's OpenROAD flow script is not built                     none
+flow_setup        The sequencer's OpenROAD flow script is not built                     none
+flow_hold         The sequencer's OpenROAD flow script is not built                     none
+verilog_a_model   The OpenVAF chain model and its parameter runs are not built          none
+sfdr_sweep        The SFDR sweep against cell-1 gain on the model is not built          none
+sequencer_flow    The sequencer's testbench and flow on sg13g2_stdcell are not built    none
+faults            The model's circuit fault and the logic fault are not planted         two faults planted in signoff/opamp.toml
+first_cut_review  The servo's op-amp runs at 10 uA, above the first-cut power target    3.671 mW at tt against the 3.0 mW target
+lpf1_noise_root   LPF1 takes the root of its equations with the larger R1               25.6 nV/rtHz from LPF1, 20.6 with the other root
+opamp_review      Findings R1 to R9 of the reworked op-amp's review are not mended      none
+opamp_unity_pm    Phase margin at unity feedback with PGA2's load is under the budget   32.77 deg at ss_cold against 55 deg
+repairs_review    Findings D1, D5, D6 and D7 of the repairs' review are not all closed  stability_dm 48.18 deg at ss_cold
+================  ====================================================================  ================================================
+
+The figures of the first_cut_review and lpf1_noise_root rows are the CI run's
+active power and the prediction of ``make allocate`` at G1 = 3.5 dB. The
+opamp_unity_pm figure is row pm_pga2 of signoff/opamp.toml, whose own limit
+is 20 deg.
