@@ -117,9 +117,9 @@ def read_statuses(path):
         raise MeasureError(f"can't read {path}: {error}") from None
     statuses = {}
     for number, line in enumerate(lines[2:], start=3):
-        cells = [cell.strip().replace("\\|", "|")
+        # an escaped bar belongs to the about text
+        cells = [cell.strip().replace("\0", "|")
                  for cell in line.strip().strip("|").replace("\\|", "\0").split("|")]
-        cells = [cell.replace("\0", "|") for cell in cells]
         if len(cells) != 8:
             raise MeasureError(f"{path}:{number}: {len(cells)} cells, not 8")
         statuses[cells[0]] = cells[7]

@@ -96,7 +96,8 @@ def test_pending_list(tmp_path):
 
 
 # ---------------------------------------------------------------- bad input
-@pytest.mark.parametrize("folder", ["results_garbled", "results_no_table", "results_stray", "no_such_run"])
+@pytest.mark.parametrize("folder", ["results_garbled", "results_no_table", "results_stray", "results_bad_table",
+                                    "no_such_run"])
 def test_bad_run(folder):
     with pytest.raises(MeasureError):
         results.collect(rows(), [os.path.join(CASES, folder, "values.csv")])
