@@ -20,21 +20,21 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .DELETE_ON_ERROR:
 
-BENCHES       = gain response noise iip3 wakeup pd function stability servo_range
+BENCHES       = gain response noise iip3 wakeup pd function stability servo_range model
 BLOCKS        = $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: all venv netlist sequencer allocate test pytest clean $(BENCHES:%=typical-%) $(BLOCKS:%=block-%) crossings startup \
+.PHONY: all venv netlist sequencer model allocate test pytest clean $(BENCHES:%=typical-%) $(BLOCKS:%=block-%) crossings startup \
         layout pex magic-drc layout-png signoff-opamp $(BENCHES:%=sim-%)
 
 # every testbench at the typical corner; make -j runs them side by side
-all: $(BENCHES:%=typical-%)
+all: model $(BENCHES:%=typical-%)
 
-$(BENCHES:%=typical-%): venv netlist sequencer cosim layout pex
+$(BENCHES:%=typical-%): venv netlist sequencer cosim layout pex model
 	signoff sim signoff/sunlath.toml $(@:typical-%=%) --corner tt
 
 # one testbench at another corner, outside CI: make sim-stability CORNER=ff_hot
 CORNER ?= tt
-$(BENCHES:%=sim-%): venv netlist sequencer cosim layout pex
+$(BENCHES:%=sim-%): venv netlist sequencer cosim layout pex model
 	signoff sim signoff/sunlath.toml $(@:sim-%=%) --corner $(CORNER)
 
 # ---------------------------------------------------------------- python
@@ -63,6 +63,14 @@ build/sequencer.spice build/sequencer_gates.v &: rtl/sequencer.sv scripts/synth_
 	TMPDIR=/tmp yosys -q -c scripts/synth_sequencer.tcl
 
 include mk/cosim.mk
+
+# ---------------------------------------------------------------- chain model
+# the op-amp of the chain model, for the model testbench and make sfdr
+model: build/model/sunlath_opamp.osdi
+
+build/model/sunlath_opamp.osdi: model/sunlath_opamp.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # ---------------------------------------------------------------- block benches
 # make block-NAME runs benches/blocks/NAME.sp at the corner its deck names,
@@ -128,11 +136,11 @@ layout-png: build/layout/opamp.gds
 	$(PYTHON) layout/finish.py $< --png doc/opamp_layout.png --width 640
 
 # ---------------------------------------------------------------- tests
-pytest: venv
+pytest: venv model
 	$(PYTHON) -m pytest -q tests
 
 # both configurations run, and either failing fails the target
-test: venv netlist sequencer cosim pytest layout pex magic-drc
+test: venv netlist sequencer cosim model pytest layout pex magic-drc
 	status=0; \
 	signoff run signoff/opamp.toml -j 1 || status=1; \
 	signoff run signoff/sunlath.toml || status=1; \
