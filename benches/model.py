@@ -4,9 +4,10 @@
 """Fit the chain model from block runs and compare it with the transistors.
 
 The transistor chain runs first, since its tuning search gives the code at
-which the capacitor units are measured. The block deck then measures rppd,
-the capacitor units and each stage's op-amp at its own bias, and the model
-deck runs at the same codes with those values.
+which the capacitor units are measured. The block decks then measure rppd,
+the capacitor units, the tap trees and each stage's op-amp at its own bias
+with its stage's load at each gain, and the model deck runs at the same
+codes with those values.
 """
 
 import math
@@ -30,6 +31,30 @@ SERVO_BARS = 20
 
 # ---------------------------------------------------------------- block runs
 BIAS = {"lpf1": "ib1", "pga1": "ib2", "lpf2": "ib3", "pga2": "ib4", "servo": "ib5"}
+
+# each op-amp's input and output nodes in the chain's first operating point
+CHAIN_NODES = {
+    "lpf1": (("xdut.xlpf1.ap", "xdut.xlpf1.an"), ("xdut.o1p", "xdut.o1n")),
+    "pga1": (("xdut.xpga1.ap", "xdut.xpga1.an"), ("xdut.o2p", "xdut.o2n")),
+    "lpf2": (("xdut.xlpf2.ap", "xdut.xlpf2.an"), ("xdut.o3p", "xdut.o3n")),
+    "pga2": (("xdut.xpga2.ap", "xdut.xpga2.an"), ("outp", "outn")),
+    "servo": (("xdut.xservo.gp", "xdut.xservo.gn"), ("xdut.xservo.op", "xdut.xservo.on")),
+}
+
+
+def common_modes(path):
+    """Input and output common mode of each stage's op-amp in the chain (V)."""
+    values = ngspice.node_values(path)
+    levels = {}
+    for stage, groups in CHAIN_NODES.items():
+        pair = []
+        for nodes in groups:
+            missing = [node for node in nodes if node not in values]
+            if missing:
+                raise MeasureError(f"{path} has no {', '.join(missing)}")
+            pair.append(sum(float(values[node]) for node in nodes) / 2)
+        levels[stage] = tuple(pair)
+    return levels
 RPPD_BARS = {"w1": (5e-6, 100e-6), "w05": (50e-6, 1000e-6)}
 BODY_BARS = {"w1": 100e-6, "w05": 1000e-6}
 TONE_HZ = 500e3
@@ -39,6 +64,7 @@ CLOSED_RIN = 2e3
 CLOSED_RFB = 20e3
 UNIT_HZ = 1e6
 MIN_POLE_RATIO = 5.0            # open-loop pole over the record's first point
+NO_POLE = 1e12                  # Hz, a non-dominant pole the record does not show
 
 
 def pga_split(stage, code):
@@ -49,8 +75,8 @@ def pga_split(stage, code):
     return names[:top - tap + 1], names[top - tap + 1:]
 
 
-def stage_load(stage, side, node, gain, lpf2_c2_units, unit_f=None):
-    """Each stage's load on one op-amp output at a gain, to the 0.6 V reference.
+def stage_load(stage, side, node, gain, lpf2_c2_units, unit_f=None, ref="ref"):
+    """Each stage's load on one op-amp output at a gain, to the reference node ref.
 
     Every output carries its stage's feedback path and the next stage's
     input at the gain codes, with the kit's devices at the drawn sizes. With
@@ -64,49 +90,58 @@ def stage_load(stage, side, node, gain, lpf2_c2_units, unit_f=None):
 
     def units(count):
         if unit_f is not None:
-            return [f"clc_{tag} {node} ref {count * unit_f:.6g}"]
-        return [f"xlc{k}_{tag} {node} ref t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd 0 capbank"
+            return [f"clc_{tag} {node} {ref} {count * unit_f:.6g}"]
+        return [f"xlc{k}_{tag} {node} {ref} t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd 0 capbank"
                 for k in range(count)]
 
     lines = []
     if stage == "lpf1":
-        lines.append(f"xlr2_{tag} {node} ref {wide.format('lpf1_r2_l')}")
-        lines.append(f"xlrn_{tag} {node} ref {wide.format('+'.join(pga_split('pga1', g1)[0]))}")
+        lines.append(f"xlr2_{tag} {node} {ref} {wide.format('lpf1_r2_l')}")
+        lines.append(f"xlrn_{tag} {node} {ref} {wide.format('+'.join(pga_split('pga1', g1)[0]))}")
         lines += units(network.LPF1_C2_UNITS)
     elif stage == "pga1":
-        lines.append(f"xlrf_{tag} {node} ref {wide.format('+'.join(pga_split('pga1', g1)[1]))}")
-        lines.append(f"xlrn_{tag} {node} ref {wide.format('lpf2_r1_l')}")
-        lines.append(f"xlcl_{tag} {node} ref cap_cmim w=16u l=16u m=1")
+        lines.append(f"xlrf_{tag} {node} {ref} {wide.format('+'.join(pga_split('pga1', g1)[1]))}")
+        lines.append(f"xlrn_{tag} {node} {ref} {wide.format('lpf2_r1_l')}")
+        lines.append(f"xlcl_{tag} {node} {ref} cap_cmim w=16u l=16u m=1")
     elif stage == "lpf2":
-        lines.append(f"xlr2_{tag} {node} ref {wide.format('lpf2_r2_l')}")
-        lines.append(f"xlrn_{tag} {node} ref {wide.format('+'.join(pga_split('pga2', g2)[0]))}")
+        lines.append(f"xlr2_{tag} {node} {ref} {wide.format('lpf2_r2_l')}")
+        lines.append(f"xlrn_{tag} {node} {ref} {wide.format('+'.join(pga_split('pga2', g2)[0]))}")
         lines += units(lpf2_c2_units)
     elif stage == "pga2":
-        lines.append(f"xlrf_{tag} {node} ref {wide.format('+'.join(pga_split('pga2', g2)[1]))}")
-        lines.append(f"xlrs_{tag} {node} ref {narrow.format(f'{SERVO_BARS}*servo_rs_l_n')}")
-        lines.append(f"xlcl_{tag} {node} ref cap_cmim w=16u l=16u m=1")
+        lines.append(f"xlrf_{tag} {node} {ref} {wide.format('+'.join(pga_split('pga2', g2)[1]))}")
+        lines.append(f"xlrs_{tag} {node} {ref} {narrow.format(f'{SERVO_BARS}*servo_rs_l_n')}")
+        lines.append(f"xlcl_{tag} {node} {ref} cap_cmim w=16u l=16u m=1")
         lines.append(f"clad_{tag} {node} 0 1p")
     else:
-        lines.append(f"xlri_{tag} {node} ref {narrow.format('servo_rinj_l_n')}")
+        lines.append(f"xlri_{tag} {node} {ref} {narrow.format('servo_rinj_l_n')}")
         lines += units(network.SERVO_C_UNITS)
     return lines
 
 
-def fixture(stage, kind, gain, lpf2_c2_units, unit_f=None):
-    """One stage's op-amp at its own bias, open loop or as an inverting amplifier."""
+def fixture(stage, kind, gain, lpf2_c2_units, unit_f=None, levels=None):
+    """One stage's op-amp at its own bias, open loop or as an inverting amplifier.
+
+    The open-loop op-amp's inputs sit at the input common mode that the
+    chain gives them, and its loads return to the chain's output common mode,
+    so that they draw no more DC current than in the chain.
+    """
     s = stage if stage == "servo" or kind == "tone" else f"{stage}_{gain}"
     bias = BIAS[stage]
+    ref = "ref"
     if kind == "open":
+        incm, outcm = levels[stage]
+        ref = f"ref_{s}"
         lines = [
             f"* {stage} at {gain} gain: open loop, differential DC feedback only",
+            f"vref_{s} {ref} 0 {outcm:.6f}",
             f"xol_{s} olp_{s} oln_{s} oop_{s} oon_{s} vcm_{gain} {bias}_{gain} en_{gain} enb_{gain} vdd 0 opamp",
-            f"bfp_{s} fbp_{s} 0 v=0.6-0.5*(v(oop_{s})-v(oon_{s}))",
-            f"bfn_{s} fbn_{s} 0 v=0.6+0.5*(v(oop_{s})-v(oon_{s}))",
+            f"bfp_{s} fbp_{s} 0 v={incm:.6f}-0.5*(v(oop_{s})-v(oon_{s}))",
+            f"bfn_{s} fbn_{s} 0 v={incm:.6f}+0.5*(v(oop_{s})-v(oon_{s}))",
             f"lfp_{s} fbp_{s} olp_{s} 1e9",
             f"lfn_{s} fbn_{s} oln_{s} 1e9",
             f"cxp_{s} olp_{s} sig_{s} 1",
-            f"cxn_{s} oln_{s} ref 1",
-            f"vsig_{s} sig_{s} ref dc 0 ac 1",
+            f"cxn_{s} oln_{s} {ref} 1",
+            f"vsig_{s} sig_{s} {ref} dc 0 ac 1",
         ]
         outputs = (f"oop_{s}", f"oon_{s}")
     else:
@@ -120,7 +155,7 @@ def fixture(stage, kind, gain, lpf2_c2_units, unit_f=None):
         ]
         outputs = (f"cop_{s}", f"con_{s}")
     for side, node in zip(("p", "n"), outputs):
-        lines += stage_load(stage, side, node, gain, lpf2_c2_units, unit_f if kind == "tone" else None)
+        lines += stage_load(stage, side, node, gain, lpf2_c2_units, unit_f if kind == "tone" else None, ref)
     return lines
 
 
@@ -151,26 +186,58 @@ def tap_fixture(stage, gain):
     return lines
 
 
+def path_fixture(stage, gain):
+    """A PGA's tap tree at a gain code, its output 1 mV above the taps and driven in AC.
+
+    The DC current gives the selected path's resistance and the AC current
+    the output's own capacitance, every tap held at 0.6 V.
+    """
+    top = PGA_TOP[stage]
+    code = GAINS[gain][0 if stage == "pga1" else 1]
+    t = f"{stage}_{gain}"
+    lines = [f"* {stage} tap tree path at code {code}"]
+    for bit in range(4):
+        level = (code >> bit) & 1
+        lines.append(f"vps{bit}_{t} ps{bit}_{t} 0 {{vdd*{level}}}")
+        lines.append(f"vpsb{bit}_{t} psb{bit}_{t} 0 {{vdd*{1 - level}}}")
+    lines.append(f"vptaps_{t} ptaps_{t} 0 dc 0.6")
+    lines.append(f"vpout_{t} pout_{t} 0 dc 0.601 ac 1")
+    lines.append(f"vpoutn_{t} poutn_{t} 0 dc 0.6")
+    taps = " ".join(f"ptaps_{t}" for _ in range(32))
+    lines.append(f"xpath_{t} {taps} pout_{t} poutn_{t}")
+    lines.append(f"+ ps0_{t} ps1_{t} ps2_{t} ps3_{t} psb0_{t} psb1_{t} psb2_{t} psb3_{t} vdd 0 tapsel")
+    return lines
+
+
 def tap_control():
-    lines = [".control", "ac lin 1 1meg 1meg"]
+    lines = [".control", "op"]
+    for stage in PGA_TOP:
+        for gain in GAINS:
+            name = f"path_{stage}_{gain}"
+            lines.append(f"let {name} = 1e-3 / -i(vpout_{stage}_{gain})")
+            lines.append(f'echo "block_{name} = $&{name}"')
+    lines += ["destroy all", "ac lin 1 1meg 1meg"]
     for stage in PGA_TOP:
         for gain in GAINS:
             for node in range(PGA_TOP[stage] + 1):
                 name = f"tap_{stage}_{gain}_{node}"
                 lines.append(f"let {name} = -imag(i(vtap{node}_{stage}_{gain}))")
                 lines.append(f'echo "block_{name} = $&{name}"')
+            name = f"out_{stage}_{gain}"
+            lines.append(f"let {name} = -imag(i(vpout_{stage}_{gain}))")
+            lines.append(f'echo "block_{name} = $&{name}"')
     lines += ["destroy all", ".endc"]
     return lines
 
 
-def block_deck(kind, tune_code, lpf2_c2_units, unit_f=None):
+def block_deck(kind, tune_code, lpf2_c2_units, unit_f=None, levels=None):
     """The open-loop deck (passives, gain, noise), the tone deck or the tap tree deck."""
     if kind == "taps":
         parts = [f"* model block runs ({kind}), written by benches/model.py", ngspice.signoff_cells(),
                  "vdd vdd 0 {vdd}"]
         for stage in PGA_TOP:
             for gain in GAINS:
-                parts += tap_fixture(stage, gain)
+                parts += tap_fixture(stage, gain) + path_fixture(stage, gain)
         return "\n".join(parts + tap_control() + [".end", ""])
     parts = [f"* model block runs ({kind}), written by benches/model.py", ngspice.signoff_cells(),
              f".param tune_code = {tune_code}",
@@ -178,14 +245,14 @@ def block_deck(kind, tune_code, lpf2_c2_units, unit_f=None):
     for stage in model.STAGES:
         gains = ["max"] if kind == "tone" or stage == "servo" else list(GAINS)
         for gain in gains:
-            parts += fixture(stage, kind, gain, lpf2_c2_units, unit_f)
+            parts += fixture(stage, kind, gain, lpf2_c2_units, unit_f, levels)
     parts += [ngspice.inline(os.path.join(ROOT, "benches", f"model_{kind}.inc")), ".end", ""]
     return "\n".join(parts)
 
 
-def run_block(folder, kind, tune_code, lpf2_c2_units, unit_f=None):
+def run_block(folder, kind, tune_code, lpf2_c2_units, unit_f=None, levels=None):
     """Run a block deck from its own first operating point's seeds."""
-    deck = block_deck(kind, tune_code, lpf2_c2_units, unit_f)
+    deck = block_deck(kind, tune_code, lpf2_c2_units, unit_f, levels)
     text, _ = ngspice.seeded(folder, deck, name=f"{kind}_op")
     return ngspice.run(folder, kind, text)
 
@@ -199,7 +266,8 @@ def block_values(log):
               + [f"{part}_{plate}" for part in ("unit", "lead") for plate in ("tb", "top", "bot")]
               + [f"vn_{stage}" for stage in model.STAGES]
               + [f"tap_{stage}_{gain}_{node}" for stage in PGA_TOP for gain in GAINS
-                 for node in range(PGA_TOP[stage] + 1)])
+                 for node in range(PGA_TOP[stage] + 1)]
+              + [f"{part}_{stage}_{gain}" for part in ("path", "out") for stage in PGA_TOP for gain in GAINS])
     missing = [name for name in needed if name not in values]
     if missing:
         raise MeasureError(f"open.log and taps.log have no {', '.join(missing)}")
@@ -224,6 +292,10 @@ def passives(values):
         for gain in GAINS:
             caps[stage, gain] = [model.capacitance(values[f"tap_{stage}_{gain}_{node}"], UNIT_HZ)
                                  for node in range(PGA_TOP[stage] + 1)]
+            path = values[f"path_{stage}_{gain}"]
+            if not 0 < path < 1e6:
+                raise MeasureError(f"{stage}'s tap tree path reads {path:g} ohm at {gain} gain")
+            caps["path", stage, gain] = (path, model.capacitance(values[f"out_{stage}_{gain}"], UNIT_HZ))
     return rppd, caps
 
 
@@ -235,8 +307,9 @@ def opamps(folder, values):
     """
     columns = {(stage, gain): f"a_{stage}" if stage == "servo" else f"a_{stage}_{gain}"
                for stage in model.STAGES for gain in GAINS}
+    names = sorted(set(columns.values()))
     open_loop = measure.read_wrdata(os.path.join(folder, "model_open_loop.txt"),
-                                    ["frequency"] + sorted(set(columns.values())))
+                                    ["frequency"] + names + ["p" + name[1:] for name in names])
     tones = [measure.read_wrdata(os.path.join(folder, f"model_tone_{level}.txt"),
                                  ["time"] + [f"d_{stage}" for stage in model.STAGES])
              for level in range(TONE_LEVELS)]
@@ -244,10 +317,13 @@ def opamps(folder, values):
     result = {gain: {} for gain in GAINS}
     for stage in model.STAGES:
         for gain in GAINS:
-            a0, gbw, ratio = model.one_pole(open_loop["frequency"], open_loop[columns[stage, gain]], BAND[1])
+            column = columns[stage, gain]
+            a0, gbw, second, ratio = model.pole_pair(open_loop["frequency"], open_loop[column],
+                                                     open_loop["p" + column[1:]], BAND[1])
             if ratio < MIN_POLE_RATIO:
                 raise MeasureError(f"{stage}'s open-loop pole lies {ratio:.2f} times above the record's start")
-            result[gain][stage] = {"a0": a0, "gbw": gbw, "vn": values[f"vn_{stage}"]}
+            result[gain][stage] = {"a0": a0, "gbw": gbw, "fnd": min(second, NO_POLE),
+                                   "vn": values[f"vn_{stage}"]}
         levels, thirds = [], []
         for record in tones:
             first, third = model.harmonics(record["time"], record[f"d_{stage}"], TONE_HZ, TONE_PERIODS)
@@ -276,7 +352,8 @@ def bar(rppd, lengths, names):
 
 
 def amp_params(amp):
-    return f"a0={amp['a0']:.6g} gbw={amp['gbw']:.6g} vn={amp['vn']:.6g} b3={amp['b3']:.6g}"
+    return (f"a0={amp['a0']:.6g} gbw={amp['gbw']:.6g} fnd={amp['fnd']:.6g}"
+            f" vn={amp['vn']:.6g} b3={amp['b3']:.6g}")
 
 
 def chain_lines(tag, rppd, caps, lengths, amps, units):
@@ -300,7 +377,7 @@ def chain_lines(tag, rppd, caps, lengths, amps, units):
         top = PGA_TOP[stage]
         tap = min(code, top)
         name = f"{stage}_{tag}"
-        lines = [f"* {stage} at code {code}: string, tap tree capacitance, lead to the selected tap"]
+        lines = [f"* {stage} at code {code}: string, tap tree path and capacitance, lead to the op-amp input"]
         for side, (start, end) in enumerate(((inputs[0], outputs[1]), (inputs[1], outputs[0]))):
             half = "pn"[side]
             nodes = [start] + [f"{half}a{top - k}_{name}" for k in range(top + 1)] + [end]
@@ -309,10 +386,13 @@ def chain_lines(tag, rppd, caps, lengths, amps, units):
                 lines.append(f"xs{k}{half}_{name} {nodes[k]} {nodes[k + 1]} rppd_bar r={value:.6g} cb={body:.6g}")
             for node in range(top + 1):
                 lines.append(f"ct{node}{half}_{name} {half}a{node}_{name} 0 {caps[stage, tag][node]:.6g}")
-            lines.append(f"cl{half}_{name} {end} {half}a{tap}_{name} {lead:.6g}")
+            path, output = caps["path", stage, tag]
+            lines.append(f"rtree{half}_{name} {half}a{tap}_{name} {half}in_{name} {path:.6g}")
+            lines.append(f"ctree{half}_{name} {half}in_{name} 0 {output:.6g}")
+            lines.append(f"cl{half}_{name} {end} {half}in_{name} {lead:.6g}")
             lines.append(f"clt{half}_{name} {end} 0 {lead_top:.6g}")
-            lines.append(f"clb{half}_{name} {half}a{tap}_{name} 0 {lead_bot:.6g}")
-        lines.append(f"namp_{name} pa{tap}_{name} na{tap}_{name} {outputs[0]} {outputs[1]} sunlath_amp"
+            lines.append(f"clb{half}_{name} {half}in_{name} 0 {lead_bot:.6g}")
+        lines.append(f"namp_{name} pin_{name} nin_{name} {outputs[0]} {outputs[1]} sunlath_amp"
                      f" {amp_params(amps[tag][stage])}")
         return lines
 
@@ -387,7 +467,11 @@ def bench(folder):
     print(f"tune_code = {tune_code}")
 
     # block runs at that code
-    logs = [run_block(folder, kind, tune_code, units["lpf2"][1]) for kind in ("open", "taps")]
+    levels = common_modes(os.path.join(folder, "first_op.txt"))
+    for stage, (incm, outcm) in levels.items():
+        print(f"incm_mv_{stage} = {incm * 1e3:.2f}")
+        print(f"outcm_mv_{stage} = {outcm * 1e3:.2f}")
+    logs = [run_block(folder, kind, tune_code, units["lpf2"][1], levels=levels) for kind in ("open", "taps")]
     values = block_values("\n".join(logs))
     rppd, caps = passives(values)
     run_block(folder, "tone", tune_code, units["lpf2"][1], caps["unit"][0])
@@ -405,6 +489,7 @@ def bench(folder):
             amp = amps[gain][stage]
             print(f"a0_db_{stage}_{gain} = {20 * math.log10(amp['a0']):.3f}")
             print(f"gbw_mhz_{stage}_{gain} = {amp['gbw'] * 1e-6:.3f}")
+            print(f"fnd_mhz_{stage}_{gain} = {amp['fnd'] * 1e-6:.5g}")
         print(f"vn_nv_{stage} = {amp['vn'] * 1e9:.3f}")
         print(f"b3_per_v2_{stage} = {amp['b3']:.5g}")
         print(f"hd3_slope_{stage} = {amp['slope']:.3f}")

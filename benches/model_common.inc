@@ -43,4 +43,3 @@ rcsp_min  ref csp_min  250
 rcsn_min  ref csn_min  250
 xbias_min iref_min en csp_min csn_min vcm_min ib1_min ib2_min ib3_min ib4_min ib5_min
 + en_min enb_min vdd 0 bias
-

@@ -87,7 +87,16 @@ let a_pga1_max = mag(v(oop_pga1_max) - v(oon_pga1_max))
 let a_lpf2_max = mag(v(oop_lpf2_max) - v(oon_lpf2_max))
 let a_pga2_max = mag(v(oop_pga2_max) - v(oon_pga2_max))
 let a_servo = mag(v(oop_servo) - v(oon_servo))
-wrdata model_open_loop.txt a_lpf1_min a_pga1_min a_lpf2_min a_pga2_min a_lpf1_max a_pga1_max a_lpf2_max a_pga2_max a_servo
+let p_lpf1_min = 180 / pi * cph(v(oop_lpf1_min) - v(oon_lpf1_min))
+let p_pga1_min = 180 / pi * cph(v(oop_pga1_min) - v(oon_pga1_min))
+let p_lpf2_min = 180 / pi * cph(v(oop_lpf2_min) - v(oon_lpf2_min))
+let p_pga2_min = 180 / pi * cph(v(oop_pga2_min) - v(oon_pga2_min))
+let p_lpf1_max = 180 / pi * cph(v(oop_lpf1_max) - v(oon_lpf1_max))
+let p_pga1_max = 180 / pi * cph(v(oop_pga1_max) - v(oon_pga1_max))
+let p_lpf2_max = 180 / pi * cph(v(oop_lpf2_max) - v(oon_lpf2_max))
+let p_pga2_max = 180 / pi * cph(v(oop_pga2_max) - v(oon_pga2_max))
+let p_servo = 180 / pi * cph(v(oop_servo) - v(oon_servo))
+wrdata model_open_loop.txt a_lpf1_min a_pga1_min a_lpf2_min a_pga2_min a_lpf1_max a_pga1_max a_lpf2_max a_pga2_max a_servo p_lpf1_min p_pga1_min p_lpf2_min p_pga2_min p_lpf1_max p_pga1_max p_lpf2_max p_pga2_max p_servo
 destroy all
 
 * input noise at 500 kHz

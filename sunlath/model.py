@@ -108,6 +108,33 @@ def one_pole(freq, mag, f_high=2e6):
     return a0, a0 * pole, pole / freq[0]
 
 
+def pole_pair(freq, mag, phase_deg, f_high=2e6, steps=20):
+    """A0, GBW and the non-dominant pole that hold gain and phase at f_high.
+
+    The phase beyond the dominant pole's at f_high sets the second pole, and
+    GBW is then refitted so that the magnitude there still holds. A record
+    with no excess phase gives an infinite second pole.
+    """
+    a0, gbw, ratio = one_pole(freq, mag, f_high)
+    freq = np.asarray(freq, dtype=float)
+    phase_deg = np.asarray(phase_deg, dtype=float)
+    if phase_deg.shape != freq.shape or not np.all(np.isfinite(phase_deg)):
+        raise MeasureError("open-loop phase record holds a bad value")
+    phase = math.radians(float(np.interp(math.log(f_high), np.log(freq), phase_deg)))
+    if not -math.pi < phase < 0:
+        raise MeasureError(f"open-loop phase at {f_high:g} Hz reads {math.degrees(phase):.1f} deg")
+    high = float(np.exp(np.interp(math.log(f_high), np.log(freq), np.log(np.asarray(mag, dtype=float)))))
+    second = math.inf
+    for _ in range(steps):
+        excess = -phase - math.atan(f_high * a0 / gbw)
+        second = f_high / math.tan(excess) if excess > 1e-6 else math.inf
+        corrected = high * math.hypot(1.0, f_high / second)
+        if a0 <= 1.01 * corrected:
+            raise MeasureError(f"open-loop gain {a0:g} falls no lower at {f_high:g} Hz")
+        gbw = a0 * f_high / math.sqrt((a0 / corrected) ** 2 - 1)
+    return a0, gbw, second, ratio
+
+
 def loop_factor(beta, a0, gbw, freq):
     """|beta + 1 / A(j freq)| of the one-pole op-amp."""
     pole = gbw / a0

@@ -92,6 +92,34 @@ def test_one_pole_fails_on_short_or_bad_record():
         model.one_pole(freq, np.ones_like(freq))
 
 
+def two_pole_record(a0, gbw, second):
+    freq = 1e3 * 10 ** (np.arange(121) / 20)
+    response = a0 / (1 + 1j * freq * a0 / gbw) / (1 + 1j * freq / second)
+    return freq, np.abs(response), np.degrees(np.unwrap(np.angle(response)))
+
+
+def test_pole_pair_recovers_second_pole():
+    freq, mag, phase = two_pole_record(1000.0, 80e6, 30e6)
+    a0, gbw, second, _ = model.pole_pair(freq, mag, phase)
+    assert a0 == pytest.approx(1000.0, rel=1e-3)
+    assert gbw == pytest.approx(80e6, rel=3e-3)
+    assert second == pytest.approx(30e6, rel=2e-2)
+
+
+def test_pole_pair_of_one_pole_is_infinite():
+    freq, mag, phase = two_pole_record(1000.0, 80e6, 1e15)
+    assert model.pole_pair(freq, mag, phase)[2] > 1e11
+
+
+def test_pole_pair_fails_on_bad_phase():
+    freq, mag, phase = two_pole_record(1000.0, 80e6, 30e6)
+    phase[60] = float("nan")
+    with pytest.raises(MeasureError):
+        model.pole_pair(freq, mag, phase)
+    with pytest.raises(MeasureError):
+        model.pole_pair(freq, mag, -phase)
+
+
 def test_slope_either_order():
     levels = np.array([0.1, 0.14, 0.2])
     assert model.slope(levels, 3e-3 * levels ** 3) == pytest.approx(3.0, abs=1e-9)
