@@ -31,30 +31,6 @@ SERVO_BARS = 20
 
 # ---------------------------------------------------------------- block runs
 BIAS = {"lpf1": "ib1", "pga1": "ib2", "lpf2": "ib3", "pga2": "ib4", "servo": "ib5"}
-
-# each op-amp's input and output nodes in the chain's first operating point
-CHAIN_NODES = {
-    "lpf1": (("xdut.xlpf1.ap", "xdut.xlpf1.an"), ("xdut.o1p", "xdut.o1n")),
-    "pga1": (("xdut.xpga1.ap", "xdut.xpga1.an"), ("xdut.o2p", "xdut.o2n")),
-    "lpf2": (("xdut.xlpf2.ap", "xdut.xlpf2.an"), ("xdut.o3p", "xdut.o3n")),
-    "pga2": (("xdut.xpga2.ap", "xdut.xpga2.an"), ("outp", "outn")),
-    "servo": (("xdut.xservo.gp", "xdut.xservo.gn"), ("xdut.xservo.op", "xdut.xservo.on")),
-}
-
-
-def common_modes(path):
-    """Input and output common mode of each stage's op-amp in the chain (V)."""
-    values = ngspice.node_values(path)
-    levels = {}
-    for stage, groups in CHAIN_NODES.items():
-        pair = []
-        for nodes in groups:
-            missing = [node for node in nodes if node not in values]
-            if missing:
-                raise MeasureError(f"{path} has no {', '.join(missing)}")
-            pair.append(sum(float(values[node]) for node in nodes) / 2)
-        levels[stage] = tuple(pair)
-    return levels
 RPPD_BARS = {"w1": (5e-6, 100e-6), "w05": (50e-6, 1000e-6)}
 BODY_BARS = {"w1": 100e-6, "w05": 1000e-6}
 TONE_HZ = 500e3
@@ -65,7 +41,6 @@ CLOSED_RFB = 20e3
 UNIT_HZ = 1e6
 MIN_POLE_RATIO = 5.0            # open-loop pole over the record's first point
 NO_POLE = 1e12                  # Hz, a non-dominant pole the record does not show
-
 
 def pga_split(stage, code):
     """Length names of a PGA string from the input to the tap, and from the tap on."""
@@ -467,7 +442,7 @@ def bench(folder):
     print(f"tune_code = {tune_code}")
 
     # block runs at that code
-    levels = common_modes(os.path.join(folder, "first_op.txt"))
+    levels = model.common_modes(ngspice.node_values(os.path.join(folder, "first_op.txt")))
     for stage, (incm, outcm) in levels.items():
         print(f"incm_mv_{stage} = {incm * 1e3:.2f}")
         print(f"outcm_mv_{stage} = {outcm * 1e3:.2f}")

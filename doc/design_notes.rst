@@ -1231,3 +1231,116 @@ restart guard. Its phase margin at unity feedback with PGA2's load is
 32.77 deg at ss_cold, under the plan's 55 deg for the cell, although every
 stage's own loop keeps 48.18 deg or more on the extracted cell (CI run of
 commit 3de64a7). Each is on the pending list.
+
+6. Chain model
+==============
+
+6.1 OpenVAF takes no module instances
+-------------------------------------
+
+A first chain model with one Verilog-A module for each stage, built from an
+op-amp module, did not compile: OpenVAF stops at the instance line
+("expected discipline but found module"). The model is now one op-amp module,
+model/sunlath_opamp.va, whose DC gain, GBW, noise and third-order term are
+instance parameters, inside a SPICE netlist of the stages (model/chain.spice,
+and the PGAs written by benches/model.py for each gain code).
+
+6.2 Block deck run time
+-----------------------
+
+The first block deck held the passive test devices, the open-loop op-amps and
+the closed-loop tone runs in one deck at the tone runs' tolerances (reltol
+1e-6). Every one of its operating points fell back to gmin stepping, and the
+first transient stopped at once with "timestep too small" at the source of a
+capacitor unit's test fixture. The bench took 360 CPU seconds at typical and
+gave no figure. The block runs are now three decks (open loop with the
+passives, tap trees, tones), each started from its own first operating
+point's nodesets, and the tone deck alone has the tight tolerances
+(reltol 1e-5) with linear capacitors in place of the capbank loads. Its
+third harmonics agreed with those of the reltol 1e-6 run within 2 %.
+
+6.3 Two op-amps on one bias output
+----------------------------------
+
+With fixtures for both gains, two op-amps shared each of the bias block's
+outputs, so each had part of its current, and LPF1's op-amp read the noise of a
+10 uA op-amp (4.96 nV/rtHz). The fixtures of each gain now have a bias block
+of their own.
+
+6.4 Model low at 2 MHz
+----------------------
+
+The first comparison at typical gave 0.35 dB at minimum gain and 0.52 dB at
+maximum gain, the model being low above 1 MHz. Three parts of the circuit
+were missing from the model's parameters:
+
+- The op-amps were loaded as at maximum gain only. At minimum gain the next
+  PGA's input is four times the resistance, and LPF1's op-amp then has 61.7
+  against 57.4 dB and 121 against 113 MHz. Each op-amp is now fitted with its
+  stage's load at each gain, and the fits agree with the op-amps' gains read
+  in place in the chain within 2.2 % and 5 degrees at 2 MHz.
+- The servo's 20 bars of 1554 um per side have 148 fF of body capacitance
+  each, so its resistor is a low-pass line above a few kHz. Each bar is now
+  a resistor with half its body capacitance at each end. With this and the
+  loads of each gain, the model's maximum gain at 100 kHz went from 0.07 dB
+  to 0.02 dB above the transistors'.
+- The tap trees' leaf switches put 27 fF to 1.17 pF on each string node (the
+  largest where eight unused inputs are tied to the top tap). Placed on the
+  feedback part of the string, they raised the transistors' gain at 2 MHz.
+  Each node now carries the capacitance that the tap tree deck measures.
+
+At ss_cold the maximum gain was still 1.85 dB apart at 2 MHz, because the
+tree's selected path is 5.49 kohm there (1.46 kohm at typical) and its output
+holds 170 fF at the op-amp input. The path and its output capacitance are
+now in the model, between the tap and the op-amp input, where the lead
+capacitor lands. The errors then were 0.204 and 0.272 dB at typical and
+0.191 and 0.190 dB at ss_cold, the model still low at 2 MHz. The rest was
+not traced. The op-amps' gains read in place show LPF1's phase 2 to 5
+degrees beyond one pole at 1 to 2 MHz, which a one-pole op-amp cannot hold.
+
+6.5 Third harmonic off its slope
+--------------------------------
+
+With output tones of 0.1, 0.2 and 0.4 V peak, LPF2's op-amp gave a third
+harmonic that rose 3.35 dB per dB, the fifth order adding at 0.4 V with its
+3.3 kohm load. The tone levels are now 0.1, 0.14 and 0.2 V, where every
+op-amp held 3.02 to 3.11 dB per dB at typical. The bench fails a stage whose
+slope lies outside 3 +- 0.3.
+
+6.6 Phase beyond the dominant pole
+----------------------------------
+
+At ss_hot the comparison gave 0.31 dB at minimum gain and 0.64 dB at maximum
+gain, the model again low at 2 MHz. The open-loop records of LPF1's op-amp,
+loaded with its 20 pF of C2, show the phase of a second pole near 27 to
+30 MHz at ss_hot, which the one-pole op-amp left out. The op-amp model now
+has a non-dominant pole (fnd) set from the phase at 2 MHz, with GBW refitted
+so that the gain there still holds. A record with no phase beyond the
+dominant pole's gives no second pole (1e12 Hz). At ss_hot the errors became
+0.23 and 0.54 dB.
+
+6.7 Fixture common mode
+-----------------------
+
+The open-loop fixtures held every op-amp's inputs and loads at 0.6 V. In the
+chain at ss_hot LPF1's output sits at 648 mV and PGA1's input at 639 mV, so
+the fixture's loads drew DC current that the chain's do not, and the model's
+gain at 100 kHz lay 0.06 to 0.09 dB above the transistors'. Each fixture now
+takes its op-amp's input and output common mode from the chain's first
+operating point (the seeds of the chain run), and the difference at
+100 kHz fell to 0.02 to 0.04 dB. The maximum-gain error at 2 MHz rose to
+0.58 dB, the low-frequency part having hidden some of it.
+
+6.8 Open miss at ss_hot
+-----------------------
+
+Row model_agreement is missed at ss_hot, 0.585 dB at maximum gain and
+2 MHz, and met at the other corners. The op-amps' gains read in place in the
+chain at ss_hot exceed the fixtures' fits at 2 MHz by 3.6 % (LPF1) and 4.6 %
+(LPF2) at maximum gain. Each LPF's fixture returns the next PGA's input
+resistor to a fixed reference, while in the chain it ends at the PGA's
+op-amp input, which at 2 MHz is a virtual ground only as far as that
+op-amp's loop gain (about 2.5 at ss_hot) holds it. A trial fixture with the
+next PGA's string, lead capacitors and an op-amp of its own as the LPF's load
+gave 0.53 dB at ss_hot and tripled the open-loop deck's run time (19 to
+59 s), so it was not kept.

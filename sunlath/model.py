@@ -64,6 +64,31 @@ def length(lengths, name):
     return lengths[name]
 
 
+# ---------------------------------------------------------------- chain levels
+# each op-amp's input and output nodes in the chain, as ngspice flattens them
+CHAIN_NODES = {
+    "lpf1": (("xdut.xlpf1.ap", "xdut.xlpf1.an"), ("xdut.o1p", "xdut.o1n")),
+    "pga1": (("xdut.xpga1.ap", "xdut.xpga1.an"), ("xdut.o2p", "xdut.o2n")),
+    "lpf2": (("xdut.xlpf2.ap", "xdut.xlpf2.an"), ("xdut.o3p", "xdut.o3n")),
+    "pga2": (("xdut.xpga2.ap", "xdut.xpga2.an"), ("outp", "outn")),
+    "servo": (("xdut.xservo.gp", "xdut.xservo.gn"), ("xdut.xservo.op", "xdut.xservo.on")),
+}
+
+
+def common_modes(values):
+    """Input and output common mode (V) of each stage's op-amp from node voltages."""
+    levels = {}
+    for stage, groups in CHAIN_NODES.items():
+        pair = []
+        for nodes in groups:
+            missing = [node for node in nodes if node not in values]
+            if missing:
+                raise MeasureError(f"the chain's operating point has no {', '.join(missing)}")
+            pair.append(sum(float(values[node]) for node in nodes) / 2)
+        levels[stage] = tuple(pair)
+    return levels
+
+
 # ---------------------------------------------------------------- passives
 def rppd_line(short_m, short_ohm, long_m, long_ohm):
     """Resistance per metre and end resistance of an rppd width from two bars."""

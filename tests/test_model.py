@@ -41,6 +41,28 @@ def test_missing_length_fails():
         model.length({"lpf1_r1_l": 1e-5}, "lpf1_r2_l")
 
 
+# ---------------------------------------------------------------- chain levels
+def chain_levels():
+    values = {}
+    for number, (stage, (inputs, outputs)) in enumerate(model.CHAIN_NODES.items()):
+        values[inputs[0]], values[inputs[1]] = f"{0.60 + 0.01 * number:.4f}", f"{0.62 + 0.01 * number:.4f}"
+        values[outputs[0]], values[outputs[1]] = f"{0.70 - 0.02 * number:.4f}", "0.5000"
+    return values
+
+
+def test_common_modes():
+    levels = model.common_modes(chain_levels())
+    assert levels["lpf1"] == pytest.approx((0.61, 0.60))
+    assert levels["servo"] == pytest.approx((0.65, 0.56))
+
+
+def test_common_modes_need_every_node():
+    values = chain_levels()
+    del values["xdut.xpga2.an"]
+    with pytest.raises(MeasureError, match="xdut.xpga2.an"):
+        model.common_modes(values)
+
+
 # ---------------------------------------------------------------- passives
 def test_rppd_line():
     per_metre, end = model.rppd_line(5e-6, 258.4e6 * 5e-6 + 70, 100e-6, 258.4e6 * 100e-6 + 70)

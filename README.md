@@ -25,6 +25,7 @@ filter ahead of it.
 Every figure below comes from one `signoff run signoff/sunlath.toml` of `.ci/run` on a clean clone of commit
 14c2cfa (2026-12-25, make test 1337 s on 8 cores). Every op-amp in the chain is the drawn cell as extracted
 (Section 2); the other leaf cells and the levels above them are schematics, and no figure comes from a model.
+The chain model and its row, model_agreement, came after that run (Section 4).
 Worst is the value furthest toward the limit over the corners named, with the corner where it falls. Rows
 marked open are on the pending list with their reason.
 
@@ -145,12 +146,40 @@ G1 = 3.5 dB and 35.74 nV/rtHz at G1 = 1.5 dB, which the prediction with no margi
 in equation (3) is far larger than the loop gain at the tone frequencies, so the equation ranks the choices of
 G1 but does not set the current budget.
 
-## 4. Building and testing
+## 4. Chain model
+
+The chain model is one Verilog-A op-amp, model/sunlath_opamp.va, compiled by OpenVAF (`make model`), in a
+SPICE netlist of the stages with the circuit's resistors and capacitors (model/chain.spice, with the PGAs
+written for each gain code by benches/model.py). OpenVAF takes no module instances, so the stages are not
+Verilog-A modules of their own. The op-amp has a DC gain, a dominant pole set by its GBW, a non-dominant pole,
+a white input noise and a third-order input error b3 vo^3, and its outputs sit at 0.6 V.
+
+The model testbench (benches/model.py, [[bench]] model) takes every parameter from block runs at the corner
+that signoff gives it:
+
+| Parameter | Block run |
+|---|---|
+| rppd resistance per length, end resistance and body capacitance | Bars of 5 and 100 um (1 um wide) and 50 and 1000 um (0.5 um wide) |
+| Capbank unit and its plate capacitances | One unit at the chain's best tuning code, each plate driven in turn |
+| PGA lead capacitor | The 16 um square MIM capacitor |
+| Tap tree | Capacitance of every string node, the selected path's resistance and the output's capacitance, at each gain code |
+| Op-amp A0, GBW, non-dominant pole | Each stage's op-amp at its own bias output, open loop, with its stage's load at each gain and the chain's common modes |
+| Op-amp noise | The same op-amps at maximum gain's loads, 500 kHz |
+| Op-amp b3 | Each op-amp in an inverting stage of gain 10, tones of 0.1, 0.14 and 0.2 V peak at 500 kHz, the third harmonic held to 3 +- 0.3 dB per dB |
+
+Resistor lengths come from spice/values.spice and the unit counts from scripts/network.py, so a wiring or sizing
+slip in a stage file shows as a disagreement. The testbench runs the transistor chain with its tuning search
+first, then the block runs at the code found, then the model at the same codes, and prints mag_err_db, the
+largest magnitude difference over 100 kHz to 2 MHz, for minimum gain (g1 = 0, g2 = 0) and maximum gain
+(g1 = 7, g2 = 10). The planted fault tests/faults/lpf1_c2_unit_on_x.patch takes one C2 unit per side of LPF1
+to node X, and the row must catch it.
+
+## 5. Building and testing
 
 The project needs the `signoff` command, which judges every row of the specification at every corner. Its last
 line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
 the pending list, signoff/pending, which CI prints. The kit (IHP SG13G2 under $PDK_ROOT), xschem, ngspice,
-yosys and Icarus Verilog must be on PATH, with Python 3. The Python packages, klayout among them for the layout
+OpenVAF, yosys and Icarus Verilog must be on PATH, with Python 3. The Python packages, klayout among them for the layout
 scripts, come from requirements.txt into .venv, and every script runs on that Python.
 
 Two commands are used:
@@ -183,7 +212,7 @@ Four more targets make figures quoted here and in doc/, outside CI: `make alloca
 `make startup` (the op-amp's start-up runs at every corner with ten mismatch samples) and
 `make block-NAME`, which runs the block testbench benches/blocks/NAME.sp at the corner its deck names.
 
-## 5. Files
+## 6. Files
 
 | Folder | Contents |
 |---|---|
@@ -191,8 +220,9 @@ Four more targets make figures quoted here and in doc/, outside CI: `make alloca
 | layout/ | Magic script that draws the op-amp, its GDS fix-up, Magic's DRC run and its extraction for the testbenches |
 | spice/ | Hand-written levels above them: lpf1, pga1, lpf2, pga2, servo, core, sunlath, and generated resistor values |
 | rtl/ | The wake-up sequencer in SystemVerilog |
+| model/ | The chain model: Verilog-A op-amp and the stages' netlist |
 | benches/ | ngspice testbenches and their post-processing |
-| sunlath/ | Measurement code (FFT IM3, noise integration, loop gain), tested in tests/ |
+| sunlath/ | Measurement code (FFT IM3, noise integration, loop gain, model parameters), tested in tests/ |
 | scripts/ | Network values, allocation, sequencer synthesis, CI helpers |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | doc/ | Design review table and design notes |
