@@ -3,10 +3,12 @@
 # ----------------------------------------------------------------------------
 """Parameters of the chain model and its agreement with the transistors.
 
-The op-amp model (model/sunlath_opamp.va) has one pole, so its open-loop gain
-is A(f) = A0 / (1 + j f / fp) with GBW = A0 fp. Its third-order term is an
-input error b3 vo^3, so that an inverting stage of feedback factor beta gives
-a third harmonic of b3 Vo^3 / (4 |beta + 1 / A(3 j f)|) at output amplitude Vo.
+The op-amp model (model/sunlath_opamp.va) has the open-loop gain
+A(f) = A0 / (1 + j f / fp) / (1 + j f / fnd), with GBW = A0 fp. Its third-order
+term is an input error b3 vo^3, so that an inverting stage of feedback factor
+beta gives a third harmonic of b3 Vo^3 / (4 |beta + 1 / A(3 j f)|) at output
+amplitude Vo. The third-order fit takes A(f) with its dominant pole alone,
+which at the tone's 1.5 MHz harmonic is within a few degrees.
 """
 
 import math

@@ -48,7 +48,7 @@ That run ended SIGNOFF OPEN: every row that is built was met, and the six open r
 | stability_dm | at least 45 deg | 48.18 deg | ss_cold | schematic, op-amp extracted | met |
 | stability_cm | at least 45 deg | 50.47 deg | ff_cold | schematic, op-amp extracted | met |
 | stability_servo | at least 45 deg | 50.87 deg | ss_hot | schematic, op-amp extracted | met |
-| model_agreement | at most 0.5 dB | not built | | model | open |
+| model_agreement | at most 0.5 dB | not in that run | | model against schematic, op-amp extracted | open (Section 4) |
 | sequencer_bench, sequencer_reset | 0 | not built | | | open |
 | flow_routing, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built | | | open |
 | servo_switch_time (own) | 8.5 to 9.6 us | 9.125 us | ss_cold | schematic, op-amp extracted, sequencer in d_cosim | met |
@@ -173,6 +173,18 @@ first, then the block runs at the code found, then the model at the same codes, 
 largest magnitude difference over 100 kHz to 2 MHz, for minimum gain (g1 = 0, g2 = 0) and maximum gain
 (g1 = 7, g2 = 10). The planted fault tests/faults/lpf1_c2_unit_on_x.patch takes one C2 unit per side of LPF1
 to node X, and the row must catch it.
+
+The row is met at four corners and missed at ss_hot, where the model is 0.585 dB low at maximum gain and 2 MHz
+(design notes, Section 6.8). The figures below come from `signoff sim signoff/sunlath.toml model --corner C`
+runs of commit c83e473, one corner at a time, with the CPU seconds that each run recorded:
+
+| Corner | Tuning code | Minimum gain | Maximum gain | CPU s |
+|---|---|---|---|---|
+| tt | 14 | 0.158 dB | 0.219 dB | 95.1 |
+| ss_cold | 5 | 0.173 dB | 0.176 dB | 89.0 |
+| ss_hot | 4 | 0.255 dB | 0.585 dB | 76.6 |
+| ff_cold | 27 | 0.100 dB | 0.082 dB | 81.3 |
+| ff_hot | 24 | 0.141 dB | 0.312 dB | 89.0 |
 
 ## 5. Building and testing
 
