@@ -1263,8 +1263,8 @@ third harmonics agreed with those of the reltol 1e-6 run within 2 %.
 ----------------------------------
 
 With fixtures for both gains, two op-amps shared each of the bias block's
-outputs, so each had part of its current, and LPF1's op-amp read the noise of a
-10 uA op-amp (4.96 nV/rtHz). The fixtures of each gain now have a bias block
+outputs, so each had part of its current, and LPF1's op-amp read the noise
+of a 10 uA op-amp (4.96 nV/rtHz). The fixtures of each gain now have a bias block
 of their own.
 
 6.4 Model low at 2 MHz
@@ -1277,8 +1277,9 @@ were missing from the model's parameters:
 - The op-amps were loaded as at maximum gain only. At minimum gain the next
   PGA's input is four times the resistance, and LPF1's op-amp then has 61.7
   against 57.4 dB and 121 against 113 MHz. Each op-amp is now fitted with its
-  stage's load at each gain, and the fits agree with the op-amps' gains read
-  in place in the chain within 2.2 % and 5 degrees at 2 MHz.
+  stage's load at each gain, and at typical the fits agree with the
+  op-amps' gains read in place in the chain within 2.2 % and 5 degrees up
+  to 2 MHz.
 - The servo's 20 bars of 1554 um per side have 148 fF of body capacitance
   each, so its resistor is a low-pass line above a few kHz. Each bar is now
   a resistor with half its body capacitance at each end. With this and the
