@@ -1345,3 +1345,19 @@ op-amp's loop gain (about 2.5 at ss_hot) holds it. A trial fixture with the
 next PGA's string, lead capacitors and an op-amp of its own as the LPF's load
 gave 0.53 dB at ss_hot and tripled the open-loop deck's run time (19 to
 59 s), so it was not kept.
+
+6.9 SFDR sweep under the numerical floor
+----------------------------------------
+
+A first SFDR sweep on the model held every op-amp at its design bias and took
+its A0, GBW, noise and b3 from benches/blocks/opamp_fit.sp at typical, with
+b3 worked back from the bench's DC IIP3 (about 5e-5 1/V^2 at 10 and 20 uA).
+With the IIP3 testbench's window (5 to 7 us) and tolerances it read 47.8 dBV
+at G1 = 3.5 dB, and the same with b3 set to zero, so the model's products lay
+under the transient's own floor. With a 2 us window from 2 us and ngspice's
+default tolerances it read 1.3 to 1.9 dBV, again with b3 at zero, which was
+the settling's leakage into the product's bin. The DC coefficients lie 4 to
+70 times under those from the model testbench's tone runs (2.1e-4 to
+3.5e-3 1/V^2 at typical), and the transistor chain's IIP3 row reads 37 dBV.
+The sweep therefore needs b3 against bias from tone runs and a floor of its
+own, and the make target is not in the project yet.
