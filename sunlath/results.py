@@ -11,7 +11,8 @@ from sunlath.measure import MeasureError
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
-SOURCES = {"model": "model", "sequencer": "logic", "flow": "flow"}
+SOURCES = {"model": "model against the chain", "sequencer": "RTL and gate netlist",
+           "flow": "routed sequencer"}
 
 
 # ---------------------------------------------------------------- limits
@@ -66,7 +67,7 @@ def source(row, netlists):
         return SOURCES[bench]
     if "schematic" in netlists:
         return "schematic"
-    return "extracted op-amp"
+    return "schematic, op-amp extracted"
 
 
 # ---------------------------------------------------------------- run output

@@ -50,8 +50,8 @@ def test_good_run():
     assert table["step"]["worst"] == {"tt": 2.4, "ss_hot": 1.9}
     assert table["power"]["worst"] == {"tt": 3.6}
     assert table["swing"]["worst"] == {"tt": 120.0}
-    assert table["step"]["source"] == "extracted op-amp"
-    assert table["checks"]["source"] == "logic"
+    assert table["step"]["source"] == "schematic, op-amp extracted"
+    assert table["checks"]["source"] == "RTL and gate netlist"
     assert table["power"]["status"] == "met"
     assert table["checks"]["status"] == "not run"
 
