@@ -94,7 +94,9 @@ reason is given and the item is on the pending list.
      - medium
      - reltol 1e-6, tmax 1 ns, whole 2 us periods, and the floor of the
        same run printed beside the result.
-     - iip3 testbench ``iip3_floor_dbv``; ``tests/test_measure.py``
+     - iip3 testbench ``iip3_floor_dbv``; ``tests/test_measure.py``; the
+       model testbench's tone runs, which fail a stage whose third harmonic
+       does not rise 3 +- 0.3 dB per dB
    * - 10
      - About 1,300 PSP devices for 30 us with a 16 MHz clock, estimated at 6
        minutes a run and 40 minutes for the mismatch row.
@@ -309,11 +311,12 @@ that covers it. Findings not yet mended are on the pending list under
    * - C13
      - Figures without their run.
      - low
-     - Each figure in the README names the run that made it (the CI run of
-       a commit, a signoff sim run with its date, or a make target). The
-       design notes were not read through for this, and the datasheet is
-       not written yet.
-     - README; the design notes and the datasheet are open
+     - Each figure in the README and the datasheet names the run that made
+       it (the CI run of a commit, a signoff sim run with its date, or a
+       make target), and the datasheet's results table is written by
+       scripts/results_table.py with the command and commit of its run. The
+       design notes were not read through for this.
+     - README and doc/datasheet.rst; the design notes are open
 
 4. Review of the reworked op-amp
 ================================
