@@ -98,7 +98,9 @@ def fixture(stage, kind, gain, lpf2_c2_units, unit_f=None, levels=None):
 
     The open-loop op-amp's inputs sit at the input common mode that the
     chain gives them, and its loads return to the chain's output common mode,
-    so that they draw no more DC current than in the chain.
+    so that they draw no more DC current than in the chain. Its second input
+    source stays at zero until the input capacitance run, which drives the
+    two inputs in antiphase.
     """
     s = stage if stage == "servo" or kind == "tone" else f"{stage}_{gain}"
     bias = BIAS[stage]
@@ -115,8 +117,9 @@ def fixture(stage, kind, gain, lpf2_c2_units, unit_f=None, levels=None):
             f"lfp_{s} fbp_{s} olp_{s} 1e9",
             f"lfn_{s} fbn_{s} oln_{s} 1e9",
             f"cxp_{s} olp_{s} sig_{s} 1",
-            f"cxn_{s} oln_{s} {ref} 1",
+            f"cxn_{s} oln_{s} sgn_{s} 1",
             f"vsig_{s} sig_{s} {ref} dc 0 ac 1",
+            f"vsgn_{s} sgn_{s} {ref} dc 0 ac 0",
         ]
         outputs = (f"oop_{s}", f"oon_{s}")
     else:
@@ -240,6 +243,7 @@ def block_values(log):
     needed = (["r_w1_short", "r_w1_long", "r_w05_short", "r_w05_long", "body_w1", "body_w05"]
               + [f"{part}_{plate}" for part in ("unit", "lead") for plate in ("tb", "top", "bot")]
               + [f"vn_{stage}" for stage in model.STAGES]
+              + [f"cin_{stage}_{gain}" for stage in model.STAGES[:-1] for gain in GAINS] + ["cin_servo"]
               + [f"tap_{stage}_{gain}_{node}" for stage in PGA_TOP for gain in GAINS
                  for node in range(PGA_TOP[stage] + 1)]
               + [f"{part}_{stage}_{gain}" for part in ("path", "out") for stage in PGA_TOP for gain in GAINS])
@@ -298,7 +302,8 @@ def opamps(folder, values):
             if ratio < MIN_POLE_RATIO:
                 raise MeasureError(f"{stage}'s open-loop pole lies {ratio:.2f} times above the record's start")
             result[gain][stage] = {"a0": a0, "gbw": gbw, "fnd": min(second, NO_POLE),
-                                   "vn": values[f"vn_{stage}"]}
+                                   "vn": values[f"vn_{stage}"],
+                                   "cin": model.capacitance(values["cin" + column[1:]], UNIT_HZ)}
         levels, thirds = [], []
         for record in tones:
             first, third = model.harmonics(record["time"], record[f"d_{stage}"], TONE_HZ, TONE_PERIODS)
@@ -328,7 +333,7 @@ def bar(rppd, lengths, names):
 
 def amp_params(amp):
     return (f"a0={amp['a0']:.6g} gbw={amp['gbw']:.6g} fnd={amp['fnd']:.6g}"
-            f" vn={amp['vn']:.6g} b3={amp['b3']:.6g}")
+            f" vn={amp['vn']:.6g} b3={amp['b3']:.6g} cin={amp['cin']:.6g}")
 
 
 def chain_lines(tag, rppd, caps, lengths, amps, units):
@@ -465,6 +470,7 @@ def bench(folder):
             print(f"a0_db_{stage}_{gain} = {20 * math.log10(amp['a0']):.3f}")
             print(f"gbw_mhz_{stage}_{gain} = {amp['gbw'] * 1e-6:.3f}")
             print(f"fnd_mhz_{stage}_{gain} = {amp['fnd'] * 1e-6:.5g}")
+            print(f"cin_pf_{stage}_{gain} = {amp['cin'] * 1e12:.4f}")
         print(f"vn_nv_{stage} = {amp['vn'] * 1e9:.3f}")
         print(f"b3_per_v2_{stage} = {amp['b3']:.5g}")
         print(f"hd3_slope_{stage} = {amp['slope']:.3f}")

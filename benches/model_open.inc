@@ -126,4 +126,53 @@ let vn = inoise_spectrum
 echo "block_vn_servo = $&vn"
 destroy all
 
+* input capacitance, inputs driven 0.5 V each in antiphase
+alter @vsig_lpf1_min[acmag] = 0.5
+alter @vsgn_lpf1_min[acmag] = 0.5
+alter @vsgn_lpf1_min[acphase] = 180
+alter @vsig_pga1_min[acmag] = 0.5
+alter @vsgn_pga1_min[acmag] = 0.5
+alter @vsgn_pga1_min[acphase] = 180
+alter @vsig_lpf2_min[acmag] = 0.5
+alter @vsgn_lpf2_min[acmag] = 0.5
+alter @vsgn_lpf2_min[acphase] = 180
+alter @vsig_pga2_min[acmag] = 0.5
+alter @vsgn_pga2_min[acmag] = 0.5
+alter @vsgn_pga2_min[acphase] = 180
+alter @vsig_lpf1_max[acmag] = 0.5
+alter @vsgn_lpf1_max[acmag] = 0.5
+alter @vsgn_lpf1_max[acphase] = 180
+alter @vsig_pga1_max[acmag] = 0.5
+alter @vsgn_pga1_max[acmag] = 0.5
+alter @vsgn_pga1_max[acphase] = 180
+alter @vsig_lpf2_max[acmag] = 0.5
+alter @vsgn_lpf2_max[acmag] = 0.5
+alter @vsgn_lpf2_max[acphase] = 180
+alter @vsig_pga2_max[acmag] = 0.5
+alter @vsgn_pga2_max[acmag] = 0.5
+alter @vsgn_pga2_max[acphase] = 180
+alter @vsig_servo[acmag] = 0.5
+alter @vsgn_servo[acmag] = 0.5
+alter @vsgn_servo[acphase] = 180
+ac lin 1 1meg 1meg
+let cin_lpf1_min = -imag(i(vsig_lpf1_min))
+echo "block_cin_lpf1_min = $&cin_lpf1_min"
+let cin_pga1_min = -imag(i(vsig_pga1_min))
+echo "block_cin_pga1_min = $&cin_pga1_min"
+let cin_lpf2_min = -imag(i(vsig_lpf2_min))
+echo "block_cin_lpf2_min = $&cin_lpf2_min"
+let cin_pga2_min = -imag(i(vsig_pga2_min))
+echo "block_cin_pga2_min = $&cin_pga2_min"
+let cin_lpf1_max = -imag(i(vsig_lpf1_max))
+echo "block_cin_lpf1_max = $&cin_lpf1_max"
+let cin_pga1_max = -imag(i(vsig_pga1_max))
+echo "block_cin_pga1_max = $&cin_pga1_max"
+let cin_lpf2_max = -imag(i(vsig_lpf2_max))
+echo "block_cin_lpf2_max = $&cin_lpf2_max"
+let cin_pga2_max = -imag(i(vsig_pga2_max))
+echo "block_cin_pga2_max = $&cin_pga2_max"
+let cin_servo = -imag(i(vsig_servo))
+echo "block_cin_servo = $&cin_servo"
+destroy all
+
 .endc

@@ -24,7 +24,7 @@ cbb  b 0 {cb/2}
 * from each output to the opposite op-amp input, c2t and c2b on its plates.
 .subckt mfb_model inp inn outp outn xp xn
 + r1=1k r2=1k r3=1k cr1=0 cr2=0 cr3=0 c1=1p c1g=0 c2=1p c2t=0 c2b=0
-+ a0=1e3 gbw=1e8 fnd=1e12 vn=0 b3=0
++ a0=1e3 gbw=1e8 fnd=1e12 vn=0 b3=0 cin=0
 xr1p inp  xp   rppd_bar r={r1} cb={cr1}
 xr1n inn  xn   rppd_bar r={r1} cb={cr1}
 xr2p xp   outn rppd_bar r={r2} cb={cr2}
@@ -40,7 +40,7 @@ c2tp outn 0    {c2t}
 c2tn outp 0    {c2t}
 c2bp ap   0    {c2b}
 c2bn an   0    {c2b}
-namp ap an outp outn sunlath_amp a0={a0} gbw={gbw} fnd={fnd} vn={vn} b3={b3}
+namp ap an outp outn sunlath_amp a0={a0} gbw={gbw} fnd={fnd} vn={vn} b3={b3} cin={cin}
 .ends mfb_model
 
 * ---------------------------------------------------------------- servo, narrow mode
@@ -71,7 +71,7 @@ xb19 n19 b rppd_bar r={r} cb={cb}
 .ends servo_string
 
 .subckt servo_model sp sn ip in
-+ rs=1meg crs=0 ci=40p cit=0 cib=0 rinj=100k crinj=0 a0=1e3 gbw=1e8 fnd=1e12 vn=0 b3=0
++ rs=1meg crs=0 ci=40p cit=0 cib=0 rinj=100k crinj=0 a0=1e3 gbw=1e8 fnd=1e12 vn=0 b3=0 cin=0
 xrsp sp   gp   servo_string r={rs} cb={crs}
 xrsn sn   gn   servo_string r={rs} cb={crs}
 cip  gp   on   {ci}
@@ -82,5 +82,5 @@ cibp on   0    {cib}
 cibn op   0    {cib}
 xrip on   ip   rppd_bar r={rinj} cb={crinj}
 xrin op   in   rppd_bar r={rinj} cb={crinj}
-namp gp gn op on sunlath_amp a0={a0} gbw={gbw} fnd={fnd} vn={vn} b3={b3}
+namp gp gn op on sunlath_amp a0={a0} gbw={gbw} fnd={fnd} vn={vn} b3={b3} cin={cin}
 .ends servo_model

@@ -15,6 +15,7 @@ module sunlath_opamp(inp, inn, outp, outn);
     (* type="instance" *) parameter real fnd  = 1e12   from (0.0:inf);    // non-dominant pole, Hz
     (* type="instance" *) parameter real vn   = 10e-9  from [0.0:inf);    // input noise, V/rtHz
     (* type="instance" *) parameter real b3   = 0.0;                      // input error per output cubed, 1/V^2
+    (* type="instance" *) parameter real cin  = 0.0    from [0.0:inf);    // capacitance between the inputs, F
 
     parameter real vocm = 0.6;                                            // output common mode, V
     parameter real rout = 1.0    from (0.0:inf);                          // output resistance per side, ohm
@@ -33,6 +34,9 @@ module sunlath_opamp(inp, inn, outp, outn);
         I(pole) <+ V(pole) - a0 * (vd - b3 * vo * vo * vo);
         I(pole) <+ tau * ddt(V(pole));
         I(pole) <+ white_noise(a0 * a0 * vn * vn, "input");
+
+        // input pair's gate capacitance, Miller part included
+        I(inp, inn) <+ cin * ddt(V(inp, inn));
 
         // the output stage's own pole, which sets the excess phase in band
         I(lag) <+ V(lag) - V(pole);
