@@ -296,3 +296,51 @@ end
     fit_b3, slope = model.third_order(levels, thirds, 1 / 11, fit_a0, fit_gbw, 500e3)
     assert slope == pytest.approx(3.0, abs=0.05)
     assert fit_b3 == pytest.approx(b3, rel=0.05)
+
+
+def input_capacitance_deck(cin, second):
+    """The fixture's drive, 0.5 V through 1 F on one input and second V in antiphase on the other."""
+    return f"""* op-amp model input capacitance
+.control
+pre_osdi sunlath_opamp.osdi
+.endc
+.model amp sunlath_opamp vocm=0.6 rout=1
+vcm cm 0 0.6
+vsig sig cm dc 0 ac 0.5
+vsgn sgn cm dc 0 ac {second} 180
+cxp ap sig 1
+cxn an sgn 1
+lfp cm ap 1e9
+lfn cm an 1e9
+nopen ap an op on amp a0=1000 gbw=50e6 vn=0 b3=0 cin={cin}
+rlp op cm 10k
+rln on cm 10k
+.control
+ac lin 1 1meg 1meg
+let cin = -imag(i(vsig))
+echo "cin_current = $&cin"
+.endc
+.end
+"""
+
+
+def input_current(tmp_path, cin, second=0.5):
+    log = run_deck(tmp_path, input_capacitance_deck(cin, second))
+    found = [line.split("=")[1] for line in log.splitlines() if line.startswith("cin_current")]
+    assert len(found) == 1, log[-2000:]
+    return float(found[0])
+
+
+def test_verilog_a_opamp_input_capacitance(tmp_path):
+    """The antiphase drive gives back the capacitance between the inputs."""
+    assert os.path.isfile(OSDI), "run make model"
+    assert model.capacitance(input_current(tmp_path, 0.68e-12), 1e6) == pytest.approx(0.68e-12, rel=1e-4)
+
+
+def test_input_capacitance_one_side_reads_half(tmp_path):
+    """With the second input left at AC ground, the inputs carry half the voltage."""
+    assert os.path.isfile(OSDI), "run make model"
+    current = input_current(tmp_path, 0.68e-12, second=0)
+    assert model.capacitance(current, 1e6) == pytest.approx(0.34e-12, rel=1e-4)
+    with pytest.raises(MeasureError):
+        model.capacitance(-current, 1e6)
