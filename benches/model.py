@@ -137,12 +137,13 @@ def fixture(stage, kind, gain, lpf2_c2_units, unit_f=None, levels=None):
     return lines
 
 
-def tap_fixture(stage, gain):
+def tap_fixture(stage, gain, common_mode):
     """A PGA's tap tree at a gain code, every string node driven on its own source.
 
     With every node at the same AC level, each source's current is that
     node's capacitance to AC ground, the tree output held as the op-amp's
-    virtual ground holds it.
+    virtual ground holds it. The tree sits at common_mode (V), its op-amp's
+    input common mode in the chain.
     """
     top = PGA_TOP[stage]
     code = GAINS[gain][0 if stage == "pga1" else 1]
@@ -153,9 +154,9 @@ def tap_fixture(stage, gain):
         lines.append(f"vts{bit}_{t} ts{bit}_{t} 0 {{vdd*{level}}}")
         lines.append(f"vtsb{bit}_{t} tsb{bit}_{t} 0 {{vdd*{1 - level}}}")
     for node in range(top + 1):
-        lines.append(f"vtap{node}_{t} ta{node}_{t} 0 dc 0.6 ac 1")
-    lines.append(f"vtbs_{t} tbs_{t} 0 dc 0.6")
-    lines.append(f"vtout_{t} tout_{t} 0 dc 0.6")
+        lines.append(f"vtap{node}_{t} ta{node}_{t} 0 dc {common_mode:.6f} ac 1")
+    lines.append(f"vtbs_{t} tbs_{t} 0 dc {common_mode:.6f}")
+    lines.append(f"vtout_{t} tout_{t} 0 dc {common_mode:.6f}")
     inputs = " ".join(f"ta{min(k, top)}_{t}" for k in range(16))
     others = " ".join(f"tbs_{t}" for _ in range(16))
     lines.append(f"xtap_{t} {inputs}")
@@ -164,11 +165,11 @@ def tap_fixture(stage, gain):
     return lines
 
 
-def path_fixture(stage, gain):
+def path_fixture(stage, gain, common_mode):
     """A PGA's tap tree at a gain code, its output 1 mV above the taps and driven in AC.
 
     The DC current gives the selected path's resistance and the AC current
-    the output's own capacitance, every tap held at 0.6 V.
+    the output's own capacitance, every tap held at common_mode (V).
     """
     top = PGA_TOP[stage]
     code = GAINS[gain][0 if stage == "pga1" else 1]
@@ -178,9 +179,9 @@ def path_fixture(stage, gain):
         level = (code >> bit) & 1
         lines.append(f"vps{bit}_{t} ps{bit}_{t} 0 {{vdd*{level}}}")
         lines.append(f"vpsb{bit}_{t} psb{bit}_{t} 0 {{vdd*{1 - level}}}")
-    lines.append(f"vptaps_{t} ptaps_{t} 0 dc 0.6")
-    lines.append(f"vpout_{t} pout_{t} 0 dc 0.601 ac 1")
-    lines.append(f"vpoutn_{t} poutn_{t} 0 dc 0.6")
+    lines.append(f"vptaps_{t} ptaps_{t} 0 dc {common_mode:.6f}")
+    lines.append(f"vpout_{t} pout_{t} 0 dc {common_mode + 1e-3:.6f} ac 1")
+    lines.append(f"vpoutn_{t} poutn_{t} 0 dc {common_mode:.6f}")
     taps = " ".join(f"ptaps_{t}" for _ in range(32))
     lines.append(f"xpath_{t} {taps} pout_{t} poutn_{t}")
     lines.append(f"+ ps0_{t} ps1_{t} ps2_{t} ps3_{t} psb0_{t} psb1_{t} psb2_{t} psb3_{t} vdd 0 tapsel")
@@ -215,7 +216,8 @@ def block_deck(kind, tune_code, lpf2_c2_units, unit_f=None, levels=None):
                  "vdd vdd 0 {vdd}"]
         for stage in PGA_TOP:
             for gain in GAINS:
-                parts += tap_fixture(stage, gain) + path_fixture(stage, gain)
+                common_mode = levels[stage][0]
+                parts += tap_fixture(stage, gain, common_mode) + path_fixture(stage, gain, common_mode)
         return "\n".join(parts + tap_control() + [".end", ""])
     parts = [f"* model block runs ({kind}), written by benches/model.py", ngspice.signoff_cells(),
              f".param tune_code = {tune_code}",
