@@ -1362,6 +1362,87 @@ the settling's leakage into the product's bin. The DC coefficients lie 4 to
 The sweep therefore needs b3 against bias from tone runs and a floor of its
 own, and the make target is not in the project yet.
 
+6.10 Source of the ss_hot miss
+------------------------------
+
+The stages were compared one at a time at ss_hot and maximum gain, from
+copies of the decks that the model testbench wrote (tuning code 4). Each
+stage's transfer is its output over its input, and the transistor chain's
+nodes were read in the same run as its gain. The following table gives the
+transfers at 2 MHz.
+
+=========================  ===========  ==========  ==========
+Transfer at 2 MHz          Transistors  Model       Difference
+=========================  ===========  ==========  ==========
+LPF1 output over source    -7.206 dB    -7.222 dB   +0.016 dB
+PGA1                       19.009 dB    18.715 dB   +0.295 dB
+LPF2                       -9.231 dB    -9.223 dB   -0.009 dB
+PGA2                       19.255 dB    18.972 dB   +0.283 dB
+Chain                      21.827 dB    21.242 dB   +0.585 dB
+=========================  ===========  ==========  ==========
+
+At 1 MHz each PGA differed by 0.091 dB and each LPF by 0.026 dB or less, so
+the miss lies in the two PGAs. Their op-amps' gains read in place (output
+over the op-amp's own input) agreed with the model's within 0.03 dB at
+2 MHz. The PGA's loop gain there is about 2.5, so its closed-loop gain
+depends on the feedback network as the op-amp's input sees it. Four trials
+on the copies placed the difference:
+
+- With the PGAs' wire loads removed from the transistor chain, PGA1 and
+  PGA2 moved by less than 0.01 dB, so the wire loads that the model leaves
+  out are not the cause.
+- With PGA1's transistor op-amp replaced by the model's op-amp (its fitted
+  A0 and GBW) inside the transistor chain, PGA1 fell from 19.009 to
+  18.846 dB. The op-amp's input side, which its gain read in place does not
+  show, therefore holds about 0.16 dB. Its input pair is 240 um by 1 um per
+  side, and the open-loop fixture, driven in antiphase, gave 0.67 to
+  0.68 pF between the inputs of each PGA's op-amp and 0.99 pF for LPF1's at
+  1 MHz.
+- The tap tree's selected path, read in place as the voltage across it over
+  the current into the op-amp input, was 1056 ohm in PGA1 and 1375 ohm in
+  PGA2, against the 1583 ohm that the path fixture gave at 0.6 V. The
+  chain's PGA inputs sit at 639 and 613 mV, and the path's wide PMOS
+  switches conduct much more as their source rises at ss_hot.
+- With both in the model copy (that input capacitance on every op-amp and
+  the paths read in place), the model's gain at maximum gain came within
+  0.06 dB of the transistors' at 1 and 2 MHz.
+
+The LPF stages agree within 0.03 dB, so the capbank switches in series with
+C2 and the LPF op-amps' fixture loads (Section 6.8) were not pursued. The
+paths read in place served this diagnosis only, and the model takes them
+from block runs (Section 6.12).
+
+6.11 Op-amp input capacitance
+-----------------------------
+
+The op-amp model now has a capacitance between its inputs (cin), measured
+in each open-loop fixture at 1 MHz. A second source on the fixture's other
+input stays at zero for the gain and noise runs, and for this run both
+inputs are driven with 0.5 V in antiphase, so the current gives the
+capacitance at 1 V differential with the stage's own loads and bias. At
+the five corners the values lie between 0.67 and 0.99 pF.
+
+At ss_hot the comparison then gave 0.046 dB at minimum gain and 0.169 dB at
+maximum gain. At the other corners the two gains' errors were, smaller
+first, 0.033 and 0.090 dB (typical), 0.101 and 0.305 dB (ss_cold), 0.029
+and 0.135 dB (ff_cold) and 0.039 and 0.056 dB (ff_hot), so the row was met
+at every corner. At ss_cold the larger error rose from 0.176 dB. The PGAs'
+inputs sit at 607 and 587 mV there, away from the path fixture's 0.6 V.
+
+6.12 Tap tree at the chain's common mode
+----------------------------------------
+
+The tap tree's two fixtures now hold the taps and the output at the input
+common mode of their PGA's op-amp, taken from the chain's first operating
+point as the op-amp fixtures' are (Section 6.7). At ss_hot the paths read
+1124 ohm (PGA1) and 1400 ohm (PGA2), and the errors fell to 0.047 and
+0.055 dB. At typical they were 0.033 and 0.047 dB. At ss_cold, where the
+paths read 4608 and 7668 ohm, they were 0.102 and 0.080 dB. The row is met
+at all five corners, whose figures are in Section 4 of the Sunlath README.
+The bench's cost is unchanged at 72 to 80 CPU seconds a corner. With the
+planted LPF1 C2 fault applied by hand, the typical corner read 1.947 and
+1.939 dB, so the fault is still caught there.
+
 7. Sequencer testbench and flow
 ===============================
 

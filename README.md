@@ -48,7 +48,7 @@ That run ended SIGNOFF OPEN: every row that is built was met, and the six open r
 | stability_dm | at least 45 deg | 48.18 deg | ss_cold | schematic, op-amp extracted | met |
 | stability_cm | at least 45 deg | 50.47 deg | ff_cold | schematic, op-amp extracted | met |
 | stability_servo | at least 45 deg | 50.87 deg | ss_hot | schematic, op-amp extracted | met |
-| model_agreement | at most 0.5 dB | not in that run | | model against schematic, op-amp extracted | open (Section 4) |
+| model_agreement | at most 0.5 dB | not in that run | | model against schematic, op-amp extracted | met in signoff sim runs (Section 4) |
 | sequencer_bench, sequencer_reset | 0 | not built | | | open |
 | flow_routing, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built | | | open |
 | servo_switch_time (own) | 8.5 to 9.6 us | 9.125 us | ss_cold | schematic, op-amp extracted, sequencer in d_cosim | met |
@@ -152,7 +152,8 @@ The chain model is one Verilog-A op-amp, model/sunlath_opamp.va, compiled by Ope
 SPICE netlist of the stages with the circuit's resistors and capacitors (model/chain.spice, with the PGAs
 written for each gain code by benches/model.py). OpenVAF takes no module instances, so the stages are not
 Verilog-A modules of their own. The op-amp has a DC gain, a dominant pole set by its GBW, a non-dominant pole,
-a white input noise and a third-order input error b3 vo^3, and its outputs sit at 0.6 V.
+a white input noise, a third-order input error b3 vo^3 and a capacitance between its inputs, and its outputs sit
+at 0.6 V.
 
 The model testbench (benches/model.py, [[bench]] model) takes every parameter from block runs at the corner
 that signoff gives it:
@@ -162,8 +163,9 @@ that signoff gives it:
 | rppd resistance per length, end resistance and body capacitance | Bars of 5 and 100 um (1 um wide) and 50 and 1000 um (0.5 um wide) |
 | Capbank unit and its plate capacitances | One unit at the chain's best tuning code, each plate driven in turn |
 | PGA lead capacitor | The 16 um square MIM capacitor |
-| Tap tree | Capacitance of every string node, the selected path's resistance and the output's capacitance, at each gain code |
+| Tap tree | Capacitance of every string node, the selected path's resistance and the output's capacitance, at each gain code and the PGA's input common mode in the chain |
 | Op-amp A0, GBW, non-dominant pole | Each stage's op-amp at its own bias output, open loop, with its stage's load at each gain and the chain's common modes |
+| Op-amp input capacitance | The same open-loop op-amps, both inputs driven in antiphase at 1 MHz |
 | Op-amp noise | The same op-amps at maximum gain's loads, 500 kHz |
 | Op-amp b3 | Each op-amp in an inverting stage of gain 10, tones of 0.1, 0.14 and 0.2 V peak at 500 kHz, the third harmonic held to 3 +- 0.3 dB per dB |
 
@@ -174,17 +176,18 @@ largest magnitude difference over 100 kHz to 2 MHz, for minimum gain (g1 = 0, g2
 (g1 = 7, g2 = 10). The planted fault tests/faults/lpf1_c2_unit_on_x.patch takes one C2 unit per side of LPF1
 to node X, and the row must catch it.
 
-The row is met at four corners and missed at ss_hot, where the model is 0.585 dB low at maximum gain and 2 MHz
-(design notes, Section 6.8). The figures below come from `signoff sim signoff/sunlath.toml model --corner C`
-runs of commit c83e473, one corner at a time, with the CPU seconds that each run recorded:
+The row is met at all five corners. Before the op-amp's input capacitance and the tap tree's common mode were
+in the model, it was 0.585 dB low at ss_hot, maximum gain and 2 MHz (design notes, Sections 6.10 to 6.12). The
+figures below come from `signoff sim signoff/sunlath.toml model --corner C` runs of commit bf1beaf, one corner
+at a time, with the CPU seconds that each run recorded:
 
 | Corner | Tuning code | Minimum gain | Maximum gain | CPU s |
 |---|---|---|---|---|
-| tt | 14 | 0.158 dB | 0.219 dB | 95.1 |
-| ss_cold | 5 | 0.173 dB | 0.176 dB | 89.0 |
-| ss_hot | 4 | 0.255 dB | 0.585 dB | 76.6 |
-| ff_cold | 27 | 0.100 dB | 0.082 dB | 81.3 |
-| ff_hot | 24 | 0.141 dB | 0.312 dB | 89.0 |
+| tt | 14 | 0.033 dB | 0.047 dB | 74.2 |
+| ss_cold | 5 | 0.102 dB | 0.080 dB | 79.5 |
+| ss_hot | 4 | 0.047 dB | 0.055 dB | 72.1 |
+| ff_cold | 27 | 0.029 dB | 0.037 dB | 74.5 |
+| ff_hot | 24 | 0.039 dB | 0.060 dB | 78.8 |
 
 ## 5. Building and testing
 
