@@ -23,7 +23,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 BENCHES       = gain response noise iip3 wakeup pd function stability servo_range model
 BLOCKS        = $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: all venv netlist sequencer model allocate test pytest clean $(BENCHES:%=typical-%) $(BLOCKS:%=block-%) crossings startup \
+.PHONY: all venv netlist sequencer model allocate sfdr test pytest clean $(BENCHES:%=typical-%) $(BLOCKS:%=block-%) crossings startup \
         layout pex magic-drc layout-png signoff-opamp $(BENCHES:%=sim-%) curves results-table
 
 # every testbench at the typical corner; make -j runs them side by side
@@ -94,6 +94,11 @@ startup: venv netlist
 # op-amp fit, equation (11) over G1 with the noise limit, values for the chosen G1
 allocate: venv build/opamp.spice
 	$(PYTHON) scripts/allocate.py --run-dir build/allocate --write
+
+# SFDR against G1 at the design's total op-amp current, on the chain model at
+# typical, outside CI; doc/sfdr.png and doc/sfdr.rst are generated here
+sfdr: venv netlist pex model
+	$(PYTHON) scripts/sfdr.py --run-dir build/sfdr
 
 # ---------------------------------------------------------------- op-amp layout
 MAGICRC       = $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
