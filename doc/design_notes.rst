@@ -1389,3 +1389,42 @@ Fix
    The testbench drives pd through one task that keeps its own time of the
    last change and holds every level of pd for 0.1 ns or more. The RTL and
    the gate netlist then both pass with no failure.
+
+8. SFDR sweep
+=============
+
+8.1 Tone runs stalled by the open-loop fixtures
+-----------------------------------------------
+
+The first deck of ``make sfdr`` held the open-loop and the tone fixtures of
+every bias point together. Its first tone transient had reached 67 ps after
+a minute and was stopped. The open-loop fixtures close their DC loop through
+1 GH inductors and 1 F capacitors, which the transient must integrate as
+well. The tones now run in a deck of their own, as in the model testbench.
+
+8.2 Third harmonic off its slope at low bias
+--------------------------------------------
+
+With each stage's load at maximum gain, the op-amps were first run at 5, 10
+and 20 uA. LPF1's op-amp, loaded with its 20 pF of C2, gave a third harmonic
+rising 4.82 dB per dB at 5 uA and 3.32 at 10 uA, and LPF2's 3.52 at 5 uA,
+so the fit stopped at the 3 +- 0.3 check. Every op-amp is now run at 0.85,
+1.0 and 1.3 times its stage's design bias, where the slopes lay between 3.02
+and 3.16 at typical. The relation therefore holds only near the design's
+biases, which is where the sweep uses it.
+
+8.3 The model's own settling as the floor
+-----------------------------------------
+
+At G1 = 3.5 dB with the IIP3 testbench's window (5 to 7 us), the run with
+b3 = 0 read 45.8 dBV against 46.5 dBV with b3, although the model is linear
+without b3 and ran with fixed 1 ns steps and reltol 1e-7. Its output spectrum
+fell as 1/k from the product's bin, which is the first bin of the window,
+and the product's bin fell 25 times from a window at 4 us to one at 5 us.
+This is the filters' ringing from the tones' start, and not the simulator.
+The window now lies at 11 to 13 us. The floor then read 54.5 dBV against
+45.7 dBV, 8.8 dB apart, with the spectrum again falling as 1/k. That rest is
+the servo's slow settling, which one moving mean removes only as far as its
+second derivative. The mean is now taken out twice, which needs the record
+a window beyond each end (to 15.5 us). On the same records, at 9 to 11 us, the
+floor's product bin fell from 0.86 nV to 0.02 nV, against about 5 nV from b3.

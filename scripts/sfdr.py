@@ -77,7 +77,7 @@ TONE_PEAK = 22.36e-3            # per side, -30 dBV differential
 # window beyond each end.
 TONES = (3e6, 5.5e6)
 WINDOW = (11e-6, 13e-6)
-T_STOP = 15e-6
+T_STOP = 15.5e-6
 
 
 # ---------------------------------------------------------------- corner
