@@ -475,14 +475,19 @@ def draw(path, revision, results):
     kept = [result for result in results if result["sfdr"] is not None]
     grid = [result["g1"] for result in kept]
     fig, axes = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True)
-    axes[0].plot(grid, [result["sfdr"] for result in kept], "o-", color="C0")
+    figures = [result["sfdr"] for result in kept]
+    axes[0].plot(grid, figures, "o-", color="C0")
     axes[0].set_ylabel("SFDR (dB)")
-    axes[1].plot(grid, [result["iip3"] for result in kept], "o-", color="C1", label="IIP3, minimum gain")
-    axes[1].plot(grid, [result["noise"] for result in kept], "s-", color="C2",
-                 label="input noise, 100 kHz to 1 MHz, maximum gain")
-    axes[1].set_ylabel("dBV")
+    # a scale of at least 4 dB, so that a flat sweep reads as flat
+    middle = (max(figures) + min(figures)) / 2
+    half = max(2.0, (max(figures) - min(figures)) / 2 + 0.5)
+    axes[0].set_ylim(middle - half, middle + half)
+    axes[1].plot(grid, [result["iip3"] for result in kept], "o-", color="C1")
+    axes[1].set_ylabel("IIP3, minimum gain (dBV)", color="C1")
+    noise_axis = axes[1].twinx()
+    noise_axis.plot(grid, [result["noise"] for result in kept], "s-", color="C2")
+    noise_axis.set_ylabel("input noise, maximum gain,\n100 kHz to 1 MHz (dBV)", color="C2", fontsize=8)
     axes[1].set_xlabel("G1, LPF1 gain (dB)")
-    axes[1].legend(fontsize=7, loc="center right")
     for axis in axes:
         axis.grid(True, color="0.85")
         axis.axvline(3.5, color="0.5", linestyle=":")
