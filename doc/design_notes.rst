@@ -1360,7 +1360,7 @@ the settling's leakage into the product's bin. The DC coefficients lie 4 to
 70 times under those from the model testbench's tone runs (2.1e-4 to
 3.5e-3 1/V^2 at typical), and the transistor chain's IIP3 row reads 37 dBV.
 The sweep therefore needs b3 against bias from tone runs and a floor of its
-own, and the make target is not in the project yet.
+own, which ``make sfdr`` now has (Section 8).
 
 7. Sequencer testbench and flow
 ===============================
@@ -1428,3 +1428,5 @@ the servo's slow settling, which one moving mean removes only as far as its
 second derivative. The mean is now taken out twice, which needs the record
 a window beyond each end (to 15.5 us). On the same records, at 9 to 11 us, the
 floor's product bin fell from 0.86 nV to 0.02 nV, against about 5 nV from b3.
+Over the sweep of commit b243c11 the floors lay 33.5 to 38.7 dB above the
+readings.

@@ -186,6 +186,27 @@ runs of commit c83e473, one corner at a time, with the CPU seconds that each run
 | ff_cold | 27 | 0.100 dB | 0.082 dB | 81.3 |
 | ff_hot | 24 | 0.141 dB | 0.312 dB | 89.0 |
 
+`make sfdr` (scripts/sfdr.py, outside CI) sweeps G1 over the grid of `make allocate` on the chain model at
+typical, with the four stage op-amps at the design's 50 uA of bias in all, split as in the design (LPF1 20 uA,
+the others 10 uA each). Equation (11) would give cell 2 under 0.1 % of the current at every G1, far under any
+bias at which the op-amp was run, so its split is not used. Each op-amp follows its bias by
+p = p_10 (I / 10 uA)^n for A0, GBW, the non-dominant pole, noise and b3, fitted per stage to block runs of the
+extracted op-amp with its stage's load at maximum gain, at 0.85, 1.0 and 1.3 times its design bias. b3 comes
+from tone runs with the third harmonic held to 3 +- 0.3 dB per dB. Each point reads the IIP3 row's two-tone
+IIP3 at minimum gain and the input noise at maximum gain integrated from 100 kHz to 1 MHz, and
+SFDR = 2/3 (IIP3 - noise), both in dBV. The same IIP3 run with b3 = 0 in every op-amp is the point's floor,
+and a point whose reading lies less than 10 dB under it has no figure. doc/sfdr.rst holds the fitted constants
+and the sweep, and doc/sfdr.png plots it.
+
+SFDR lies within 0.15 dB of 91.2 dB over the whole grid, because the model's IIP3 and its integrated noise
+both fall by about 1 dB per dB of G1. At fixed current G1 therefore trades IIP3 for noise at almost no cost
+in SFDR, and the choice of 3.5 dB is set by the noise row, as Section 3 chose it. The model's IIP3 at
+G1 = 3.5 dB (46.3 dBV) lies about 9 dB above the transistor chain's IIP3 row (37.2 dBV at ss_cold in the CI
+run of Section 1), so the model's third-order term leaves out part of the chain's distortion. The sweep's
+absolute SFDR is therefore optimistic, while its trend with G1 is the figure to use.
+
+![SFDR against G1 on the chain model](doc/sfdr.png)
+
 ## 5. Building and testing
 
 The project needs the `signoff` command, which judges every row of the specification at every corner. Its last
@@ -219,7 +240,8 @@ on it and fails on any error, `make pex` extracts it for the chain's testbenches
 generated and committed. `make sim-BENCH CORNER=NAME` runs one testbench of signoff/sunlath.toml at one
 corner, outside CI.
 
-Four more targets make figures quoted here and in doc/, outside CI: `make allocate` (Section 3),
+Five more targets make figures quoted here and in doc/, outside CI: `make allocate` (Section 3), `make sfdr`
+(Section 4, written to doc/sfdr.rst and doc/sfdr.png),
 `make crossings` (each block's shortest testbench at four crossed corners, written to doc/crossings.rst),
 `make startup` (the op-amp's start-up runs at every corner with ten mismatch samples) and
 `make block-NAME`, which runs the block testbench benches/blocks/NAME.sp at the corner its deck names.
