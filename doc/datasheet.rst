@@ -303,7 +303,6 @@ flow_routing      The sequencer's OpenROAD flow script is not built             
 flow_setup        The sequencer's OpenROAD flow script is not built                     none
 flow_hold         The sequencer's OpenROAD flow script is not built                     none
 verilog_a_model   The OpenVAF chain model and its parameter runs are not built          none
-sfdr_sweep        The SFDR sweep against cell-1 gain on the model is not built          none
 sequencer_flow    The sequencer's testbench and flow on sg13g2_stdcell are not built    none
 faults            The model's circuit fault and the logic fault are not planted         two faults planted in signoff/opamp.toml
 first_cut_review  The servo's op-amp runs at 10 uA, above the first-cut power target    3.671 mW at tt against the 3.0 mW target
