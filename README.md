@@ -169,6 +169,14 @@ that signoff gives it:
 | Op-amp noise | The same op-amps at maximum gain's loads, 500 kHz |
 | Op-amp b3 | Each op-amp in an inverting stage of gain 10, tones of 0.1, 0.14 and 0.2 V peak at 500 kHz, the third harmonic held to 3 +- 0.3 dB per dB |
 
+Every block run is biased where the chain sits: its op-amps' input and output common modes and the PGAs' input
+common mode are read from the transistor chain's first operating point at the same corner, because at ss_hot LPF1's
+output sits at 648 mV and the tap trees' PMOS switches conduct far more at the PGAs' 613 to 639 mV than at 0.6 V
+(design notes, Sections 6.7 and 6.12). No parameter is fitted to the chain's response. The specification names
+op-amps of one pole. The second, non-dominant pole is set from each op-amp's phase at 2 MHz with its stage's
+load, because LPF1's op-amp with its 20 pF of C2 shows a pole near 27 to 30 MHz at ss_hot, and without it the
+model lay 0.64 dB low there (design notes, Section 6.6).
+
 Resistor lengths come from spice/values.spice and the unit counts from scripts/network.py, so a wiring or sizing
 slip in a stage file shows as a disagreement. The testbench runs the transistor chain with its tuning search
 first, then the block runs at the code found, then the model at the same codes, and prints mag_err_db, the
@@ -199,7 +207,7 @@ from tone runs with the third harmonic held to 3 +- 0.3 dB per dB. Each point re
 IIP3 at minimum gain and the input noise at maximum gain integrated from 100 kHz to 1 MHz, and
 SFDR = 2/3 (IIP3 - noise), both in dBV. The same IIP3 run with b3 = 0 in every op-amp is the point's floor,
 and a point whose reading lies less than 10 dB under it has no figure. doc/sfdr.rst holds the fitted constants
-and the sweep, and doc/sfdr.png plots it.
+and the sweep, and doc/sfdr.png plots it, both from `make sfdr` at commit b243c11.
 
 SFDR lies within 0.15 dB of 91.2 dB over the whole grid, because the model's IIP3 and its integrated noise
 both fall by about 1 dB per dB of G1. At fixed current G1 therefore trades IIP3 for noise at almost no cost
@@ -210,7 +218,28 @@ absolute SFDR is therefore optimistic, while its trend with G1 is the figure to 
 
 ![SFDR against G1 on the chain model](doc/sfdr.png)
 
-## 5. Building and testing
+## 5. Sequencer testbench and flow
+
+benches/sequencer_tb.sv checks the sequencer against a reference model written from its wake-up sequence: en
+follows the inverse of pd, and servo_wide is high in power-down and for 144 cycles of the gated clock after pd's
+release leaves the two-stage synchroniser, then falls as the clock gate stops the clock. The stimulus, from a
+fixed seed, releases and asserts pd at random times and for random lengths, with pulses shorter than a clock
+period, assertions during the count, full counts and the stopped clock, and every output and the count of
+gated-clock edges are compared at each check. The testbench reports a failure too when a kind of stimulus did not
+occur. benches/sequencer_reset_tb.sv starts the design with unknown state, with the clock unknown, running or with
+pd floating, asserts pd and counts every unknown output after reset. benches/sequencer.py runs both in Icarus on
+the RTL and on the synthesised gate netlist that the chain's testbenches simulate, and prints the sums as
+sequencer.failures and sequencer.unknown_outputs.
+
+benches/flow.py runs the kit's stock OpenROAD flow on rtl/sequencer.sv with the configuration in flow/ (a core of
+100 um square, 20 um inside the die, repair at the slow and fast libraries), then times the routed design in
+OpenROAD at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5 % derate (flow/timing.tcl)
+and prints the detailed router's violations and the worst setup and hold slack. pd is a false path, because the
+synchroniser and the clock gate's latch take up its release, and servo_wide has an output delay of 20 % of the
+62.5 ns period. The flow's own make lvs fails as installed and is not run. The planted fault
+tests/faults/sequencer_count_short.patch ends the count one cycle early, and row sequencer_bench must catch it.
+
+## 6. Building and testing
 
 The project needs the `signoff` command, which judges every row of the specification at every corner. Its last
 line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
@@ -249,7 +278,7 @@ Five more targets make figures quoted here and in doc/, outside CI: `make alloca
 `make startup` (the op-amp's start-up runs at every corner with ten mismatch samples) and
 `make block-NAME`, which runs the block testbench benches/blocks/NAME.sp at the corner its deck names.
 
-## 6. Files
+## 7. Files
 
 | Folder | Contents |
 |---|---|
