@@ -1014,7 +1014,8 @@ in the gain testbench) was still in its transient after 6.4 CPU minutes,
 against 243 s for the whole run without them in that CI run, and was
 stopped (/work/runs/iip3klu). The IIP3 and wake-up testbenches keep
 ngspice's default solver.
- The servo range's fallbacks are those of its sweep
+
+The servo range's fallbacks are those of its sweep
 past the servo's limits. The one fallback of the response and function
 runs, and the first of the gain run's three, is the search's first operating
 point at code 31, as is the nominal wake-up run's; that of wake-up sample 2
