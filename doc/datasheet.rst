@@ -1,5 +1,5 @@
 .. ---------------------------------------------------------------------------
-.. datasheet.rst : Sunlath receive baseband datasheet, draft
+.. datasheet.rst : Sunlath receive baseband datasheet
 .. ---------------------------------------------------------------------------
 
 ==============================
@@ -143,74 +143,65 @@ Time after pd falls          Event
 6. Electrical characteristics
 =============================
 
-6.1 Results of the CI run
--------------------------
+6.1 Results at each corner
+--------------------------
 
-The figures below come from one ``signoff run signoff/sunlath.toml`` of the
-CI run of commit 14c2cfa. Every op-amp in the chain is the drawn cell as
-extracted, the other leaf cells and the levels above them are schematics, and
-no figure comes from a model. A cell holds the worst value at its corner
-over every code, gain or loop that the row names. Where that run's summary
-gives only the worst corner, the other cells are left blank. The function row
-also gives its value at every corner, and supply power is listed at every
-corner, although only tt is judged. Rows marked (own) are the project's own.
-
-=====================  ============================  =======  =======  =======  =======  =======  ========  ==========================================  ================
-Row                    Limit                         tt       ss_cold  ss_hot   ff_cold  ff_hot   Unit      Source                                      Status
-=====================  ============================  =======  =======  =======  =======  =======  ========  ==========================================  ================
-gain_step              1.5 to 2.5                                      1.923                      dB        op-amp extracted                            met
-gain_error             -1.5 to 1.5                                                       -0.603   dB        op-amp extracted                            met
-f3db                   0.95 to 1.05                           1.0270                              MHz       op-amp extracted                            met
-ripple                 at most 1                                       0.506                      dB        op-amp extracted                            met
-noise                  at most 35                    28.85                                        nV/rtHz   op-amp extracted                            met
-iip3                   at least -6                            37.23                               dBV       op-amp extracted                            met
-iip3_stretch           at least 3                             37.23                               dBV       op-amp extracted                            met (stretch)
-wakeup_offset          at most 30, mean + 3 sigma                      3.520                      mV        op-amp extracted, sequencer d_cosim         met
-active_power           at most 4.7                   3.671                                        mW        op-amp extracted, sequencer d_cosim         met
-supply power           none                          3.671    3.035    3.285    4.117    4.426    mW        op-amp extracted, sequencer d_cosim         not judged
-pd_current             at most 10                                                        8.824    uA        op-amp extracted, sequencer as transistors    met
-function_tt            -1.5 to 1.5                   -0.073                                       dB        op-amp extracted, sequencer d_cosim         met
-function               -1.5 to 1.5                   -0.073   -0.002   -0.344   -0.117   -0.569   dB        op-amp extracted, sequencer d_cosim         met
-stability_dm           at least 45                            48.18                               deg       op-amp extracted                            met
-stability_cm           at least 45                                              50.47             deg       op-amp extracted                            met
-stability_servo        at least 45                                     50.87                      deg       op-amp extracted                            met
-servo_switch_time      8.5 to 9.6                             9.125                               us        op-amp extracted, sequencer d_cosim         met (own)
-servo_swing            at most 300, mean + 3 sigma                              76.83             mV        op-amp extracted, sequencer d_cosim         met (own)
-servo_range            at least 20                                     34.51                      mV        op-amp extracted                            met (own)
-model_agreement        at most 0.5                                                                          model                                       open
-sequencer_bench        at most 0                                                                            logic                                       open
-sequencer_reset        at most 0                                                                            logic                                       open
-flow_routing           at most 0                                                                            flow                                        open
-flow_setup             at least 0                                                                 ns        flow                                        open
-flow_hold              at least 0                                                                 ns        flow                                        open
-=====================  ============================  =======  =======  =======  =======  =======  ========  ==========================================  ================
-
-That run ended SIGNOFF OPEN, because the six rows of the Verilog-A model, the
-sequencer's testbench and its flow are not built. The same CI run's
-signoff/opamp.toml ended SIGNOFF PASS with its two own rows on the extracted
-op-amp, which the table below gives.
-
-=========  ===========  =======  =======  =======  =======  =======  ====  =========  ===========
-Row        Limit        tt       ss_cold  ss_hot   ff_cold  ff_hot   Unit  Source     Status
-=========  ===========  =======  =======  =======  =======  =======  ====  =========  ===========
-ugf_pga2   at least 60                    73.48                      MHz   extracted  met (own)
-pm_pga2    at least 20           32.77                               deg   extracted  met (own)
-=========  ===========  =======  =======  =======  =======  =======  ====  =========  ===========
-
-In the function and wake-up testbenches the sequencer is its synthesised gate
-netlist in Icarus through d_cosim, so its own supply current is not in the
-active power figure. The power-down testbench runs it as kit transistors.
-
-6.2 Generated results table
----------------------------
-
-The table below is written by scripts/results_table.py from a signoff run's
-spec/values.csv (``make results-table COMMIT=...``), and its heading names the
-command and commit of the run. The table held at present comes from the
-signoff sim runs of ``make curves`` at tt alone, not from a CI run, so most
-rows show as not run.
+The table below holds every row of the sign-off, from the whole
+``signoff run signoff/sunlath.toml`` of ``.ci/run`` on a clean clone of commit
+023c3e5 (2026-12-25), which ended SIGNOFF PASS. Every op-amp in the chain is
+the drawn cell as extracted, and the other leaf cells and the levels above
+them are schematics. model_agreement compares the chain model with that
+chain, the sequencer rows come from its RTL and gate netlist in Icarus, and
+the flow rows from the routed sequencer. A cell holds the worst value at its
+corner over every code, gain or loop that the row names, and the wake-up
+rows give the mean plus three sigma of ten mismatch samples. Rows that the
+specification states at one corner have one value. The last three rows are
+the project's own.
 
 .. include:: results.rst
+
+The function testbench also gives the supply power at every corner, with the
+sequencer in d_cosim, so its own supply current is not in the figure. Only
+the figure at tt is judged, by row active_power.
+
+===================  =======  =======  =======  =======  =======
+Figure               tt       ss_cold  ss_hot   ff_cold  ff_hot
+===================  =======  =======  =======  =======  =======
+Supply power (mW)    3.671    3.035    3.285    4.117    4.426
+===================  =======  =======  =======  =======  =======
+
+Each IIP3 run prints the testbench's own numerical floor, which lay 30.8 to
+35.7 dB above the reading in that run. The power-down testbench runs the
+sequencer as kit transistors and the function and wake-up testbenches run its
+gate netlist in d_cosim.
+
+6.2 The drawn op-amp
+--------------------
+
+The same CI run's ``signoff run signoff/opamp.toml`` ended SIGNOFF PASS: DRC
+in the kit's deck, LVS in netgen and two own rows on the extracted op-amp
+with PGA2's load at 10 uA of bias. The table below gives them at each corner.
+
+=========  ===========  =======  =======  =======  =======  =======  ====  ===========
+Row        Limit        tt       ss_cold  ss_hot   ff_cold  ff_hot   Unit  Status
+=========  ===========  =======  =======  =======  =======  =======  ====  ===========
+ugf_pga2   at least 60  128.7    225.9    73.48    200.1    80.50    MHz   met (own)
+pm_pga2    at least 20  65.86    32.77    75.86    50.18    66.32    deg   met (own)
+=========  ===========  =======  =======  =======  =======  =======  ====  ===========
+
+6.3 Chain model
+---------------
+
+The chain model is one Verilog-A op-amp (model/sunlath_opamp.va, compiled by
+OpenVAF) with DC gain, a dominant pole set by its GBW, a non-dominant pole,
+white input noise, a third-order input error and its input capacitance, in a
+SPICE netlist of the stages with the circuit's resistors and capacitors. The
+model testbench measures every parameter in block runs at the corner and
+compares the model with the transistor chain from 100 kHz to 2 MHz at
+minimum and maximum gain. In the CI run above the largest difference was
+0.102 dB (ss_cold, minimum gain). Its block runs, and the second pole that
+the specification's one-pole op-amp lacks, are described in the README
+(Section 4) and the design notes (Section 6).
 
 7. Typical characteristics
 ==========================
@@ -279,32 +270,43 @@ the largest output offset from 10 to 30 us was 0.0051 mV.
 
 The op-amp with its CMFB is drawn by layout/opamp.tcl from the kit's Magic
 device generators, with a two-dimensional common-centroid input pair and
-dummies, and 67826 um2 of area in the CI run of commit 3de64a7. The image is
+dummies, and 67826 um2 of area in the CI run of commit 023c3e5. The image is
 written by ``make layout-png``.
 
 .. figure:: opamp_layout.png
 
    Op-amp layout (``make layout-png``).
 
+7.6 SFDR against LPF1's gain
+----------------------------
+
+``make sfdr`` at commit b243c11 sweeps LPF1's gain G1 from 0 to 6 dB on the
+chain model at tt, with the four stage op-amps at their design bias (50 uA in
+all) and each op-amp's parameters following its bias as fitted to block runs
+of the extracted cell. Each point reads the two-tone IIP3 of the IIP3 row at
+minimum gain and the input noise at maximum gain integrated from 100 kHz to
+1 MHz. SFDR lies within 0.15 dB of 91.2 dB over the grid, because IIP3 and
+the integrated noise both fall by about 1 dB per dB of G1, so the G1 of
+3.5 dB is set by the noise row. The model's IIP3 (46.3 dBV at G1 = 3.5 dB)
+lies above the transistor chain's, so the absolute SFDR is optimistic and the
+trend is the figure to use. doc/sfdr.rst tables the sweep and its fitted
+constants.
+
+.. figure:: sfdr.png
+
+   SFDR, IIP3 and integrated input noise against G1 on the chain model, tt
+   (``make sfdr`` at commit b243c11).
+
 8. Open items
 =============
 
-Every row and item below stands on the pending list of the sign-off. No row
-of the specification is recorded as out of reach. The table gives each
-item's state and, where one exists, its best figure.
+Every item below stands on the pending list of the sign-off. None is a row of
+the specification, and no row is recorded as out of reach. The table gives
+each item's state and, where one exists, its best figure.
 
 ================  ====================================================================  ================================================
 Item              State                                                                 Best figure
 ================  ====================================================================  ================================================
-model_agreement   The Verilog-A chain model and its comparison testbench are not built  none
-sequencer_bench   The sequencer's self-checking Icarus testbench is not built           none
-sequencer_reset   The sequencer's reset test in Icarus is not built                     none
-flow_routing      The sequencer's OpenROAD flow script is not built                     none
-flow_setup        The sequencer's OpenROAD flow script is not built                     none
-flow_hold         The sequencer's OpenROAD flow script is not built                     none
-verilog_a_model   The OpenVAF chain model and its parameter runs are not built          none
-sequencer_flow    The sequencer's testbench and flow on sg13g2_stdcell are not built    none
-faults            The model's circuit fault and the logic fault are not planted         two faults planted in signoff/opamp.toml
 first_cut_review  The servo's op-amp runs at 10 uA, above the first-cut power target    3.671 mW at tt against the 3.0 mW target
 lpf1_noise_root   LPF1 takes the root of its equations with the larger R1               25.6 nV/rtHz from LPF1, 20.6 with the other root
 opamp_review      Findings R1 to R9 of the reworked op-amp's review are not mended      none
@@ -312,7 +314,7 @@ opamp_unity_pm    Phase margin at unity feedback with PGA2's load is under the b
 repairs_review    Findings D1, D5, D6 and D7 of the repairs' review are not all closed  stability_dm 48.18 deg at ss_cold
 ================  ====================================================================  ================================================
 
-The figures of the first_cut_review and lpf1_noise_root rows are the CI run's
-active power and the prediction of ``make allocate`` at G1 = 3.5 dB. The
+The figures of the first_cut_review and lpf1_noise_root items are the CI
+run's (commit 023c3e5) active power and the prediction of ``make allocate`` at G1 = 3.5 dB. The
 opamp_unity_pm figure is row pm_pga2 of signoff/opamp.toml, whose own limit
-is 20 deg.
+is 20 deg, against the plan's 55 deg budget for the cell.

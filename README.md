@@ -23,13 +23,13 @@ filter ahead of it.
 ## 1. Results
 
 Every figure below comes from one `signoff run signoff/sunlath.toml` of `.ci/run` on a clean clone of commit
-14c2cfa (2026-12-25, make test 1337 s on 8 cores). Every op-amp in the chain is the drawn cell as extracted
-(Section 2); the other leaf cells and the levels above them are schematics, and no figure comes from a model.
-The chain model and its row, model_agreement, came after that run (Section 4).
-Worst is the value furthest toward the limit over the corners named, with the corner where it falls. Rows
-marked open are on the pending list with their reason.
+023c3e5 (2026-12-25, make test 1557 s on 8 cores). Every op-amp in the chain is the drawn cell as extracted
+(Section 2), and the other leaf cells and the levels above them are schematics. The model row compares the
+chain model (Section 4) with that chain, and the sequencer and flow rows come from its RTL, gate netlist and
+routed layout (Section 5). Worst is the value furthest toward the limit over the corners named, with the
+corner where it falls. doc/datasheet.rst gives every row at each corner, with its pins, conditions and curves.
 
-That run ended SIGNOFF OPEN: every row that is built was met, and the six open rows are the ones not built yet.
+That run ended SIGNOFF PASS, with every row met.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -48,9 +48,12 @@ That run ended SIGNOFF OPEN: every row that is built was met, and the six open r
 | stability_dm | at least 45 deg | 48.18 deg | ss_cold | schematic, op-amp extracted | met |
 | stability_cm | at least 45 deg | 50.47 deg | ff_cold | schematic, op-amp extracted | met |
 | stability_servo | at least 45 deg | 50.87 deg | ss_hot | schematic, op-amp extracted | met |
-| model_agreement | at most 0.5 dB | not in that run | | model against schematic, op-amp extracted | met in signoff sim runs (Section 4) |
-| sequencer_bench, sequencer_reset | 0 | not built | | | open |
-| flow_routing, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built | | | open |
+| model_agreement | at most 0.5 dB | 0.102 dB | ss_cold | model against schematic, op-amp extracted | met |
+| sequencer_bench | 0 | 0 | | RTL and gate netlist in Icarus | met |
+| sequencer_reset | 0 | 0 | | RTL and gate netlist in Icarus | met |
+| flow_routing | 0 | 0 | | routed sequencer | met |
+| flow_setup | at least 0 ns | 48.67 ns | slow library | routed sequencer, 5 % derate | met |
+| flow_hold | at least 0 ns | 0.1015 ns | fast library | routed sequencer, 5 % derate | met |
 | servo_switch_time (own) | 8.5 to 9.6 us | 9.125 us | ss_cold | schematic, op-amp extracted, sequencer in d_cosim | met |
 | servo_swing (own) | at most 300 mV, mean + 3 sigma | 76.83 mV | ff_cold | schematic, op-amp extracted, sequencer in d_cosim | met |
 | servo_range (own) | at least 20 mV | 34.51 mV | ss_hot | schematic, op-amp extracted | met |
@@ -61,6 +64,11 @@ The same CI run's signoff/opamp.toml ended SIGNOFF PASS, with its own rows on th
 |---|---|---|---|---|---|
 | ugf_pga2 (own) | at least 60 MHz | 73.48 MHz | ss_hot | extracted | met |
 | pm_pga2 (own) | at least 20 deg | 32.77 deg | ss_cold | extracted | met |
+
+Both configurations' planted faults were caught in that run: in signoff/opamp.toml an input-pair finger wired to
+the wrong side (LVS) and the Miller capacitors on the second-stage gates (pm_pga2), and in signoff/sunlath.toml
+one C2 unit per side of LPF1 on node X (model_agreement) and the sequencer's count ending one cycle early
+(sequencer_bench). The pending list holds only the project's own open items, each with its best figure.
 
 The function testbench gives -0.073, -0.002, -0.344, -0.117 and -0.569 dB of gain error at tt, ss_cold, ss_hot,
 ff_cold and ff_hot, and 3.671, 3.035, 3.285, 4.117 and 4.426 mW of supply power. The 3.0 mW target of the
@@ -197,6 +205,8 @@ at a time, with the CPU seconds that each run recorded:
 | ff_cold | 27 | 0.029 dB | 0.037 dB | 74.5 |
 | ff_hot | 24 | 0.039 dB | 0.060 dB | 78.8 |
 
+The CI run of commit 023c3e5 gave the same ten figures to the third decimal.
+
 `make sfdr` (scripts/sfdr.py, outside CI) sweeps G1 over the grid of `make allocate` on the chain model at
 typical, with the four stage op-amps at the design's 50 uA of bias in all, split as in the design (LPF1 20 uA,
 the others 10 uA each). Equation (11) would give cell 2 under 0.1 % of the current at every G1, far under any
@@ -244,7 +254,7 @@ tests/faults/sequencer_count_short.patch ends the count one cycle early, and row
 The project needs the `signoff` command, which judges every row of the specification at every corner. Its last
 line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
 the pending list, signoff/pending, which CI prints. The kit (IHP SG13G2 under $PDK_ROOT), xschem, ngspice,
-OpenVAF, yosys and Icarus Verilog must be on PATH, with Python 3. The Python packages, klayout among them for the layout
+OpenVAF, yosys, Icarus Verilog and OpenROAD must be on PATH, OpenROAD-flow-scripts in $FLOW_HOME, and Python 3 with it. The Python packages, klayout among them for the layout
 scripts, come from requirements.txt into .venv, and every script runs on that Python.
 
 Two commands are used:
@@ -260,11 +270,12 @@ run with their sum against a budget of 200 CPU minutes, which would keep CI with
 machine, and the pending list; a sum over the budget, or a run without its CPU record, fails CI. Each testbench
 run starts its later operating points from its own first one, with each capacitor-bank plate at the level its
 switch drives it to (design notes, Sections 3.13 and 3.14), and prints how many still fell back as op_fallbacks.
-The CI run of commit 14c2cfa, on a clean clone with an empty HOME and nothing else running, took 22.3 minutes
-for make test on 8 cores and passed; its testbenches used 155.7 CPU minutes (wake-up 87.9 of them), and
-everything that .ci/run started used 157 CPU minutes (user and system). That of commit 05245ae, with only PATH,
-PDK_ROOT and an empty HOME, gave the same figures with 164.3 testbench CPU minutes, and that of commit 366d96f,
-while other simulations shared the machine for part of it, 191.3.
+The CI run of commit 023c3e5, on a clean clone with only PATH, PDK_ROOT, FLOW_HOME and an empty HOME and nothing
+else running, took 26.0 minutes for make test on 8 cores and passed. Its testbenches used 161.3 CPU minutes
+(wake-up 85.8, function 17.5, iip3 14.4, stability 10.5, gain 8.9, servo_range 7.4, model 6.8, flow 3.8,
+response 2.7, pd 2.4, noise 1.1, sequencer under 0.1), and everything that .ci/run started used 170 CPU minutes
+(user and system), the planted faults' reruns included. That of commit 366d96f, while other simulations shared
+the machine for part of it, used 191.3 testbench CPU minutes, so CI's budget needs a quiet machine.
 
 `make layout` draws the op-amp with its CMFB (build/layout/opamp.gds), `make magic-drc` runs Magic's own rules
 on it and fails on any error, `make pex` extracts it for the chain's testbenches (build/layout/opamp_pex.spice),
@@ -272,8 +283,9 @@ on it and fails on any error, `make pex` extracts it for the chain's testbenches
 generated and committed. `make sim-BENCH CORNER=NAME` runs one testbench of signoff/sunlath.toml at one
 corner, outside CI.
 
-Five more targets make figures quoted here and in doc/, outside CI: `make allocate` (Section 3), `make sfdr`
-(Section 4, written to doc/sfdr.rst and doc/sfdr.png),
+Seven more targets make figures quoted here and in doc/, outside CI: `make allocate` (Section 3), `make sfdr`
+(Section 4, written to doc/sfdr.rst and doc/sfdr.png), `make curves` (the datasheet's curves at tt, written to
+doc/curve_*.png), `make results-table COMMIT=...` (the datasheet's results table from a signoff run),
 `make crossings` (each block's shortest testbench at four crossed corners, written to doc/crossings.rst),
 `make startup` (the op-amp's start-up runs at every corner with ten mismatch samples) and
 `make block-NAME`, which runs the block testbench benches/blocks/NAME.sp at the corner its deck names.
@@ -291,4 +303,5 @@ Five more targets make figures quoted here and in doc/, outside CI: `make alloca
 | sunlath/ | Measurement code (FFT IM3, noise integration, loop gain, model parameters), tested in tests/ |
 | scripts/ | Network values, allocation, sequencer synthesis, CI helpers |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
-| doc/ | Design review table and design notes |
+| flow/ | The sequencer's configuration, constraints and timing script for the kit's stock OpenROAD flow |
+| doc/ | Datasheet with its curves and generated results table, design review table, design notes, SFDR sweep |
