@@ -254,8 +254,9 @@ tests/faults/sequencer_count_short.patch ends the count one cycle early, and row
 The project needs the `signoff` command, which judges every row of the specification at every corner. Its last
 line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
 the pending list, signoff/pending, which CI prints. The kit (IHP SG13G2 under $PDK_ROOT), xschem, ngspice,
-OpenVAF, yosys, Icarus Verilog and OpenROAD must be on PATH, OpenROAD-flow-scripts in $FLOW_HOME, and Python 3 with it. The Python packages, klayout among them for the layout
-scripts, come from requirements.txt into .venv, and every script runs on that Python.
+OpenVAF, yosys, Icarus Verilog and OpenROAD must be on PATH, with OpenROAD-flow-scripts in $FLOW_HOME and
+Python 3. The Python packages, klayout among them for the layout scripts, come from requirements.txt into .venv,
+and every script runs on that Python.
 
 Two commands are used:
 
