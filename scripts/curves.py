@@ -38,17 +38,6 @@ def run_folder(bench):
     return os.path.join(ROOT, "build", "signoff", f"sunlath.sim.{bench}", "spec", bench, CORNER)
 
 
-def commit():
-    """Short hash of HEAD, marked when tracked files differ from it."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
-                              capture_output=True, text=True).stdout.strip()
-        clean = subprocess.run(["git", "diff", "--quiet", "HEAD"], cwd=ROOT).returncode == 0
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise MeasureError(f"git gave no commit: {error}") from None
-    return head if clean else f"{head} with local changes"
-
-
 def simulate(bench):
     print(" ".join(command(bench)), flush=True)
     done = subprocess.run(command(bench), cwd=ROOT)
@@ -160,7 +149,7 @@ def main(argv):
     args = parser.parse_args(argv)
 
     try:
-        made_at = commit()
+        made_at = curves.commit(ROOT)
         if not args.no_run:
             for bench in BENCHES:
                 simulate(bench)

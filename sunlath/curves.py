@@ -2,6 +2,7 @@
 # curves.py : datasheet curves read from testbench output
 # ----------------------------------------------------------------------------
 import re
+import subprocess
 
 import numpy as np
 
@@ -113,3 +114,15 @@ def thin_wakeup_wave(path, step=20e-9):
         for row in rows:
             handle.write(" ".join(f"{value:14.7e}" for value in row) + "\n")
     return len(rows)
+
+
+# ---------------------------------------------------------------- revision
+def commit(root):
+    """Short hash of HEAD in root, marked when tracked files differ from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, check=True,
+                              capture_output=True, text=True).stdout.strip()
+        clean = subprocess.run(["git", "diff", "--quiet", "HEAD"], cwd=root).returncode == 0
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise MeasureError(f"git gave no commit: {error}") from None
+    return head if clean else f"{head} with local changes"
