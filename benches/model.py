@@ -93,14 +93,43 @@ def stage_load(stage, side, node, gain, lpf2_c2_units, unit_f=None, ref="ref"):
     return lines
 
 
+def open_loop_amplifier(s, controls, incm, ref):
+    """An op-amp open at AC and closed at DC, its inputs at incm (V), driven from ref.
+
+    controls are the op-amp's vcm, ibias, en and enb nodes. The second input
+    source stays at zero but for the input capacitance run, which drives the
+    two inputs in antiphase.
+    """
+    return [
+        f"xol_{s} olp_{s} oln_{s} oop_{s} oon_{s} {controls} vdd 0 opamp",
+        f"bfp_{s} fbp_{s} 0 v={incm:.6f}-0.5*(v(oop_{s})-v(oon_{s}))",
+        f"bfn_{s} fbn_{s} 0 v={incm:.6f}+0.5*(v(oop_{s})-v(oon_{s}))",
+        f"lfp_{s} fbp_{s} olp_{s} 1e9",
+        f"lfn_{s} fbn_{s} oln_{s} 1e9",
+        f"cxp_{s} olp_{s} sig_{s} 1",
+        f"cxn_{s} oln_{s} sgn_{s} 1",
+        f"vsig_{s} sig_{s} {ref} dc 0 ac 1",
+        f"vsgn_{s} sgn_{s} {ref} dc 0 ac 0",
+    ]
+
+
+def tone_amplifier(s, controls):
+    """An op-amp as an inverting amplifier of gain CLOSED_RFB / CLOSED_RIN from tonep and tonen."""
+    return [
+        f"xcl_{s} clp_{s} cln_{s} cop_{s} con_{s} {controls} vdd 0 opamp",
+        f"rcip_{s} tonep cln_{s} {CLOSED_RIN:g}",
+        f"rcfp_{s} cop_{s} cln_{s} {CLOSED_RFB:g}",
+        f"rcin_{s} tonen clp_{s} {CLOSED_RIN:g}",
+        f"rcfn_{s} con_{s} clp_{s} {CLOSED_RFB:g}",
+    ]
+
+
 def fixture(stage, kind, gain, lpf2_c2_units, unit_f=None, levels=None):
     """One stage's op-amp at its own bias, open loop or as an inverting amplifier.
 
     The open-loop op-amp's inputs sit at the input common mode that the
     chain gives them, and its loads return to the chain's output common mode,
-    so that they draw no more DC current than in the chain. Its second input
-    source stays at zero until the input capacitance run, which drives the
-    two inputs in antiphase.
+    so that they draw no more DC current than in the chain.
     """
     s = stage if stage == "servo" or kind == "tone" else f"{stage}_{gain}"
     bias = BIAS[stage]
@@ -108,29 +137,13 @@ def fixture(stage, kind, gain, lpf2_c2_units, unit_f=None, levels=None):
     if kind == "open":
         incm, outcm = levels[stage]
         ref = f"ref_{s}"
-        lines = [
-            f"* {stage} at {gain} gain: open loop, differential DC feedback only",
-            f"vref_{s} {ref} 0 {outcm:.6f}",
-            f"xol_{s} olp_{s} oln_{s} oop_{s} oon_{s} vcm_{gain} {bias}_{gain} en_{gain} enb_{gain} vdd 0 opamp",
-            f"bfp_{s} fbp_{s} 0 v={incm:.6f}-0.5*(v(oop_{s})-v(oon_{s}))",
-            f"bfn_{s} fbn_{s} 0 v={incm:.6f}+0.5*(v(oop_{s})-v(oon_{s}))",
-            f"lfp_{s} fbp_{s} olp_{s} 1e9",
-            f"lfn_{s} fbn_{s} oln_{s} 1e9",
-            f"cxp_{s} olp_{s} sig_{s} 1",
-            f"cxn_{s} oln_{s} sgn_{s} 1",
-            f"vsig_{s} sig_{s} {ref} dc 0 ac 1",
-            f"vsgn_{s} sgn_{s} {ref} dc 0 ac 0",
-        ]
+        lines = [f"* {stage} at {gain} gain: open loop, differential DC feedback only",
+                 f"vref_{s} {ref} 0 {outcm:.6f}"]
+        lines += open_loop_amplifier(s, f"vcm_{gain} {bias}_{gain} en_{gain} enb_{gain}", incm, ref)
         outputs = (f"oop_{s}", f"oon_{s}")
     else:
-        lines = [
-            f"* {stage}: inverting amplifier for the tone levels, load at {gain} gain",
-            f"xcl_{s} clp_{s} cln_{s} cop_{s} con_{s} vcm_{gain} {bias}_{gain} en_{gain} enb_{gain} vdd 0 opamp",
-            f"rcip_{s} tonep cln_{s} {CLOSED_RIN:g}",
-            f"rcfp_{s} cop_{s} cln_{s} {CLOSED_RFB:g}",
-            f"rcin_{s} tonen clp_{s} {CLOSED_RIN:g}",
-            f"rcfn_{s} con_{s} clp_{s} {CLOSED_RFB:g}",
-        ]
+        lines = [f"* {stage}: inverting amplifier for the tone levels, load at {gain} gain"]
+        lines += tone_amplifier(s, f"vcm_{gain} {bias}_{gain} en_{gain} enb_{gain}")
         outputs = (f"cop_{s}", f"con_{s}")
     for side, node in zip(("p", "n"), outputs):
         lines += stage_load(stage, side, node, gain, lpf2_c2_units, unit_f if kind == "tone" else None, ref)

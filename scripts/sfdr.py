@@ -62,7 +62,7 @@ TONE_HZ = chain_bench.TONE_HZ
 TONE_PERIODS = chain_bench.TONE_PERIODS
 CLOSED_RIN = chain_bench.CLOSED_RIN
 CLOSED_RFB = chain_bench.CLOSED_RFB
-PARAMETERS = ("a0", "gbw", "fnd", "vn", "b3")
+PARAMETERS = ("a0", "gbw", "fnd", "vn", "b3", "cin")
 
 STAGE_BIAS = allocate.STAGE_BIAS
 SERVO_BIAS = 10e-6
@@ -156,31 +156,16 @@ def bias_deck(kind, unit_f, lpf2_c2_units):
             s = f"{stage}_{k}"
             names.append(s)
             if kind == "open":
-                lines += [
-                    f"* {stage} at {current * 1e6:g} uA, open loop with differential DC feedback only",
-                    f"ib_{s} vdd ib_{s} {current:g}",
-                    f"rcm_{s} ref vcm_{s} 100k noisy=0",
-                    f"xol_{s} olp_{s} oln_{s} oop_{s} oon_{s} vcm_{s} ib_{s} en enb vdd 0 opamp",
-                    f"bfp_{s} fbp_{s} 0 v=0.6-0.5*(v(oop_{s})-v(oon_{s}))",
-                    f"bfn_{s} fbn_{s} 0 v=0.6+0.5*(v(oop_{s})-v(oon_{s}))",
-                    f"lfp_{s} fbp_{s} olp_{s} 1e9",
-                    f"lfn_{s} fbn_{s} oln_{s} 1e9",
-                    f"cxp_{s} olp_{s} sig_{s} 1",
-                    f"cxn_{s} oln_{s} ref 1",
-                    f"vsig_{s} sig_{s} ref dc 0 ac 1",
-                ]
+                lines += [f"* {stage} at {current * 1e6:g} uA, open loop with differential DC feedback only",
+                          f"ib_{s} vdd ib_{s} {current:g}",
+                          f"rcm_{s} ref vcm_{s} 100k noisy=0"]
+                lines += chain_bench.open_loop_amplifier(s, f"vcm_{s} ib_{s} en enb", 0.6, "ref")
                 outputs = (f"oop_{s}", f"oon_{s}")
             else:
-                lines += [
-                    f"* {stage} at {current * 1e6:g} uA, inverting amplifier for the tones",
-                    f"ib_{s} vdd ib_{s} {current:g}",
-                    f"rcm_{s} ref vcm_{s} 100k",
-                    f"xcl_{s} clp_{s} cln_{s} cop_{s} con_{s} vcm_{s} ib_{s} en enb vdd 0 opamp",
-                    f"rcip_{s} tonep cln_{s} {CLOSED_RIN:g}",
-                    f"rcfp_{s} cop_{s} cln_{s} {CLOSED_RFB:g}",
-                    f"rcin_{s} tonen clp_{s} {CLOSED_RIN:g}",
-                    f"rcfn_{s} con_{s} clp_{s} {CLOSED_RFB:g}",
-                ]
+                lines += [f"* {stage} at {current * 1e6:g} uA, inverting amplifier for the tones",
+                          f"ib_{s} vdd ib_{s} {current:g}",
+                          f"rcm_{s} ref vcm_{s} 100k"]
+                lines += chain_bench.tone_amplifier(s, f"vcm_{s} ib_{s} en enb")
                 outputs = (f"cop_{s}", f"con_{s}")
             for side, node in zip(("p", "n"), outputs):
                 lines += renamed(chain_bench.stage_load(stage, side, node, "max", lpf2_c2_units, unit_f), k)
@@ -194,6 +179,15 @@ def bias_deck(kind, unit_f, lpf2_c2_units):
         for s in names:
             lines += [f"noise v(oop_{s}, oon_{s}) vsig_{s} lin 1 {TONE_HZ:g} {TONE_HZ:g}", "setplot noise1",
                       "let vn = inoise_spectrum", f'echo "bias_vn_{s} = $&vn"', "destroy all"]
+
+        # input capacitance, inputs driven 0.5 V each in antiphase
+        for s in names:
+            lines += [f"alter @vsig_{s}[acmag] = 0.5", f"alter @vsgn_{s}[acmag] = 0.5",
+                      f"alter @vsgn_{s}[acphase] = 180"]
+        lines.append(f"ac lin 1 {chain_bench.UNIT_HZ:g} {chain_bench.UNIT_HZ:g}")
+        for s in names:
+            lines += [f"let cin_{s} = -imag(i(vsig_{s}))", f'echo "bias_cin_{s} = $&cin_{s}"']
+        lines.append("destroy all")
     else:
         # the third harmonic lies near 1 uV at the lowest level
         lines.append("option reltol=1e-5 vntol=1e-9 abstol=1e-12")
@@ -226,8 +220,9 @@ def opamp_points(folder, unit_f, lpf2_c2_units):
                                                      open_loop[f"p_{s}"], chain_bench.BAND[1])
             if ratio < chain_bench.MIN_POLE_RATIO:
                 raise MeasureError(f"{where}: open-loop pole {ratio:.2f} times above the record's start")
-            if f"bias_vn_{s}" not in noise:
-                raise MeasureError(f"bias_open.log has no bias_vn_{s}")
+            for name in (f"bias_vn_{s}", f"bias_cin_{s}"):
+                if name not in noise:
+                    raise MeasureError(f"bias_open.log has no {name}")
             levels, thirds = [], []
             for record in tones:
                 first, third = model.harmonics(record["time"], record[f"d_{s}"], TONE_HZ, TONE_PERIODS)
@@ -239,7 +234,8 @@ def opamp_points(folder, unit_f, lpf2_c2_units):
                 raise MeasureError(f"{where}: {error}") from None
             rows[stage].append({"ibias": current, "a0": a0, "gbw": gbw,
                                 "fnd": min(second, chain_bench.NO_POLE),
-                                "vn": float(noise[f"bias_vn_{s}"]), "b3": b3, "slope": slope})
+                                "vn": float(noise[f"bias_vn_{s}"]), "b3": b3, "slope": slope,
+                                "cin": model.capacitance(float(noise[f"bias_cin_{s}"]), chain_bench.UNIT_HZ)})
     return rows
 
 
@@ -403,7 +399,7 @@ def stamp(revision):
 
 
 UNITS = {"a0": ("V/V", 1.0), "gbw": ("MHz", 1e-6), "fnd": ("MHz", 1e-6), "vn": ("nV/rtHz", 1e9),
-         "b3": ("1/V^2", 1.0)}
+         "b3": ("1/V^2", 1.0), "cin": ("pF", 1e12)}
 
 
 def rst_table(intro, header, rows):
