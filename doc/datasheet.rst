@@ -280,14 +280,14 @@ written by ``make layout-png``.
 7.6 SFDR against LPF1's gain
 ----------------------------
 
-``make sfdr`` at commit b243c11 sweeps LPF1's gain G1 from 0 to 6 dB on the
+``make sfdr`` at commit 88bea1a sweeps LPF1's gain G1 from 0 to 6 dB on the
 chain model at tt, with the four stage op-amps at their design bias (50 uA in
 all) and each op-amp's parameters following its bias as fitted to block runs
 of the extracted cell. Each point reads the two-tone IIP3 of the IIP3 row at
 minimum gain and the input noise at maximum gain integrated from 100 kHz to
-1 MHz. SFDR lies within 0.15 dB of 91.2 dB over the grid, because IIP3 and
+1 MHz. SFDR lies within 0.15 dB of 91.1 dB over the grid, because IIP3 and
 the integrated noise both fall by about 1 dB per dB of G1, so the G1 of
-3.5 dB is set by the noise row. The model's IIP3 (46.3 dBV at G1 = 3.5 dB)
+3.5 dB is set by the noise row. The model's IIP3 (46.1 dBV at G1 = 3.5 dB)
 lies above the transistor chain's, so the absolute SFDR is optimistic and the
 trend is the figure to use. doc/sfdr.rst tables the sweep and its fitted
 constants.
@@ -295,7 +295,7 @@ constants.
 .. figure:: sfdr.png
 
    SFDR, IIP3 and integrated input noise against G1 on the chain model, tt
-   (``make sfdr`` at commit b243c11).
+   (``make sfdr`` at commit 88bea1a).
 
 8. Open items
 =============

@@ -1512,3 +1512,14 @@ a window beyond each end (to 15.5 us). On the same records, at 9 to 11 us, the
 floor's product bin fell from 0.86 nV to 0.02 nV, against about 5 nV from b3.
 Over the sweep of commit b243c11 the floors lay 33.5 to 38.7 dB above the
 readings.
+
+8.4 The sweep stopped on the op-amp's input capacitance
+-------------------------------------------------------
+
+Once the chain model took each op-amp's input capacitance (Section 6.11),
+``make sfdr`` stopped at its first model deck with a KeyError on cin, because
+its own block runs gave no input capacitance against bias. Its open-loop
+deck now drives each op-amp's inputs in antiphase at 1 MHz, as the model
+testbench does, and cin follows its bias by the same power law as the other
+parameters. The sweep of commit 88bea1a gave SFDR 0.14 to 0.15 dB under that
+of b243c11 at every G1, and the same 0.10 dB between G1 = 0 and 3.5 dB.

@@ -217,12 +217,12 @@ from tone runs with the third harmonic held to 3 +- 0.3 dB per dB. Each point re
 IIP3 at minimum gain and the input noise at maximum gain integrated from 100 kHz to 1 MHz, and
 SFDR = 2/3 (IIP3 - noise), both in dBV. The same IIP3 run with b3 = 0 in every op-amp is the point's floor,
 and a point whose reading lies less than 10 dB under it has no figure. doc/sfdr.rst holds the fitted constants
-and the sweep, and doc/sfdr.png plots it, both from `make sfdr` at commit b243c11.
+and the sweep, and doc/sfdr.png plots it, both from `make sfdr` at commit 88bea1a.
 
-SFDR lies within 0.15 dB of 91.2 dB over the whole grid, because the model's IIP3 and its integrated noise
+SFDR lies within 0.15 dB of 91.1 dB over the whole grid, because the model's IIP3 and its integrated noise
 both fall by about 1 dB per dB of G1. At fixed current G1 therefore trades IIP3 for noise at almost no cost
 in SFDR, and the choice of 3.5 dB is set by the noise row, as Section 3 chose it. The model's IIP3 at
-G1 = 3.5 dB (46.3 dBV) lies about 9 dB above the transistor chain's IIP3 row (37.2 dBV at ss_cold in the CI
+G1 = 3.5 dB (46.1 dBV) lies about 9 dB above the transistor chain's IIP3 row (37.2 dBV at ss_cold in the CI
 run of Section 1), so the model's third-order term leaves out part of the chain's distortion. The sweep's
 absolute SFDR is therefore optimistic, while its trend with G1 is the figure to use.
 
