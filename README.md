@@ -275,10 +275,11 @@ The CI run of commit 023c3e5, on a clean clone with only PATH, PDK_ROOT, FLOW_HO
 else running, took 26.0 minutes for make test on 8 cores and passed. Its testbenches used 161.3 CPU minutes
 (wake-up 85.8, function 17.5, iip3 14.4, stability 10.5, gain 8.9, servo_range 7.4, model 6.8, flow 3.8,
 response 2.7, pd 2.4, noise 1.1, sequencer under 0.1), and everything that .ci/run started used 170 CPU minutes
-(user and system), the planted faults' reruns included. The CI run of commit 984ce3b, on the same terms,
-gave all 84 of the same values equal and passed, with make test in 27.9 minutes and 174.6 testbench CPU minutes
-(wake-up 94.2), so the same decks vary by about 8 % in CPU time from run to run. That of commit 366d96f, while other simulations shared
-the machine for part of it, used 191.3 testbench CPU minutes, so CI's budget needs a quiet machine.
+(user and system), the planted faults' reruns included. The CI run of commit 984ce3b, on a clean clone
+with the session's environment and an empty HOME, gave all 84 of the same values equal and passed, with make test
+in 27.9 minutes and 174.6 testbench CPU minutes (wake-up 94.2), so the same decks vary by about 8 % in CPU time
+from run to run. That of commit 366d96f, while other simulations shared the machine for part of it, used 191.3
+testbench CPU minutes, so CI's budget needs a quiet machine.
 
 `make layout` draws the op-amp with its CMFB (build/layout/opamp.gds), `make magic-drc` runs Magic's own rules
 on it and fails on any error, `make pex` extracts it for the chain's testbenches (build/layout/opamp_pex.spice),
