@@ -7,23 +7,24 @@ The current is equation (11) of "An Integrated Low Power CMOS Baseband Analog
 Design for Direct Conversion Receiver", Section 2, with K, gamma and A0 from
 equations (3) to (5). G1 is the least-current point of the grid whose
 predicted input noise at maximum gain meets the specification's noise limit
-less a margin.
+less a margin. The bench runs at the slow hot corner, where the chain is
+noisiest, so both the fit and the noise prediction are made there.
 
 The noise prediction refers every stage to the source's open-circuit voltage
 at 500 kHz, with the source resistors noiseless as in the noise testbench:
 the resistors of each stage through its own transfer, each op-amp's input
 noise from the fitted gamma and the bench's gm at that stage's bias, and the
-PGA tap trees at their budget resistance. It leaves out flicker noise (gamma
-is read at 4 MHz), the bias and CMFB circuits, the capbank switches, the
-servo apart from its injection resistors, and the op-amps' finite gain and
-bandwidth. Against the noise testbench at tt it read 4.7 % low at G1 = 3.5 dB
-and at 6 dB, and LPF1's op-amp gave most of the difference.
+PGA tap trees at their budget resistance at typical. Each rppd's noise power
+is scaled by the corner's absolute temperature and by the resistance of the
+bench's rppd bar against its typical value. It leaves out flicker noise
+(gamma is read at 4 MHz), the bias and CMFB circuits, the capbank switches,
+the servo apart from its injection resistors, and the op-amps' finite gain
+and bandwidth.
 """
 
 import argparse
 import math
 import os
-import shutil
 import subprocess
 import sys
 
@@ -33,13 +34,19 @@ from scipy import optimize
 SCRIPTS = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(SCRIPTS)
 sys.path.insert(0, SCRIPTS)
+sys.path.insert(0, ROOT)
 
 import network  # noqa: E402
 import write_values  # noqa: E402
+from sunlath import kit  # noqa: E402
 
 BENCH = os.path.join(ROOT, "benches", "blocks", "opamp_fit.sp")
 TABLE_NAME = "opamp_fit.txt"
-COLUMNS = ("ibias_a", "idd_a", "gm_s", "a0", "vn_v", "av", "iip3_v")
+COLUMNS = ("ibias_a", "idd_a", "gm_s", "a0", "vn_v", "av", "iip3_v", "rbar_ohm")
+BAR_LENGTH = 100e-6             # the bench's rppd bar, 1 um wide
+
+# name, MOS, rppd and cap_cmim corner, temperature (C), supply (V)
+NOISE_CORNER = ("ss_hot", "ss", "wcs", "wcs", 125, 1.08)
 
 BOLTZMANN = network.BOLTZMANN
 KELVIN = network.KELVIN
@@ -67,18 +74,20 @@ class AllocateError(Exception):
 
 
 # ---------------------------------------------------------------- bench
-def run_bench(folder):
-    """Run opamp_fit.sp in folder and return the path of its table."""
-    os.makedirs(folder, exist_ok=True)
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    env.setdefault("PDK_ROOT", "/opt/pdk")
-
-    # ngspice loads the kit's OSDI models only through a .spiceinit in its working folder.
-    init = os.path.join(env["PDK_ROOT"], env["PDK"], "libs.tech", "ngspice", ".spiceinit")
+def run_bench(folder, corner=NOISE_CORNER):
+    """Run opamp_fit.sp at corner in folder and return the path of its table."""
     try:
-        shutil.copyfile(init, os.path.join(folder, ".spiceinit"))
+        env = kit.run_folder(folder)
     except OSError as error:
-        raise AllocateError(f"can't copy the kit's {init}: {error.strerror}") from None
+        raise AllocateError(f"can't copy {error.filename}: {error.strerror}") from None
+    try:
+        with open(BENCH) as handle:
+            text = kit.at_corner(handle.read(), *corner[1:], os.path.join(ROOT, "build"))
+    except (OSError, kit.CornerError) as error:
+        raise AllocateError(f"can't set {BENCH} to {corner[0]}: {error}") from None
+    deck = os.path.join(folder, os.path.basename(BENCH))
+    with open(deck, "w") as handle:
+        handle.write(text)
 
     table = os.path.join(folder, TABLE_NAME)
     if os.path.exists(table):
@@ -86,7 +95,7 @@ def run_bench(folder):
     log = os.path.join(folder, "opamp_fit.log")
     try:
         with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", BENCH], cwd=folder, env=env,
+            result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder, env=env,
                                     stdout=handle, stderr=subprocess.STDOUT)
     except OSError as error:
         raise AllocateError(f"can't run ngspice: {error.strerror}") from None
@@ -178,6 +187,12 @@ def amp_densities(table, gamma):
     return densities
 
 
+def heat(table, temp):
+    """Noise power of the bench's rppd bar at its corner over that of its design value at 27 C."""
+    ratio = float(np.mean(table["rbar_ohm"])) / network.rppd_resistance(BAR_LENGTH)
+    return ratio * (273.15 + temp) / KELVIN
+
+
 # ---------------------------------------------------------------- chain current
 def biquad(freq, q):
     """Low-pass biquad at F0 relative to its DC gain, as a complex number."""
@@ -219,11 +234,12 @@ def gain_ahead(gains, count):
     return ahead
 
 
-def predict_noise(g1_db, amps, freq=network.NOISE_HZ):
+def predict_noise(g1_db, amps, rppd_heat=1.0, freq=network.NOISE_HZ):
     """Input-referred noise at maximum gain: total, each stage's share and each element's.
 
-    Every share is referred to the chain input. Raises ValueError when the
-    network has no values for this G1.
+    Every share is referred to the chain input, and rppd_heat scales every
+    rppd's noise power as heat() gives it. Raises ValueError when the network
+    has no values for this G1.
     """
     values = network.network(g1_db)
     unit = network.CAP_UNIT
@@ -232,21 +248,22 @@ def predict_noise(g1_db, amps, freq=network.NOISE_HZ):
     r1 = values["lpf1_r1"] + network.SOURCE_SIDE
     lpf1, amp_gain = network.mfb_noise((r1, values["lpf1_r2"], values["lpf1_r3"]),
                                        2 * network.LPF1_C1_UNITS * unit,
-                                       network.LPF1_C2_UNITS * unit, freq, quiet=network.SOURCE_SIDE)
-    lpf1["servo_rinj"] = network.thermal(values["servo_rinj"]) * r1 / values["servo_rinj"]
+                                       network.LPF1_C2_UNITS * unit, freq, quiet=network.SOURCE_SIDE,
+                                       heat=rppd_heat)
+    lpf1["servo_rinj"] = network.thermal(values["servo_rinj"], rppd_heat) * r1 / values["servo_rinj"]
     lpf1["opamp"] = amps["lpf1"] * amp_gain
 
     # LPF2 with its own capacitor set
     lpf2, amp_gain = network.mfb_noise((values["lpf2_r1"], values["lpf2_r2"], values["lpf2_r3"]),
                                        2 * values["lpf2_c1_units"] * unit,
-                                       values["lpf2_c2_units"] * unit, freq)
+                                       values["lpf2_c2_units"] * unit, freq, heat=rppd_heat)
     lpf2["opamp"] = amps["lpf2"] * amp_gain
 
     # PGAs at their top taps, the tap tree in series with the op-amp input
     pgas = {}
     for stage in ("pga1", "pga2"):
         segments = values[f"{stage}_seg"]
-        parts, amp_gain = network.pga_noise(segments[0], sum(segments) - segments[0])
+        parts, amp_gain = network.pga_noise(segments[0], sum(segments) - segments[0], rppd_heat)
         parts["tap_tree"] = network.thermal(TAPSEL_OHMS) * amp_gain
         parts["opamp"] = amps[stage] * amp_gain
         pgas[stage] = parts
@@ -296,7 +313,8 @@ def report_detail(table, constants, e_f):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--table", help="read this bench table instead of running the bench")
+    parser.add_argument("--table", help="read this bench table, made at the noise corner, instead of"
+                                        " running the bench")
     parser.add_argument("--run-dir", default=os.path.join(ROOT, "build", "allocate"),
                         help="working folder of the bench run")
     parser.add_argument("--margin", type=float, default=NOISE_MARGIN,
@@ -317,6 +335,7 @@ def main(argv=None):
         table = read_table(path)
         constants = fit(table)
         amps = amp_densities(table, constants["gamma"])
+        rppd_heat = heat(table, NOISE_CORNER[4])
     except AllocateError as error:
         print(f"allocate: error: {error}", file=sys.stderr)
         return 1
@@ -324,6 +343,9 @@ def main(argv=None):
     e_f = filter_factor()
     if args.detail:
         report_detail(table, constants, e_f)
+    name, mos, res, cap, temp, vdd = NOISE_CORNER
+    print(f"Corner {name}: {mos} MOS, rppd and cap_cmim {res}/{cap}, {vdd:g} V, {temp} C;"
+          f" rppd noise power {rppd_heat:.3f} times its design value's at 27 C")
     print(f"Op-amp fit over {len(table['ibias_a'])} bias points: K = {constants['k'] * 1e6:.3f} uV,"
           f" gamma = {constants['gamma']:.3f}, A0 = {20 * math.log10(constants['a0']):.2f} dB")
     print(f"Equation (11) at {network.MAX_GAIN_DB:g} dB, E_f = {10 * math.log10(e_f):.1f} dB;"
@@ -336,7 +358,7 @@ def main(argv=None):
                                      constants["a0"], e_f)
         totals.append(cell1 + cell2)
         try:
-            predictions.append(predict_noise(g1, amps))
+            predictions.append(predict_noise(g1, amps, rppd_heat))
             values = network.network(g1)
             noise.append(predictions[-1][0])
             caps = f"{values['lpf2_c1_units']}, {values['lpf2_c2_units']}"

@@ -44,36 +44,14 @@ BENCHES = [
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$")
 
 
-class CrossingError(Exception):
-    """A deck that can't be set to a crossing."""
-
-
-# ---------------------------------------------------------------- decks
-def crossed(text, mos, res, cap, temp, vdd, build):
-    """The deck text at one crossing; every setting must be found exactly once."""
-    rules = [
-        (r"(cornerMOSlv\.lib\s+)mos_\w+", rf"\g<1>mos_{mos}", True),
-        (r"(cornerRES\.lib\s+)res_\w+", rf"\g<1>res_{res}", False),
-        (r"(cornerCAP\.lib\s+)cap_\w+", rf"\g<1>cap_{cap}", False),
-        (r"(?m)^\.temp\s+\S+", f".temp {temp}", True),
-        (r"(?m)^(\.param\b.*?\b(?:vdd|vsupply)\s*=\s*)[0-9.]+", rf"\g<1>{vdd}", True),
-    ]
-    for pattern, replacement, needed in rules:
-        text, count = re.subn(pattern, replacement, text)
-        if count > 1 or (needed and count == 0):
-            raise CrossingError(f"{count} matches of {pattern}")
-    # decks include build/ relative to their own folder
-    return text.replace("../../build/", build + "/")
-
-
 def run(bench, crossing, folder):
     """Run one deck at one crossing; returns (figures, problems)."""
     name, mos, res, cap, temp, vdd = crossing
     with open(os.path.join(ROOT, "benches", "blocks", f"{bench}.sp")) as handle:
         text = handle.read()
     try:
-        text = crossed(text, mos, res, cap, temp, vdd, os.path.join(ROOT, "build"))
-    except CrossingError as error:
+        text = kit.at_corner(text, mos, res, cap, temp, vdd, os.path.join(ROOT, "build"))
+    except kit.CornerError as error:
         return {}, [f"deck not set: {error}"]
 
     try:

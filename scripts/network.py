@@ -40,6 +40,11 @@ RPPD_SHEET = 258.4
 RPPD_CONTACT = 70e-6
 
 
+def rppd_resistance(length, width=1e-6):
+    """Resistance of an rppd bar at typical and 27 C, the inverse of rppd_length."""
+    return RPPD_SHEET * length / (width + 6e-9) + RPPD_CONTACT / width
+
+
 def rppd_length(resistance, width=1e-6):
     """Drawn length of an rppd bar of the given width."""
     length = (resistance - RPPD_CONTACT / width) * (width + 6e-9) / RPPD_SHEET
@@ -48,11 +53,14 @@ def rppd_length(resistance, width=1e-6):
     return length
 
 
-def mfb(gain, f0, q, c1_side, c2):
+def mfb(gain, f0, q, c1_side, c2, low_r1=False):
     """R1, R2, R3 of a multiple-feedback low-pass with given capacitors.
 
     c1_side is the capacitance from node X to ground on one side, which is
-    twice the floating capacitor between the two sides.
+    twice the floating capacitor between the two sides. The equations have
+    two roots. The one with the larger R1 loads the op-amp least, and low_r1
+    takes the other, whose R1 and R2 are about a third as large and whose
+    op-amp noise gain is lower.
     """
     w0 = 2 * math.pi * f0
     product = 1 / (w0 * w0 * gain * c1_side * c2)      # R1 * R3
@@ -61,9 +69,8 @@ def mfb(gain, f0, q, c1_side, c2):
     disc = (product * total) ** 2 - 4 * k * product
     if disc < 0:
         raise ValueError("no real solution for these capacitors")
-    # The smaller root gives the larger R1. The other root gives less noise
-    # from R1 but is not taken yet (pending key lpf1_noise_root).
-    x = (product * total - math.sqrt(disc)) / (2 * k * product)
+    root = math.sqrt(disc) if low_r1 else -math.sqrt(disc)
+    x = (product * total + root) / (2 * k * product)
     r1 = 1 / x
     return r1, gain * r1, product / r1
 
@@ -98,34 +105,38 @@ def lpf2_capacitors(gain):
 
 
 # ---------------------------------------------------------------- noise
-def thermal(resistance):
-    """Differential density of a resistor placed once on each side."""
-    return math.sqrt(2 * 4 * BOLTZMANN * KELVIN * resistance)
+def thermal(resistance, heat=1.0):
+    """Differential density of a resistor placed once on each side.
+
+    heat scales the noise power from that of the design value at 27 C, as a
+    corner's resistance and temperature do.
+    """
+    return math.sqrt(2 * 4 * BOLTZMANN * KELVIN * resistance * heat)
 
 
-def mfb_noise(resistors, c1_side, c2, freq=NOISE_HZ, quiet=0.0):
+def mfb_noise(resistors, c1_side, c2, freq=NOISE_HZ, quiet=0.0, heat=1.0):
     """Resistor noise of an MFB stage at its input, and its op-amp's noise gain.
 
     Each resistor's density is referred to the stage input as a differential
     voltage, with an ideal op-amp. The op-amp's gain refers its differential
     input noise the same way. quiet is the noiseless part of R1, such as the
-    source's half that R1 contains.
+    source's half that R1 contains, and heat is as for thermal().
     """
     r1, r2, r3 = resistors
     s = 2j * math.pi * freq
     conductance = 1 / r1 + 1 / r2 + 1 / r3
     parts = {
-        "r1": thermal(r1 - quiet),
-        "r2": thermal(r2) * r1 / r2,
-        "r3": thermal(r3) * abs(1 + r1 / r2 + s * c1_side * r1),
+        "r1": thermal(r1 - quiet, heat),
+        "r2": thermal(r2, heat) * r1 / r2,
+        "r3": thermal(r3, heat) * abs(1 + r1 / r2 + s * c1_side * r1),
     }
     amp_gain = abs(r1 * ((conductance + s * c1_side) * (1 + s * c2 * r3) - 1 / r3))
     return parts, amp_gain
 
 
-def pga_noise(r_in, r_feedback):
+def pga_noise(r_in, r_feedback, heat=1.0):
     """Resistor noise of an inverting PGA at its input, and its op-amp's noise gain."""
-    parts = {"r_in": thermal(r_in), "r_feedback": thermal(r_feedback) * r_in / r_feedback}
+    parts = {"r_in": thermal(r_in, heat), "r_feedback": thermal(r_feedback, heat) * r_in / r_feedback}
     return parts, 1 + r_in / r_feedback
 
 
@@ -143,9 +154,11 @@ def network(g1_db):
     """Every resistor of the chain for an LPF1 gain of g1_db."""
     g2_db = 6.0 - g1_db
     # The source resistance is part of LPF1's R1, so that gain and response
-    # hold against the source's open-circuit voltage.
+    # hold against the source's open-circuit voltage. LPF1 takes the low-R1
+    # root for its noise, which its op-amp, at twice the others' bias, can
+    # drive; LPF2 keeps the other root's light load on its smaller op-amp.
     lpf1 = mfb(10 ** (g1_db / 20), F0, Q_LPF1,
-               2 * LPF1_C1_UNITS * CAP_UNIT, LPF1_C2_UNITS * CAP_UNIT)
+               2 * LPF1_C1_UNITS * CAP_UNIT, LPF1_C2_UNITS * CAP_UNIT, low_r1=True)
     lpf2_c1_units, lpf2_c2_units, lpf2 = lpf2_capacitors(10 ** (g2_db / 20))
     inject = SERVO_INJECT_RATIO * lpf1[0]
     loop = 10 ** (MAX_GAIN_DB / 20) / SERVO_INJECT_RATIO

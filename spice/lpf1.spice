@@ -1,10 +1,12 @@
 * ----------------------------------------------------------------------------
 * lpf1.spice : Chebyshev multiple-feedback biquad, first filter
 * ----------------------------------------------------------------------------
-* Low impedance keeps its noise down (R1 near 2.7 kohm, R3 near 1 kohm), and
-* C1 is one floating capacitor between xp and xn, a quarter of the area of two
-* grounded ones. The servo injects its current at xp and xn, the junction of
-* R1, R2 and R3, so that the correction takes the signal's own path.
+* R1 to R3 take the root of the section's equations with the smaller R1
+* (1.2 kohm on chip, 2.2 and 2.5 kohm), which lowers both the resistors'
+* noise and the op-amp's noise gain. C1 is one floating capacitor between xp
+* and xn, a quarter of the area of two grounded ones. The servo injects its
+* current at xp and xn, the junction of R1, R2 and R3, so that the
+* correction takes the signal's own path.
 
 .subckt lpf1 inp inn outp outn xp xn t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4
 + vcm ibias en enb vdd vss

@@ -4,9 +4,9 @@
 * Written by scripts/write_values.py for G1 = 3.5 dB; do not edit by hand.
 * Lengths in metres, rppd widths of 1 um unless the name ends in _n (0.5 um).
 
-.param lpf1_r1_l        = 1.4808e-05   $     3873.5 ohm
-.param lpf1_r2_l        = 2.3748e-05   $     6169.8 ohm
-.param lpf1_r3_l        = 3.1145e-06   $      870.0 ohm
+.param lpf1_r1_l        = 4.4049e-06   $     1201.4 ohm
+.param lpf1_r2_l        = 8.1822e-06   $     2171.7 ohm
+.param lpf1_r3_l        = 9.3500e-06   $     2471.6 ohm
 .param lpf2_r1_l        = 9.0938e-05   $    23428.4 ohm
 .param lpf2_r2_l        = 1.2136e-04   $    31242.2 ohm
 .param lpf2_r3_l        = 1.8456e-05   $     4810.6 ohm
@@ -31,6 +31,6 @@
 .param pga2_s9_l        = 8.4210e-06   $     2233.0 ohm
 .param pga2_s10_l       = 8.6525e-06   $     2292.5 ohm
 .param pga2_s11_l       = 7.7591e-05   $    20000.0 ohm
-.param servo_rinj_l_n   = 2.0159e-04   $   103088.3 ohm
+.param servo_rinj_l_n   = 7.0781e-05   $    36285.7 ohm
 .param servo_rs_l_n     = 1.5543e-03   $   793889.7 ohm
 .param servo_rw_l_n     = 2.7858e-04   $   142401.7 ohm

@@ -37,8 +37,9 @@ def synthetic(scatter=0.0, seed=3):
         a0 = a0 * (1 + scatter * rng.standard_normal(len(a0)))
         vn = vn * (1 + scatter * rng.standard_normal(len(vn)))
         iip3 = iip3 * (1 + scatter * rng.standard_normal(len(iip3)))
+    rbar = np.full_like(ibias, network.rppd_resistance(allocate.BAR_LENGTH))
     return {"ibias_a": ibias, "idd_a": current, "gm_s": gm, "a0": a0,
-            "vn_v": vn, "av": av, "iip3_v": iip3}
+            "vn_v": vn, "av": av, "iip3_v": iip3, "rbar_ohm": rbar}
 
 
 def write_table(path, table):
@@ -179,6 +180,53 @@ def test_prediction_refers_each_stage():
     assert quiet < total and higher < total
 
 
+def test_heat_scales_rppd_alone():
+    g1 = 3.0
+    amps = {stage: 4e-9 for stage in allocate.STAGE_BIAS}
+    cool = dict(allocate.predict_noise(g1, amps)[2])
+    hot = dict(allocate.predict_noise(g1, amps, rppd_heat=2.0)[2])
+    for name in ("lpf1.r1", "lpf1.r3", "lpf1.servo_rinj", "pga1.r_in", "lpf2.r2", "pga2.r_feedback"):
+        assert hot[name] == pytest.approx(math.sqrt(2.0) * cool[name])
+    for name in ("lpf1.opamp", "pga1.tap_tree", "pga2.opamp"):
+        assert hot[name] == pytest.approx(cool[name])
+
+
+def test_heat_of_bar():
+    table = synthetic()
+    assert allocate.heat(table, 27.0) == pytest.approx(1.0)
+    table["rbar_ohm"] = table["rbar_ohm"] * 1.1
+    assert allocate.heat(table, 127.0) == pytest.approx(1.1 * 400.15 / 300.15)
+    assert allocate.heat(table, -40.0) < allocate.heat(table, 125.0)
+
+
+def test_rppd_resistance_inverts_length():
+    for resistance in (600.0, 2500.0, 100e3):
+        for width in (0.5e-6, 1e-6):
+            length = network.rppd_length(resistance, width)
+            assert network.rppd_resistance(length, width) == pytest.approx(resistance)
+
+
+# ---------------------------------------------------------------- LPF1 roots
+@pytest.mark.parametrize("low_r1", [False, True])
+def test_mfb_roots_meet_the_section(low_r1):
+    gain, q, c1_side, c2 = 1.5, 0.9, 210e-12, 20e-12
+    r1, r2, r3 = network.mfb(gain, network.F0, q, c1_side, c2, low_r1=low_r1)
+    w0 = 1 / math.sqrt(r2 * r3 * c1_side * c2)
+    assert w0 / (2 * math.pi) == pytest.approx(network.F0)
+    assert w0 * c1_side / (1 / r1 + 1 / r2 + 1 / r3) == pytest.approx(q)
+    assert r2 / r1 == pytest.approx(gain)
+
+
+def test_lpf1_takes_the_low_r1_root():
+    gain, c1_side, c2 = 10 ** (3.5 / 20), 210e-12, 20e-12
+    high = network.mfb(gain, network.F0, network.Q_LPF1, c1_side, c2)
+    low = network.mfb(gain, network.F0, network.Q_LPF1, c1_side, c2, low_r1=True)
+    assert low[0] < high[0] / 2 and low[2] > high[2]
+    assert network.network(3.5)["lpf1_r1"] == pytest.approx(low[0] - network.SOURCE_SIDE)
+    # the low root's op-amp noise gain at 500 kHz is the smaller
+    assert network.mfb_noise(low, c1_side, c2)[1] < network.mfb_noise(high, c1_side, c2)[1]
+
+
 # ---------------------------------------------------------------- LPF2 capacitors
 @pytest.mark.parametrize("g2_db", [0.0, 1.0, 2.5, 4.5, 6.0])
 def test_lpf2_set_is_butterworth(g2_db):
@@ -211,18 +259,19 @@ def test_g1_without_capacitor_set(monkeypatch):
 
 
 # ---------------------------------------------------------------- bad tables
-GOOD_ROW = "1e-05 0.0005 0.0023 2480 4.4e-09 10 4.85"
+GOOD_ROW = "1e-05 0.0005 0.0023 2480 4.4e-09 10 4.85 25760"
 
 
 @pytest.mark.parametrize("text", [
     "",
     "ibias_a idd_a gm_s a0 vn_v av\n" + " ".join(GOOD_ROW.split()[:6]) + "\n" * 3,
+    " ".join(allocate.COLUMNS[:-1]) + "\n" + (" ".join(GOOD_ROW.split()[:-1]) + "\n") * 3,
     HEADER + "\n" + GOOD_ROW + "\n" + GOOD_ROW.replace("2480", "24B0") + "\n" + GOOD_ROW + "\n",
     HEADER + "\n" + GOOD_ROW + "\n" + GOOD_ROW.rsplit(" ", 1)[0] + "\n" + GOOD_ROW + "\n",
     HEADER + "\n" + GOOD_ROW + "\n" + GOOD_ROW.replace("4.85", "nan") + "\n" + GOOD_ROW + "\n",
     HEADER + "\n" + GOOD_ROW + "\n" + GOOD_ROW.replace("4.85", "-999") + "\n" + GOOD_ROW + "\n",
     HEADER + "\n" + GOOD_ROW + "\n",
-], ids=["empty", "no_iip3_column", "letter", "short_row", "nan", "sentinel", "one_row"])
+], ids=["empty", "no_iip3_column", "no_bar_column", "letter", "short_row", "nan", "sentinel", "one_row"])
 def test_garbled_table_fails(tmp_path, text):
     path = tmp_path / "opamp_fit.txt"
     path.write_text(text)
@@ -278,10 +327,11 @@ def test_margin_moves_choice(tmp_path, capsys):
 
     # the point below each choice misses its limit
     amps = allocate.amp_densities(synthetic(), GAMMA_TRUE)
+    rppd_heat = allocate.heat(synthetic(), allocate.NOISE_CORNER[4])
     for margin, chosen in choices.items():
         limit = allocate.NOISE_LIMIT * (1 - margin / 100)
-        assert allocate.predict_noise(chosen, amps)[0] <= limit
-        assert allocate.predict_noise(chosen - 0.5, amps)[0] > limit
+        assert allocate.predict_noise(chosen, amps, rppd_heat)[0] <= limit
+        assert allocate.predict_noise(chosen - 0.5, amps, rppd_heat)[0] > limit
 
 
 def test_main_marks_g1_without_capacitors(tmp_path, capsys, monkeypatch):

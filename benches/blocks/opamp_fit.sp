@@ -21,6 +21,11 @@ vref    ref   0     0.6
 ven     en    0     {vdd}
 venb    enb   0     0
 
+* rppd bar of 100 um, 10 mV across; its resistance at the deck's corner
+* scales the chain's resistor noise in the allocation
+vbar    bar   ref   0.01
+xbar    bar   ref   sub! rppd w=1u l=100u m=1 b=0
+
 * open loop for A0 and noise, loaded as the amplifier below loads its op-amp
 vdd1    vdd1  0     {vdd}
 ib1     vdd1  ib1   {ibias}
@@ -55,7 +60,7 @@ rf2n    outn2 inp2  {rfb}
 
 .control
 set table = opamp_fit.txt
-echo "ibias_a idd_a gm_s a0 vn_v av iip3_v" > $table
+echo "ibias_a idd_a gm_s a0 vn_v av iip3_v rbar_ohm" > $table
 
 foreach ib 2.5e-6 5e-6 7.5e-6 10e-6 15e-6 20e-6
   alter ib1 dc = $ib
@@ -65,14 +70,17 @@ foreach ib 2.5e-6 5e-6 7.5e-6 10e-6 15e-6 20e-6
   op
   let idd = -999
   let gm = -999
+  let rbar = -999
   let idd = -i(vdd1)
   let gm = @n.x1.xm1.nsg13_lv_nmos[gm]
-  if idd < 0 | gm < 0
+  let rbar = -0.01/i(vbar)
+  if idd < 0 | gm < 0 | rbar < 0
     echo "error: operating point failed at ibias = $ib"
     quit 1
   end
   set idd_v = "$&idd"
   set gm_v = "$&gm"
+  set rbar_v = "$&rbar"
 
   * DC gain at 10 Hz
   ac lin 1 10 10
@@ -118,8 +126,8 @@ foreach ib 2.5e-6 5e-6 7.5e-6 10e-6 15e-6 20e-6
   set av_v = "$&av"
   set iip3_v = "$&iip3"
 
-  echo "ibias = $ib idd_a = $idd_v gm_s = $gm_v a0 = $a0_v vn_v = $vn_v av = $av_v iip3_v = $iip3_v"
-  echo "$ib $idd_v $gm_v $a0_v $vn_v $av_v $iip3_v" >> $table
+  echo "ibias = $ib idd_a = $idd_v gm_s = $gm_v a0 = $a0_v vn_v = $vn_v av = $av_v iip3_v = $iip3_v rbar_ohm = $rbar_v"
+  echo "$ib $idd_v $gm_v $a0_v $vn_v $av_v $iip3_v $rbar_v" >> $table
   destroy all
 end
 
