@@ -158,10 +158,13 @@ pytest: venv model
 	$(PYTHON) -m pytest -q tests
 
 # both configurations run, and either failing fails the target
+# The chain's runs go three at a time. Eight at a time on an eight-core machine
+# raised each run's CPU time by about a quarter through the shared cache, and
+# .ci/run holds that CPU time to a budget set for a two-core machine.
 test: venv netlist sequencer cosim model pytest layout pex magic-drc
 	status=0; \
 	signoff run signoff/opamp.toml -j 1 || status=1; \
-	signoff run signoff/sunlath.toml || status=1; \
+	signoff run signoff/sunlath.toml -j 3 || status=1; \
 	exit $$status
 
 clean:

@@ -24,13 +24,23 @@ aclk  0 clk_d clock_16m
 .model clock_16m d_osc cntl_array=[0 1] freq_array=[16meg 16meg]
 +                init_phase=180 rise_delay=1p fall_delay=1p
 
-.control
-let t_stop = 30.5e-6
+* step pacing, not part of the macro
 * With 50 ns steps two ss_cold runs stopped with "timestep too small" at
 * node nref, 1.31 and 1.32 us into the run, while the op-amps' restart guards
-* were firing after release (design notes, Section 3.12); with 10 ns both ran
-* to the end.
-tran 2n $&t_stop 0 10n
+* were firing after release; with 10 ns both ran to the end (design notes,
+* Section 3.12). ngspice takes one step limit for a whole run, so the limit
+* is 100 ns and this pair of 10 MHz sines on 1 pF holds the steps under
+* 10 ns by their truncation error from 0.4 to 2.5 us, around the release at
+* 0.5 us. Neither value jumps where they start or end, and neither loads a
+* node of the macro.
+bpace  pace_s 0 v = time > 0.4u ? (time < 2.5u ? sin(6.2831853e7 * time) : 0) : 0
+cpace  pace_s 0 1p
+bpacq  pace_c 0 v = time > 0.4u ? (time < 2.5u ? cos(6.2831853e7 * time) : 1) : 1
+cpacq  pace_c 0 1p
+
+.control
+let t_stop = 30.5e-6
+tran 2n $&t_stop 0 100n
 
 * a stopped run prints no figure
 let t_last = time[length(time) - 1]

@@ -221,8 +221,9 @@ def refer_noise(parts, coverage=0.01):
         raise MeasureError("noise totals must be positive")
     gain = total_out / total_in
     names = [name for name in parts if name.startswith("onoise_") and name != "onoise_spectrum"]
+    known = set(names)
     totals = [name for name in names
-              if not any(other != name and name.startswith(other + "_") for other in names)]
+              if not any(name[:cut] in known for cut, letter in enumerate(name) if letter == "_")]
     elements = {}
     for name in totals:
         path = name[len("onoise_"):]
