@@ -148,7 +148,7 @@ Time after pd falls          Event
 
 The table below holds every row of the sign-off, from the whole
 ``signoff run signoff/sunlath.toml`` of ``.ci/run`` on a clean clone of commit
-023c3e5 (2026-12-25), which ended SIGNOFF PASS. Every op-amp in the chain is
+ceec647 (2026-12-26), which ended SIGNOFF PASS. Every op-amp in the chain is
 the drawn cell as extracted, and the other leaf cells and the levels above
 them are schematics. model_agreement compares the chain model with that
 chain, the sequencer rows come from its RTL and gate netlist in Icarus, and
@@ -167,11 +167,11 @@ the figure at tt is judged, by row active_power.
 ===================  =======  =======  =======  =======  =======
 Figure               tt       ss_cold  ss_hot   ff_cold  ff_hot
 ===================  =======  =======  =======  =======  =======
-Supply power (mW)    3.671    3.035    3.285    4.117    4.426
+Supply power (mW)    3.670    3.041    3.305    4.096    4.436
 ===================  =======  =======  =======  =======  =======
 
-Each IIP3 run prints the testbench's own numerical floor, which lay 30.8 to
-35.7 dB above the reading in that run. The power-down testbench runs the
+Each IIP3 run prints the testbench's own numerical floor, which lay 29.2 to
+38.4 dB above the reading in that run. The power-down testbench runs the
 sequencer as kit transistors and the function and wake-up testbenches run its
 gate netlist in d_cosim.
 
@@ -199,14 +199,14 @@ SPICE netlist of the stages with the circuit's resistors and capacitors. The
 model testbench measures every parameter in block runs at the corner and
 compares the model with the transistor chain from 100 kHz to 2 MHz at
 minimum and maximum gain. In the CI run above the largest difference was
-0.102 dB (ss_cold, minimum gain). Its block runs, and the second pole that
+0.095 dB (ss_cold, minimum gain). Its block runs, and the second pole that
 the specification's one-pole op-amp lacks, are described in the README
 (Section 4) and the design notes (Section 6).
 
 7. Typical characteristics
 ==========================
 
-Every curve of this section was drawn by ``make curves`` at commit f4ff08f
+Every curve of this section was drawn by ``make curves`` at commit ceec647
 from the signoff testbenches at tt (``signoff sim signoff/sunlath.toml BENCH
 --corner tt``), with the op-amp extracted. The wake-up curve is the nominal
 run with no mismatch (``--samples 0``). Each image names its own command and
@@ -216,37 +216,37 @@ commit in its lower corner.
 ----------------------
 
 The response is drawn at minimum and maximum gain with tuning code 14. At
-that run the -3 dB corner lay at 0.9950 and 1.0141 MHz and the ripple was
-0.4323 and 0.4944 dB.
+that run the -3 dB corner lay at 1.0071 and 0.9891 MHz and the ripple was
+0.3915 and 0.3395 dB.
 
 .. figure:: curve_response.png
 
    Gain from the source to the output at minimum and maximum gain, tt
-   (benches/response.sp, ``make curves`` at commit f4ff08f).
+   (benches/response.sp, ``make curves`` at commit ceec647).
 
 7.2 Gain steps
 --------------
 
 Every one of the 88 code pairs is drawn, with its gain at 100 kHz and its
-error from 12 + 2 (g1 + g2) dB. At that run the error lay from -0.1209 to
--0.0313 dB and the steps from 1.987 to 1.999 dB.
+error from 12 + 2 (g1 + g2) dB. At that run the error lay from -0.1360 to
+-0.0465 dB and the steps from 1.987 to 1.999 dB.
 
 .. figure:: curve_gain.png
 
    Gain and gain error of every code pair at 100 kHz, tt (benches/gain.sp,
-   ``make curves`` at commit f4ff08f).
+   ``make curves`` at commit ceec647).
 
 7.3 Input noise
 ---------------
 
 The input-referred noise density is drawn at maximum gain from 10 kHz to
-2 MHz. At that run it was 28.85 nV/rtHz at 500 kHz (the dashed line), and
-29.98 uV integrated from 100 kHz to 1 MHz.
+2 MHz. At that run it was 23.89 nV/rtHz at 500 kHz (the dashed line), and
+23.79 uV integrated from 100 kHz to 1 MHz.
 
 .. figure:: curve_noise.png
 
    Input-referred differential noise density at maximum gain, tt
-   (benches/noise.sp, ``make curves`` at commit f4ff08f).
+   (benches/noise.sp, ``make curves`` at commit ceec647).
 
 7.4 Wake-up
 -----------
@@ -256,21 +256,21 @@ release to 30 us at maximum gain with no input signal. The waveform is the
 wake-up testbench's own, written on a 20 ns grid. Note that the output common
 mode lies near ground from 0.2 to 0.6 us after release, so every release
 passes through the op-amps' dead state (finding D5, Section 8). The
-differential output then peaks at 42 mV at 0.74 us and the common mode
+differential output then peaks at 23 mV at 0.74 us and the common mode
 settles at 0.577 V. At that run servo_wide fell 9.125 us after release and
-the largest output offset from 10 to 30 us was 0.0051 mV.
+the largest output offset from 10 to 30 us was 0.0019 mV.
 
 .. figure:: curve_wakeup.png
 
    Differential output, output common mode and servo_wide after pd release,
-   nominal, tt (benches/wakeup.sp, ``make curves`` at commit f4ff08f).
+   nominal, tt (benches/wakeup.sp, ``make curves`` at commit ceec647).
 
 7.5 Op-amp layout
 -----------------
 
 The op-amp with its CMFB is drawn by layout/opamp.tcl from the kit's Magic
 device generators, with a two-dimensional common-centroid input pair and
-dummies, and 67826 um2 of area in the CI run of commit 023c3e5. The image is
+dummies, and 67826 um2 of area in the CI run of commit ceec647. The image is
 written by ``make layout-png``.
 
 .. figure:: opamp_layout.png
@@ -307,14 +307,12 @@ each item's state and, where one exists, its best figure.
 ================  ====================================================================  ================================================
 Item              State                                                                 Best figure
 ================  ====================================================================  ================================================
-first_cut_review  The servo's op-amp runs at 10 uA, above the first-cut power target    3.671 mW at tt against the 3.0 mW target
-lpf1_noise_root   LPF1 takes the root of its equations with the larger R1               25.6 nV/rtHz from LPF1, 20.6 with the other root
+first_cut_review  The servo's op-amp runs at 10 uA, above the first-cut power target    3.670 mW at tt against the 3.0 mW target
 opamp_review      Findings R1 to R9 of the reworked op-amp's review are not mended      none
 opamp_unity_pm    Phase margin at unity feedback with PGA2's load is under the budget   32.77 deg at ss_cold against 55 deg
-repairs_review    Findings D1, D5, D6 and D7 of the repairs' review are not all closed  stability_dm 48.18 deg at ss_cold
+repairs_review    Findings D1, D5, D6 and D7 of the repairs' review are not all closed  stability_dm 48.52 deg at ss_cold
 ================  ====================================================================  ================================================
 
-The figures of the first_cut_review and lpf1_noise_root items are the CI
-run's (commit 023c3e5) active power and the prediction of ``make allocate`` at G1 = 3.5 dB. The
+The first_cut_review figure is the active power of the CI run above. The
 opamp_unity_pm figure is row pm_pga2 of signoff/opamp.toml, whose own limit
 is 20 deg, against the plan's 55 deg budget for the cell.

@@ -345,6 +345,35 @@ Fix
    The margin left at ss_hot is set by the op-amp's 0.72 V output common
    mode there, whose gain falls as its high side nears the supply.
 
+2.6 Noise over the row at ss_hot
+--------------------------------
+
+Seen
+   Once the noise row was judged at every corner, signoff sim of the noise
+   testbench at commit 3558ec3 read 35.58 nV/rtHz at ss_hot, maximum gain
+   and code 4, against 35. It read 28.85 at tt, 26.73 at ss_cold, 24.00 at
+   ff_cold and 33.07 at ff_hot.
+
+Cause
+   At ss_hot LPF1's R3 gave 33 % of the noise power, R1 15 %, R2 11 % and
+   the six noisiest devices of LPF1's op-amp 29 %. kT is a third higher at
+   125 C than at 27 C, and the worst-case rppd is 12 % higher again. The
+   allocation had asked for 28 nV/rtHz predicted at tt, and that margin did
+   not cover the corner. LPF1 also took the root of its equations with the
+   larger R1 (3.87 kohm on chip, R2 6.17 kohm), whose op-amp noise gain at
+   500 kHz is 3.43.
+
+Fix
+   LPF1 takes the other root: R1 1.20 kohm on chip, R2 2.17 kohm and R3
+   2.47 kohm, with an op-amp noise gain of 2.00. The servo's injection bar
+   follows R1. scripts/allocate.py now runs its op-amp bench at ss_hot and
+   scales each rppd's noise power by the corner's temperature and the
+   resistance of a 100 um bar in the same bench, and still asks for 20 %
+   under the row. It chose G1 = 3.5 dB again, predicted at 27.85 nV/rtHz
+   at ss_hot, so LPF2 and the PGAs are unchanged. signoff sim runs of the
+   noise testbench at commit 3887464 read 23.89, 22.71, 28.94, 20.17 and
+   26.97 nV/rtHz at tt, ss_cold, ss_hot, ff_cold and ff_hot.
+
 3. Testbenches
 ==============
 
@@ -735,8 +764,8 @@ The d_cosim view of the macro takes clk as a digital node that goes straight
 into the sequencer, and each whole-macro testbench drives that node its own
 way. The wake-up testbench uses an XSPICE d_osc at 16 MHz, whose events never
 reach the analog solver, so the core is stepped only as the analog circuit
-needs, within the 10 ns limit given at the end of this section. The function testbench drives the macro's kit buffer on clk with a
-2 ns pulse through 1 kohm onto 20 fF, and a bridge passes the buffer's output
+needs, within the step limits of Section 3.15. The function testbench drives
+the macro's kit buffer on clk with a 2 ns pulse through 1 kohm onto 20 fF, and a bridge passes the buffer's output
 to the sequencer. Its pulses end at 11 us, after 176 periods, because the
 sequencer gates its own clock after the count and every edge forces short
 steps on the whole core. The deck fails the run if servo_wide is still high
@@ -753,8 +782,9 @@ blocks/sequencer_wake and _pd  100 ps pulse, whole run          no          kit 
 =============================  ===============================  ==========  ===============
 
 The wake-up testbench's step limit was first set at 50 ns, from the study
-that follows, and is now 10 ns for the reason given at the end of this
-section. The servo integrator keeps
+that follows, then at 10 ns for the reason given at the end of this
+section, and is now 100 ns with steps under 10 ns around release
+(Section 3.15). The servo integrator keeps
 the wide loop's settling, about 1 us long, as charge, and the offset follows
 the time points that traced it. On the deck of tt sample 1 with the d_osc
 clock, a 1 us limit read 0.301 mV against 0.379 mV with 10 ns. Limits of 1,
@@ -838,8 +868,8 @@ time points. nref is the node that ngspice named; the logs show the stop
 falling while the guards fire after release, the release through the
 op-amps' dead state of finding D5 of the review of the repairs, which the
 issue on margins mends, but do not show that the firing causes it. The
-wake-up testbench therefore keeps d_osc with a 10 ns limit, to be looked at
-again once release starts in the operating state. At typical its runs then
+wake-up testbench therefore kept d_osc with a 10 ns limit over the whole
+run, until Section 3.15 held it only around release. At typical its runs then
 took 96 to 124 CPU seconds each, search included (signoff sim of commit
 63cbf4e with this deck, 2026-12-25, nominal and two samples).
 
@@ -1020,6 +1050,45 @@ past the servo's limits. The one fallback of the response and function
 runs, and the first of the gain run's three, is the search's first operating
 point at code 31, as is the nominal wake-up run's; that of wake-up sample 2
 is its first at code 15.
+
+3.15 CPU budget on a slower machine
+----------------------------------
+
+Seen
+   The CI run of commit 3887464, on a clean clone on an eight-core machine
+   (AMD EPYC at 2.0 GHz), summed 312.8 testbench CPU minutes against the
+   budget of 200, with wake-up 170.2, function 32.8 and iip3 30.1. The same
+   decks had summed 161.3 in the CI run of commit 023c3e5. The noise
+   testbench's runs took 125 s each, where one had taken 66 s.
+
+Cause
+   Each run simply took about twice the CPU time on this machine, and more
+   with eight runs at once: the tt wake-up run took 85.9 CPU seconds with
+   six others running and 68.8 s alone. Three costs were the project's own.
+   The wake-up transient kept a 10 ns step limit for all 30.5 us, although
+   the limit serves only the release (3237 time points at tt, 2051 of them
+   after 10 us). Every bench run's tuning search took seven evaluations of
+   two AC analyses. noise_post.py compared each of the 24000 noise vectors
+   with every other, 65 s a run.
+
+Fix
+   ngspice takes one step limit for a whole run, so the wake-up limit is
+   100 ns and a pair of 10 MHz sines on 1 pF, driving nothing of the macro,
+   holds the steps under 10 ns by their truncation error from 0.4 to
+   2.5 us. Unlike the breakpoints of Section 3.12, the sines force no
+   first-order restart at each step. The tt deck took 743 time points and
+   29.7 s of analysis against 3237 and 87.3 s. A signoff sim run of the
+   whole testbench with the sines to 3 us, all 55 runs, ran every run to the
+   end with wakeup_offset 3.088 mV against 3.075 mV and servo_swing
+   78.04 mV against 78.04 mV. The search now starts at code 15 and steps by
+   the slope of its last two evaluations, with AC at 100 points a decade,
+   and found the same codes and response figures at every corner in three
+   or four evaluations. noise_post.py finds each element's total through a
+   set of names (0.4 s). make test runs the chain's signoff three runs at a
+   time. The CI run of commit ceec647 on the same machine used 186.1
+   testbench CPU minutes (wake-up 70.4) and passed. Its wakeup_offset read
+   3.092 mV against 3.075 mV and servo_swing 78.04 mV against 78.04 mV, and
+   every other row gave the same figures as the CI run of 3887464.
 
 4. Layout
 =========
@@ -1225,13 +1294,13 @@ this change leaves as it was.
 5. Open misses
 ==============
 
-Active power is 3.671 mW at typical against the 3.0 mW target, because the
+Active power is 3.670 mW at typical against the 3.0 mW target, because the
 servo's op-amp runs at 10 uA (Section 1.9). LPF1's output common mode is
-+51 mV at ss_hot and -30 mV at ff_cold (Section 1.8). The op-amp keeps its
++50 mV at ss_hot and -30 mV at ff_cold (Section 1.8). The op-amp keeps its
 restart guard. Its phase margin at unity feedback with PGA2's load is
 32.77 deg at ss_cold, under the plan's 55 deg for the cell, although every
-stage's own loop keeps 48.18 deg or more on the extracted cell (CI run of
-commit 3de64a7). Each is on the pending list.
+stage's own loop keeps 48.52 deg or more on the extracted cell (CI run of
+commit ceec647). Each is on the pending list.
 
 6. Chain model
 ==============

@@ -462,13 +462,16 @@ pending list under ``repairs_review``.
        search fall back (design notes, Sections 3.13 and 3.14). The
        function testbench stops its clock pulses at 11 us and takes 100 ns
        steps (design notes, Section 3.12). The wake-up testbench clocks the
-       sequencer from a digital d_osc with 10 ns steps; with 50 ns, two
+       sequencer from a digital d_osc, with steps under 10 ns from 0.4 to
+       2.5 us and a 100 ns limit after it; with 50 ns throughout, two
        ss_cold runs stopped at node nref while the restart guards fired
-       after release (D5, design notes, Section 3.12).
+       after release (D5, design notes, Sections 3.12 and 3.15).
      - .ci/run prints each run's CPU time and their sum, and fails over
        200 CPU minutes: 155.7 in the CI run of commit 14c2cfa (make test
        22.3 minutes on 8 cores, no run's seeds dropped) and 164.3 in that
-       of 05245ae, against 633 before the repair
+       of 05245ae, against 633 before the repair; on a slower machine
+       312.8 in that of 3887464 and 186.1 in that of ceec647 (design
+       notes, Section 3.15)
    * - D4
      - make layout ran on $PYTHON_EXE or the project's Python, which had no
        klayout, so a clean clone with only PATH, PDK_ROOT and an empty HOME
@@ -478,3 +481,25 @@ pending list under ``repairs_review``.
        project's Python.
      - The CI run of commit 2633e67, made with only PATH, PDK_ROOT and an
        empty HOME, which built and extracted the layout
+
+6. Findings of the sign-off
+===========================
+
+The fault below was found by the sign-off once the noise row was judged at
+every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Noise 35.58 nV/rtHz at ss_hot, maximum gain, against 35; the
+       allocation's margin was set at tt.
+     - high
+     - LPF1 on its low-R1 root, allocation at ss_hot.
+     - noise row at every corner

@@ -23,7 +23,7 @@ filter ahead of it.
 ## 1. Results
 
 Every figure below comes from one `signoff run signoff/sunlath.toml` of `.ci/run` on a clean clone of commit
-023c3e5 (2026-12-25, make test 1557 s on 8 cores). Every op-amp in the chain is the drawn cell as extracted
+ceec647 (2026-12-26, make test 4545 s on 8 cores). Every op-amp in the chain is the drawn cell as extracted
 (Section 2), and the other leaf cells and the levels above them are schematics. The model row compares the
 chain model (Section 4) with that chain, and the sequencer and flow rows come from its RTL, gate netlist and
 routed layout (Section 5). Worst is the value furthest toward the limit over the corners named, with the
@@ -33,30 +33,30 @@ That run ended SIGNOFF PASS, with every row met.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| gain_step | 1.5 to 2.5 dB | 1.923 dB | ss_hot | schematic, op-amp extracted | met |
-| gain_error | -1.5 to 1.5 dB | -0.603 dB | ff_hot | schematic, op-amp extracted | met |
-| f3db | 0.95 to 1.05 MHz | 1.0270 MHz | ss_cold | schematic, op-amp extracted | met |
-| ripple | at most 1 dB | 0.506 dB | ss_hot | schematic, op-amp extracted | met |
-| noise | at most 35 nV/rtHz | 28.85 nV/rtHz | tt | schematic, op-amp extracted | met |
-| iip3 | at least -6 dBV | 37.23 dBV | ss_cold | schematic, op-amp extracted | met |
-| iip3_stretch | at least 3 dBV | 37.23 dBV | ss_cold | schematic, op-amp extracted | met (stretch) |
-| wakeup_offset | at most 30 mV, mean + 3 sigma | 3.520 mV | ss_hot | schematic, op-amp extracted, sequencer in d_cosim | met |
-| active_power | at most 4.7 mW | 3.671 mW | tt | schematic, op-amp extracted, sequencer in d_cosim | met |
-| pd_current | at most 10 uA | 8.824 uA | ff_hot | schematic, op-amp extracted, sequencer as transistors | met |
-| function_tt | -1.5 to 1.5 dB | -0.073 dB | tt | schematic, op-amp extracted, sequencer in d_cosim | met |
-| function | -1.5 to 1.5 dB | -0.569 dB | ff_hot | schematic, op-amp extracted, sequencer in d_cosim | met |
-| stability_dm | at least 45 deg | 48.18 deg | ss_cold | schematic, op-amp extracted | met |
-| stability_cm | at least 45 deg | 50.47 deg | ff_cold | schematic, op-amp extracted | met |
-| stability_servo | at least 45 deg | 50.87 deg | ss_hot | schematic, op-amp extracted | met |
-| model_agreement | at most 0.5 dB | 0.102 dB | ss_cold | model against schematic, op-amp extracted | met |
+| gain_step | 1.5 to 2.5 dB | 1.922 dB | ss_hot | schematic, op-amp extracted | met |
+| gain_error | -1.5 to 1.5 dB | -0.758 dB | ff_hot | schematic, op-amp extracted | met |
+| f3db | 0.95 to 1.05 MHz | 0.9676 MHz | ss_cold | schematic, op-amp extracted | met |
+| ripple | at most 1 dB | 0.399 dB | ff_cold | schematic, op-amp extracted | met |
+| noise | at most 35 nV/rtHz | 28.94 nV/rtHz | ss_hot | schematic, op-amp extracted | met |
+| iip3 | at least -6 dBV | 34.49 dBV | ff_hot | schematic, op-amp extracted | met |
+| iip3_stretch | at least 3 dBV | 34.49 dBV | ff_hot | schematic, op-amp extracted | met (stretch) |
+| wakeup_offset | at most 30 mV, mean + 3 sigma | 3.092 mV | ss_hot | schematic, op-amp extracted, sequencer in d_cosim | met |
+| active_power | at most 4.7 mW | 3.670 mW | tt | schematic, op-amp extracted, sequencer in d_cosim | met |
+| pd_current | at most 10 uA | 8.835 uA | ff_hot | schematic, op-amp extracted, sequencer as transistors | met |
+| function_tt | -1.5 to 1.5 dB | -0.094 dB | tt | schematic, op-amp extracted, sequencer in d_cosim | met |
+| function | -1.5 to 1.5 dB | -0.726 dB | ff_hot | schematic, op-amp extracted, sequencer in d_cosim | met |
+| stability_dm | at least 45 deg | 48.52 deg | ss_cold | schematic, op-amp extracted | met |
+| stability_cm | at least 45 deg | 50.96 deg | ff_cold | schematic, op-amp extracted | met |
+| stability_servo | at least 45 deg | 51.51 deg | ss_hot | schematic, op-amp extracted | met |
+| model_agreement | at most 0.5 dB | 0.095 dB | ss_cold | model against schematic, op-amp extracted | met |
 | sequencer_bench | 0 | 0 | | RTL and gate netlist in Icarus | met |
 | sequencer_reset | 0 | 0 | | RTL and gate netlist in Icarus | met |
 | flow_routing | 0 | 0 | | routed sequencer | met |
 | flow_setup | at least 0 ns | 48.67 ns | slow library | routed sequencer, 5 % derate | met |
 | flow_hold | at least 0 ns | 0.1015 ns | fast library | routed sequencer, 5 % derate | met |
 | servo_switch_time (own) | 8.5 to 9.6 us | 9.125 us | ss_cold | schematic, op-amp extracted, sequencer in d_cosim | met |
-| servo_swing (own) | at most 300 mV, mean + 3 sigma | 76.83 mV | ff_cold | schematic, op-amp extracted, sequencer in d_cosim | met |
-| servo_range (own) | at least 20 mV | 34.51 mV | ss_hot | schematic, op-amp extracted | met |
+| servo_swing (own) | at most 300 mV, mean + 3 sigma | 78.04 mV | ff_cold | schematic, op-amp extracted, sequencer in d_cosim | met |
+| servo_range (own) | at least 20 mV | 33.62 mV | ss_hot | schematic, op-amp extracted | met |
 
 The same CI run's signoff/opamp.toml ended SIGNOFF PASS, with its own rows on the extracted op-amp:
 
@@ -70,12 +70,13 @@ the wrong side (LVS) and the Miller capacitors on the second-stage gates (pm_pga
 one C2 unit per side of LPF1 on node X (model_agreement) and the sequencer's count ending one cycle early
 (sequencer_bench). The pending list holds only the project's own open items, each with its best figure.
 
-The function testbench gives -0.073, -0.002, -0.344, -0.117 and -0.569 dB of gain error at tt, ss_cold, ss_hot,
-ff_cold and ff_hot, and 3.671, 3.035, 3.285, 4.117 and 4.426 mW of supply power. The 3.0 mW target of the
+The noise row reads 23.89, 22.71, 28.94, 20.16 and 26.96 nV/rtHz at tt, ss_cold, ss_hot, ff_cold and ff_hot.
+The function testbench gives -0.094, 0.065, -0.300, -0.263 and -0.726 dB of gain error at the same corners,
+and 3.670, 3.041, 3.305, 4.096 and 4.436 mW of supply power. The 3.0 mW target of the
 first-cut review is missed at tt (pending row first_cut_review).
 
-Each IIP3 run also prints the testbench's own numerical floor; in that run it lay 30.8 dB (ff_cold) to 35.7 dB
-(ss_cold) above the reading. The reading takes out the output's settling DC first (design notes, Section 3.10),
+Each IIP3 run also prints the testbench's own numerical floor; in that run it lay 29.2 dB (ff_cold) to 38.4 dB
+(ff_hot) above the reading. The reading takes out the output's settling DC first (design notes, Section 3.10),
 and it moves by up to 3 dB with the transient's seeded starting point, because the third-order product is at
 that point's scale (design notes, Sections 3.13 and 3.14).
 
@@ -115,44 +116,51 @@ matches that netlist against the schematic before it uses it. The schematic carr
 ## 3. Gain allocation
 
 LPF1's gain G1 is 3.5 dB and LPF2 gives 2.5 dB. `make allocate` runs the op-amp block testbench
-benches/blocks/opamp_fit.sp at typical, fits K, gamma and A_o of equations (3) to (5) of "An Integrated Low
-Power CMOS Baseband Analog Design for Direct Conversion Receiver" (Section 2) and evaluates equation (11) for
-G1 from 0 to 6 dB. For each G1 it also predicts the input-referred noise at 500 kHz at maximum gain, with each
-stage's resistors referred through that stage's transfer and each op-amp's noise taken from the fit at its
-bias. G1 is the least-current point whose prediction is at most 28 nV/rtHz, the noise row's 35 nV/rtHz less
-20 %. The prediction leaves out flicker noise, the bias and CMFB circuits, the capbank switches and the servo
-apart from its injection resistors. The target writes spice/values.spice and LPF2's capacitor units in
-spice/lpf2.spice, and the committed files are what it wrote. Its output on 2026-12-25, with the op-amp of the
-CI run of commit 3de64a7, was:
+benches/blocks/opamp_fit.sp at the slow hot corner (ss_hot: slow MOS, 1.08 V, 125 C, worst-case rppd and
+cap_cmim), where the chain's noise is highest, fits K, gamma and A_o of equations (3) to (5) of "An Integrated
+Low Power CMOS Baseband Analog Design for Direct Conversion Receiver" (Section 2) and evaluates equation (11)
+for G1 from 0 to 6 dB. For each G1 it also predicts the input-referred noise at 500 kHz at maximum gain at that
+corner, with each stage's resistors referred through that stage's transfer and each op-amp's noise taken from
+the fit at its bias. Each rppd's noise power is scaled by the corner's temperature and by the resistance of a
+100 um rppd bar in the same testbench against its design value. G1 is the least-current point whose
+prediction is at most 28 nV/rtHz, the noise row's 35 nV/rtHz less 20 %. The prediction leaves out flicker
+noise, the bias and CMFB circuits, the capbank switches, the servo apart from its injection resistors, and
+the tap trees' rise in resistance at the slow corner. The target writes spice/values.spice and LPF2's
+capacitor units in spice/lpf2.spice, and the committed files are what it wrote.
+
+LPF1 takes the root of its section's equations with the smaller R1 (1.20 kohm on chip with the source's
+250 ohm, R2 2.17 kohm, R3 2.47 kohm), whose resistors and op-amp noise gain (2.00 at 500 kHz) give less noise
+than the other root's (R1 3.87 kohm, noise gain 3.43). LPF1's op-amp runs at twice the others' bias and drives
+that load. LPF2 keeps the other root, whose larger resistors load its op-amp lightly. The output of
+`make allocate` on 2026-12-26, with the op-amp of the CI run of commit 3de64a7, was:
 
 ```
-Op-amp fit over 6 bias points: K = 2.715 uV, gamma = 2.699, A0 = 67.66 dB
+Corner ss_hot: ss MOS, rppd and cap_cmim wcs/wcs, 1.08 V, 125 C; rppd noise power 1.489 times its design value's at 27 C
+Op-amp fit over 6 bias points: K = 11.359 uV, gamma = 3.925, A0 = 58.90 dB
 Equation (11) at 46 dB, E_f = 32.0 dB; input noise at 500 kHz against 28.0 nV/rtHz (35 less 20 %)
   G1 dB cell 1 uA cell 2 uA  total uA noise nV  LPF2 C1, C2
-    0.0    3.0279    0.0149    3.0428    39.96  3, 1
-    0.5    3.5888    0.0126    3.6014    37.84  3, 1
-    1.0    4.2540    0.0106    4.2646    35.84  3, 1
-    1.5    5.0427    0.0089    5.0516    33.95  3, 1
-    2.0    5.9779    0.0075    5.9854    32.17  3, 1
-    2.5    7.0869    0.0064    7.0932    30.47  3, 1
-    3.0    8.4018    0.0054    8.4072    28.87  3, 1
-    3.5    9.9610    0.0045    9.9655    27.36  3, 1
-    4.0   11.8098    0.0038   11.8136    25.92  3, 1
-    4.5   14.0018    0.0032   14.0050    24.56  3, 1
-    5.0   16.6007    0.0027   16.6034    23.26  3, 1
-    5.5   19.6818    0.0023   19.6841    22.01  3, 1
-    6.0   23.3346    0.0019   23.3365    20.67  4, 2
+    0.0   21.0088    0.1017   21.1105    37.18  3, 1
+    0.5   24.8846    0.0859   24.9705    35.61  3, 1
+    1.0   29.4743    0.0726   29.5469    34.12  3, 1
+    1.5   34.9086    0.0614   34.9700    32.72  3, 1
+    2.0   41.3424    0.0518   41.3942    31.39  3, 1
+    2.5   48.9583    0.0438   49.0021    30.14  3, 1
+    3.0   57.9722    0.0370   58.0092    28.96  3, 1
+    3.5   68.6391    0.0312   68.6703    27.85  3, 1
+    4.0   81.2599    0.0264   81.2863    26.81  3, 1
+    4.5   96.1896    0.0223   96.2119    25.83  3, 1
+    5.0  113.8471    0.0188  113.8659    24.92  3, 1
+    5.5  134.7263    0.0159  134.7422    24.08  3, 1
+    6.0  159.4091    0.0134  159.4225    23.11  4, 2
 Chosen G1 = 3.5 dB, the least current with noise at most 28.0 nV/rtHz
-Predicted noise 27.36 nV/rtHz: LPF1 25.64, PGA1 8.93, LPF2 3.32, PGA2 0.74
+Predicted noise 27.85 nV/rtHz: LPF1 25.53, PGA1 10.34, LPF2 4.09, PGA2 0.86
 Wrote spice/values.spice and LPF2's capacitor units in spice/lpf2.spice
 ```
 
-Equation (11) alone prefers G1 = 0 dB, where the predicted noise is 40 nV/rtHz. The noise testbench of the CI
-run of commit 3de64a7 gave 28.85 nV/rtHz at G1 = 3.5 dB against the predicted 27.36. Earlier signoff sim runs
-of the noise testbench at typical, on 2026-12-23 with the op-amp schematic of that date, gave 28.78 nV/rtHz at
-G1 = 3.5 dB and 35.74 nV/rtHz at G1 = 1.5 dB, which the prediction with no margin would have chosen. The absolute currents of equation (11) are a few microamps, because the DC loop gain cubed
-in equation (3) is far larger than the loop gain at the tone frequencies, so the equation ranks the choices of
-G1 but does not set the current budget.
+Equation (11) alone prefers G1 = 0 dB, where the predicted noise is 37 nV/rtHz. The noise testbench of the CI
+run of Section 1 gave 28.94 nV/rtHz at ss_hot and G1 = 3.5 dB against the predicted 27.85. The absolute currents
+of equation (11) are tens of microamps, because the DC loop gain cubed in equation (3) is far larger than the
+loop gain at the tone frequencies, so the equation ranks the choices of G1 but does not set the current budget.
 
 ## 4. Chain model
 
@@ -194,18 +202,15 @@ to node X, and the row must catch it.
 
 The row is met at all five corners. Before the op-amp's input capacitance and the tap tree's common mode were
 in the model, it was 0.585 dB low at ss_hot, maximum gain and 2 MHz (design notes, Sections 6.10 to 6.12). The
-figures below come from `signoff sim signoff/sunlath.toml model --corner C` runs of commit bf1beaf, one corner
-at a time, with the CPU seconds that each run recorded:
+figures below come from the CI run of Section 1, with the CPU seconds that each run recorded:
 
 | Corner | Tuning code | Minimum gain | Maximum gain | CPU s |
 |---|---|---|---|---|
-| tt | 14 | 0.033 dB | 0.047 dB | 74.2 |
-| ss_cold | 5 | 0.102 dB | 0.080 dB | 79.5 |
-| ss_hot | 4 | 0.047 dB | 0.055 dB | 72.1 |
-| ff_cold | 27 | 0.029 dB | 0.037 dB | 74.5 |
-| ff_hot | 24 | 0.039 dB | 0.060 dB | 78.8 |
-
-The CI run of commit 023c3e5 gave the same ten figures to the third decimal.
+| tt | 14 | 0.027 dB | 0.037 dB | 153.2 |
+| ss_cold | 5 | 0.095 dB | 0.069 dB | 127.0 |
+| ss_hot | 4 | 0.054 dB | 0.046 dB | 107.0 |
+| ff_cold | 27 | 0.026 dB | 0.031 dB | 114.2 |
+| ff_hot | 24 | 0.041 dB | 0.029 dB | 113.9 |
 
 `make sfdr` (scripts/sfdr.py, outside CI) sweeps G1 over the grid of `make allocate` on the chain model at
 typical, with the four stage op-amps at the design's 50 uA of bias in all, split as in the design (LPF1 20 uA,
@@ -271,15 +276,17 @@ run with their sum against a budget of 200 CPU minutes, which would keep CI with
 machine, and the pending list; a sum over the budget, or a run without its CPU record, fails CI. Each testbench
 run starts its later operating points from its own first one, with each capacitor-bank plate at the level its
 switch drives it to (design notes, Sections 3.13 and 3.14), and prints how many still fell back as op_fallbacks.
-The CI run of commit 023c3e5, on a clean clone with only PATH, PDK_ROOT, FLOW_HOME and an empty HOME and nothing
-else running, took 26.0 minutes for make test on 8 cores and passed. Its testbenches used 161.3 CPU minutes
-(wake-up 85.8, function 17.5, iip3 14.4, stability 10.5, gain 8.9, servo_range 7.4, model 6.8, flow 3.8,
-response 2.7, pd 2.4, noise 1.1, sequencer under 0.1), and everything that .ci/run started used 170 CPU minutes
-(user and system), the planted faults' reruns included. The CI run of commit 984ce3b, on a clean clone
-with the session's environment and an empty HOME, gave all 84 of the same values equal and passed, with make test
-in 27.9 minutes and 174.6 testbench CPU minutes (wake-up 94.2), so the same decks vary by about 8 % in CPU time
-from run to run. That of commit 366d96f, while other simulations shared the machine for part of it, used 191.3
-testbench CPU minutes, so CI's budget needs a quiet machine.
+`make test` runs the chain's configuration three testbench runs at a time (`signoff run -j 3`), because on
+an eight-core machine eight runs at once raised each run's CPU time by about a quarter, and the budget is set
+for two cores. The CI run of commit ceec647, on a clean clone with only PATH, PDK_ROOT, FLOW_HOME and an empty
+HOME and nothing else running, on an eight-core AMD EPYC at 2.0 GHz, took 75.8 minutes for make test and
+passed. Its testbenches used 186.1 CPU minutes (wake-up 70.4, function 29.6, iip3 24.1, stability 15.9,
+servo_range 12.0, gain 11.4, model 10.3, pd 4.3, response 3.0, noise 3.0, flow 2.0, sequencer under 0.1), and
+everything that .ci/run started used 198 CPU minutes (user and system), the planted faults' reruns included.
+On that machine the CI run of commit 3887464, with the same circuit, eight runs at a time and the wake-up
+testbench's 10 ns limit over its whole transient, had used 312.8 testbench CPU minutes (design notes,
+Section 3.15). Earlier CI runs of the same decks varied by about 8 % in CPU time from run to run, so the
+budget needs a quiet machine.
 
 `make layout` draws the op-amp with its CMFB (build/layout/opamp.gds), `make magic-drc` runs Magic's own rules
 on it and fails on any error, `make pex` extracts it for the chain's testbenches (build/layout/opamp_pex.spice),
