@@ -62,7 +62,7 @@ g1[2:0]       input      PGA1 gain code
 g2[3:0]       input      PGA2 gain code
 tune[4:0]     input      Static tuning code shared by every capacitor array, the servo's included
 iref          input      10 uA reference current, off in power-down
-pd            input      Power-down, active high, asynchronous
+pd            input      Power-down, active high, asynchronous, high at power-up
 clk           input      16 MHz clock
 ============  =========  ==============================================================
 
@@ -90,7 +90,9 @@ specification.
 tune[4:0] sets every capacitor array of LPF1, LPF2 and the servo. The arrays
 are designed to cover -30 to +30 % of RC in steps of at most 2.5 %. The code
 is static and is chosen once for a part. The testbenches take the code whose
-worse -3 dB error of minimum and maximum gain is least (code 14 at tt).
+worse -3 dB error of minimum and maximum gain is least (code 14 at tt). The
+f3db row holds with the best code at each corner. A code chosen at 27 C and
+held can leave the -3 dB corner just under 0.95 MHz at 125 C.
 
 4. Operating conditions
 =======================
@@ -139,6 +141,15 @@ Time after pd falls          Event
 9.125 us (tt, Section 7.4)    servo_wide falls at the servo switch
 10 to 30 us                  Output offset window
 ===========================  ===================================================
+
+The offset is read with no input signal. A signal within the servo's wide
+bandwidth during the count is held by the servo when it narrows, so the
+output then carries an offset that can exceed the specification's limit and
+decays at the narrow servo's rate.
+
+Hold pd high while the supply rises. The sequencer has no power-on reset, so
+a part powered up with pd low has no defined wake-up until pd has been
+asserted and released.
 
 6. Electrical characteristics
 =============================
