@@ -1052,7 +1052,7 @@ point at code 31, as is the nominal wake-up run's; that of wake-up sample 2
 is its first at code 15.
 
 3.15 CPU budget on a slower machine
-----------------------------------
+-----------------------------------
 
 Seen
    The CI run of commit 3887464, on a clean clone on an eight-core machine
