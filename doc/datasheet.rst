@@ -291,22 +291,22 @@ written by ``make layout-png``.
 7.6 SFDR against LPF1's gain
 ----------------------------
 
-``make sfdr`` at commit 88bea1a sweeps LPF1's gain G1 from 0 to 6 dB on the
+``make sfdr`` at commit ceec647 sweeps LPF1's gain G1 from 0 to 6 dB on the
 chain model at tt, with the four stage op-amps at their design bias (50 uA in
 all) and each op-amp's parameters following its bias as fitted to block runs
 of the extracted cell. Each point reads the two-tone IIP3 of the IIP3 row at
 minimum gain and the input noise at maximum gain integrated from 100 kHz to
-1 MHz. SFDR lies within 0.15 dB of 91.1 dB over the grid, because IIP3 and
-the integrated noise both fall by about 1 dB per dB of G1, so the G1 of
-3.5 dB is set by the noise row. The model's IIP3 (46.1 dBV at G1 = 3.5 dB)
-lies above the transistor chain's, so the absolute SFDR is optimistic and the
-trend is the figure to use. doc/sfdr.rst tables the sweep and its fitted
-constants.
+1 MHz. SFDR falls from 92.04 dB at G1 = 0 dB to 89.89 dB at 6 dB (90.91 dB at
+3.5 dB), because IIP3 falls by about 1.2 dB per dB of G1 and the integrated
+noise by about 0.7. The G1 of 3.5 dB is set by the noise row at ss_hot. The
+model's IIP3 (43.69 dBV at G1 = 3.5 dB) lies above the transistor chain's, so
+the absolute SFDR is optimistic and the trend is the figure to use.
+doc/sfdr.rst tables the sweep and its fitted constants.
 
 .. figure:: sfdr.png
 
    SFDR, IIP3 and integrated input noise against G1 on the chain model, tt
-   (``make sfdr`` at commit 88bea1a).
+   (``make sfdr`` at commit ceec647).
 
 8. Open items
 =============

@@ -222,14 +222,15 @@ from tone runs with the third harmonic held to 3 +- 0.3 dB per dB. Each point re
 IIP3 at minimum gain and the input noise at maximum gain integrated from 100 kHz to 1 MHz, and
 SFDR = 2/3 (IIP3 - noise), both in dBV. The same IIP3 run with b3 = 0 in every op-amp is the point's floor,
 and a point whose reading lies less than 10 dB under it has no figure. doc/sfdr.rst holds the fitted constants
-and the sweep, and doc/sfdr.png plots it, both from `make sfdr` at commit 88bea1a.
+and the sweep, and doc/sfdr.png plots it, both from `make sfdr` at commit ceec647.
 
-SFDR lies within 0.15 dB of 91.1 dB over the whole grid, because the model's IIP3 and its integrated noise
-both fall by about 1 dB per dB of G1. At fixed current G1 therefore trades IIP3 for noise at almost no cost
-in SFDR, and the choice of 3.5 dB is set by the noise row, as Section 3 chose it. The model's IIP3 at
-G1 = 3.5 dB (46.1 dBV) lies about 9 dB above the transistor chain's IIP3 row (37.2 dBV at ss_cold in the CI
-run of Section 1), so the model's third-order term leaves out part of the chain's distortion. The sweep's
-absolute SFDR is therefore optimistic, while its trend with G1 is the figure to use.
+SFDR falls from 92.04 dB at G1 = 0 dB to 89.89 dB at 6 dB, and is 90.91 dB at the chosen 3.5 dB, because
+the model's IIP3 falls by about 1.2 dB per dB of G1 and its integrated noise by about 0.7. At fixed current
+a lower G1 would therefore give up to 1.1 dB more SFDR, but its noise at ss_hot misses the noise row's
+margin, so the choice of 3.5 dB is set by the noise row, as Section 3 chose it. The model's IIP3 at
+G1 = 3.5 dB (43.69 dBV) lies 3.4 dB above the transistor chain's at tt (40.26 dBV in the CI run of
+Section 1), so the model's third-order term leaves out part of the chain's distortion. The sweep's absolute
+SFDR is therefore optimistic, while its trend with G1 is the figure to use.
 
 ![SFDR against G1 on the chain model](doc/sfdr.png)
 
