@@ -80,14 +80,14 @@ def run_bench(folder, corner=NOISE_CORNER):
         env = kit.run_folder(folder)
     except OSError as error:
         raise AllocateError(f"can't copy {error.filename}: {error.strerror}") from None
+    deck = os.path.join(folder, os.path.basename(BENCH))
     try:
         with open(BENCH) as handle:
             text = kit.at_corner(handle.read(), *corner[1:], os.path.join(ROOT, "build"))
+        with open(deck, "w") as handle:
+            handle.write(text)
     except (OSError, kit.CornerError) as error:
-        raise AllocateError(f"can't set {BENCH} to {corner[0]}: {error}") from None
-    deck = os.path.join(folder, os.path.basename(BENCH))
-    with open(deck, "w") as handle:
-        handle.write(text)
+        raise AllocateError(f"can't set {BENCH} to {corner[0]} in {folder}: {error}") from None
 
     table = os.path.join(folder, TABLE_NAME)
     if os.path.exists(table):
