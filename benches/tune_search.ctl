@@ -7,8 +7,9 @@
 * its zero crossing. The search starts at code 15 and steps toward the
 * crossing by the whole codes that the slope of the last two evaluations
 * predicts, at least one, taking -2.1 % a code at first (codes 0 to 31 span
-* +40 to -26 % at typical). That brackets the crossing in three evaluations
-* at every corner. From the fifth evaluation on it bisects the bracket. The including deck names its sources vt0..vt4,
+* +40 to -26 % at typical). That brackets the crossing in three or four
+* evaluations at the sign-off corners. From the fifth evaluation on it
+* bisects the bracket. The including deck names its sources vt0..vt4,
 * vg10..vg12, vg20..vg23 and vdd, its source nodes sp and sn (open circuit)
 * and its outputs outp and outn. On return the tune sources hold the best
 * code (vector tune_code) and the gain sources are left at maximum gain.
