@@ -128,9 +128,9 @@ noise, the bias and CMFB circuits, the capbank switches, the servo apart from it
 the tap trees' rise in resistance at the slow corner. The target writes spice/values.spice and LPF2's
 capacitor units in spice/lpf2.spice, and the committed files are what it wrote.
 
-LPF1 takes the root of its section's equations with the smaller R1 (1.20 kohm on chip with the source's
-250 ohm, R2 2.17 kohm, R3 2.47 kohm), whose resistors and op-amp noise gain (2.00 at 500 kHz) give less noise
-than the other root's (R1 3.87 kohm, noise gain 3.43). LPF1's op-amp runs at twice the others' bias and drives
+LPF1 takes the root of its section's equations with the smaller R1 (1.20 kohm on chip, 1.45 kohm with the
+source's 250 ohm, R2 2.17 kohm, R3 2.47 kohm), whose resistors and op-amp noise gain (2.00 at 500 kHz) give less
+noise than the other root's (R1 3.87 kohm on chip, noise gain 3.43). LPF1's op-amp runs at twice the others' bias and drives
 that load. LPF2 keeps the other root, whose larger resistors load its op-amp lightly. The output of
 `make allocate` on 2026-12-26, with the op-amp of the CI run of commit 3de64a7, was:
 
